@@ -1,0 +1,246 @@
+import numpy as np
+import pytest
+
+from spidr.ideal import coherent_sine, mod2
+from spidr.measure import (
+    bits_to_levels,
+    periodic_hann,
+    sample_logic,
+    settling_time,
+    sndr,
+    triangular_weights,
+    weighted_mean,
+)
+
+
+# triangular-weighted mean
+
+def test_weights_shape():
+    weights = triangular_weights(200)
+    assert weights[0] == 1 and weights[99] == 100 and weights[100] == 100 and weights[199] == 1
+    assert weights.sum() == 10100
+
+
+def test_mean_of_constant_streams():
+    assert weighted_mean(np.ones(200)) == 1.0
+    assert weighted_mean(np.zeros(200)) == -1.0
+
+
+def test_mean_weights_middle_over_ends():
+    middle = np.zeros(200)
+    middle[99] = 1
+    end = np.zeros(200)
+    end[0] = 1
+    assert weighted_mean(middle) == pytest.approx((-10100 + 200) / 10100)
+    assert weighted_mean(end) == pytest.approx((-10100 + 2) / 10100)
+
+
+def test_mean_of_ideal_loop_at_quarter_scale():
+    bits = (mod2(np.full(264, 0.25))[64:] + 1) / 2
+    mean = weighted_mean(bits)
+    assert abs(mean - 0.25) < 0.002
+    assert weighted_mean(1 - bits) == pytest.approx(-mean)
+
+
+def test_mean_catches_factor_two():
+    bits = (mod2(np.full(264, 0.125))[64:] + 1) / 2
+    assert abs(weighted_mean(bits) - 0.25) > 0.1
+
+
+def test_mean_accepts_plus_minus_one():
+    levels = mod2(np.full(200, -0.5))
+    assert weighted_mean(levels) == pytest.approx(weighted_mean((levels + 1) / 2))
+
+
+@pytest.mark.parametrize("bits", [np.ones(199), np.ones(201), [], np.full(200, 0.5)])
+def test_mean_rejects_wrong_records(bits):
+    with pytest.raises(ValueError):
+        weighted_mean(bits)
+
+
+def test_mean_rejects_nan():
+    bits = np.ones(200)
+    bits[7] = np.nan
+    with pytest.raises(ValueError):
+        weighted_mean(bits)
+
+
+def test_levels_reject_mixed_codes():
+    with pytest.raises(ValueError):
+        bits_to_levels([0, 1, -1])
+
+
+# logic sampling
+
+def _square(period=1.0, cycles=4, high=1.8):
+    t = np.linspace(0, cycles * period, 4001)
+    v = np.where((t % period) < period / 2, high, 0.0)
+    return t, v
+
+
+def test_sample_logic_reads_levels():
+    t, v = _square()
+    bits = sample_logic(t, v, np.array([0.25, 0.75, 1.25, 1.75]), high=1.8)
+    assert list(bits) == [1, 0, 1, 0]
+
+
+def test_sample_logic_rejects_mid_rail():
+    t = np.linspace(0, 1, 11)
+    v = np.full(11, 0.9)
+    with pytest.raises(ValueError):
+        sample_logic(t, v, np.array([0.5]), high=1.8)
+
+
+def test_sample_logic_rejects_instants_outside_record():
+    t, v = _square()
+    with pytest.raises(ValueError):
+        sample_logic(t, v, np.array([5.0]), high=1.8)
+
+
+# settling
+
+def _exponential(tau, t_step=100e-9, length=2e-6, step=0.6, start=0.1, points=20001):
+    t = np.linspace(0, t_step + length, points)
+    v = np.where(t < t_step, start, start + step * (1 - np.exp(-(t - t_step) / tau)))
+    return t, v, start + step
+
+
+def test_settling_20ns_reads_138ns():
+    t, v, final = _exponential(20e-9)
+    assert settling_time(t, v, 100e-9, final, 0.6) == pytest.approx(20e-9 * np.log(1000), abs=1e-9)
+
+
+def test_settling_40ns_reads_276ns_and_fails_the_limit():
+    t, v, final = _exponential(40e-9)
+    reading = settling_time(t, v, 100e-9, final, 0.6)
+    assert reading == pytest.approx(40e-9 * np.log(1000), abs=1e-9)
+    assert reading > 220e-9
+
+
+def test_settling_falling_step():
+    t, v, final = _exponential(20e-9, step=-0.6, start=0.7)
+    assert settling_time(t, v, 100e-9, final, -0.6) == pytest.approx(138.2e-9, abs=1e-9)
+
+
+def test_settling_band_is_one_thousandth():
+    t, v, final = _exponential(20e-9)
+    loose = settling_time(t, v, 100e-9, final, 0.6, tolerance=2e-3)
+    assert loose == pytest.approx(20e-9 * np.log(500), abs=1e-9)
+    assert settling_time(t, v, 100e-9, final, 0.6) - loose > 10e-9
+
+
+def test_settling_counts_from_the_step_edge():
+    t, v, final = _exponential(20e-9, t_step=300e-9)
+    assert settling_time(t, v, 300e-9, final, 0.6) == pytest.approx(138.2e-9, abs=1e-9)
+    assert settling_time(t, v, 100e-9, final, 0.6) == pytest.approx(338.2e-9, abs=1e-9)
+
+
+def test_settling_end_of_phase_band_hides_slow_circuit():
+    # a 48 ns time constant seen only up to the end of a 224 ns phase
+    t, v, final = _exponential(48e-9, length=224e-9)
+    assert settling_time(t, v, 100e-9, v[-1], 0.6) <= 224e-9
+    with pytest.raises(ValueError):
+        settling_time(t, v, 100e-9, final, 0.6)
+
+
+def test_settling_missing_edge_fails():
+    t, v, final = _exponential(20e-9)
+    with pytest.raises(ValueError):
+        settling_time(t, v, 5e-6, final, 0.6)
+
+
+def test_settling_rejects_garbled_record():
+    t, v, final = _exponential(20e-9)
+    v[500] = np.nan
+    with pytest.raises(ValueError):
+        settling_time(t, v, 100e-9, final, 0.6)
+    with pytest.raises(ValueError):
+        settling_time(t[:-1], v, 100e-9, final, 0.6)
+    with pytest.raises(ValueError):
+        settling_time(t, v, 100e-9, final, 0.0)
+
+
+# spectrum
+
+def test_window_is_periodic():
+    window = periodic_hann(8)
+    assert window[0] == 0 and window[4] == pytest.approx(1.0)
+    assert window[-1] != 0
+
+
+def _noisy_sine(amplitude, sigma, count=4096, cycles=2, seed=1):
+    generator = np.random.default_rng(seed)
+    return coherent_sine(count, cycles, amplitude) + generator.normal(0, sigma, count)
+
+
+def _sigma_for(snr_db, amplitude, count=4096, noise_bins=13):
+    # bins 1 to 16 less the three signal bins hold noise_bins/(count/2) of white noise
+    return np.sqrt(amplitude**2 / 2 / 10 ** (snr_db / 10) * (count / 2) / noise_bins)
+
+
+def test_sndr_of_sine_with_known_noise():
+    sigma = _sigma_for(60.0, 0.5)
+    readings = [sndr(_noisy_sine(0.5, sigma, seed=seed), 2, 16) for seed in range(64)]
+    assert np.mean(readings) == pytest.approx(60.0, abs=0.5)
+
+
+def test_sndr_catches_amplitude_factor_two():
+    sigma = _sigma_for(60.0, 0.5)
+    assert sndr(_noisy_sine(1.0, sigma), 2, 16) == pytest.approx(66.0, abs=1.0)
+
+
+def test_sndr_counts_harmonics():
+    sigma = _sigma_for(100.0, 0.5)
+    clean = _noisy_sine(0.5, sigma)
+    distorted = clean + coherent_sine(4096, 6, 0.5e-3)
+    assert sndr(distorted, 2, 16) == pytest.approx(60.0, abs=0.5)
+
+
+def test_sndr_ignores_dc():
+    sigma = _sigma_for(60.0, 0.5)
+    record = _noisy_sine(0.5, sigma)
+    assert sndr(record + 0.3, 2, 16) == pytest.approx(sndr(record, 2, 16), abs=0.01)
+
+
+def test_sndr_of_ideal_second_order_loop():
+    count = 4096
+    n = np.arange(count + 64)
+    bits = mod2(0.5 * np.sin(2 * np.pi * 2 * n / count))[64:]
+    assert 80.0 < sndr(bits, 2, 16) < 91.0
+
+
+def test_ideal_loop_noise_is_second_order():
+    # 2^16 points: halving the band removes about 15 dB of shaped noise
+    count = 65536
+    n = np.arange(count + 64)
+    bits = mod2(0.5 * np.sin(2 * np.pi * 33 * n / count))[64:]
+    gain = sndr(bits, 33, 256) - sndr(bits, 33, 512)
+    assert 11.0 < gain < 17.0
+
+
+def test_sndr_of_first_order_loop_is_lower():
+    count = 4096
+    n = np.arange(count + 64)
+    u = 0.5 * np.sin(2 * np.pi * 2 * n / count)
+    state, bits = 0.0, []
+    for value in u:
+        decision = 1.0 if state > 0 else -1.0
+        bits.append(decision)
+        state += value - decision
+    assert sndr(np.array(bits[64:]), 2, 16) < 70.0
+
+
+@pytest.mark.parametrize("record", [[], np.zeros(32), np.full(4096, np.nan)])
+def test_sndr_rejects_missing_or_garbled(record):
+    with pytest.raises(ValueError):
+        sndr(record, 2, 16)
+
+
+def test_sndr_rejects_signal_outside_band():
+    with pytest.raises(ValueError):
+        sndr(_noisy_sine(0.5, 1e-3), 20, 16)
+
+
+def test_sndr_rejects_silent_record():
+    with pytest.raises(ValueError):
+        sndr(np.zeros(4096), 2, 16)
