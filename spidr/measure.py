@@ -1,6 +1,7 @@
 """Figures taken from simulated waveforms and bitstreams."""
 
 import numpy as np
+from scipy.signal import get_window
 
 
 def _as_finite(values, name):
@@ -96,8 +97,7 @@ def settling_time(t, v, t_step, v_final, step, tolerance=1e-3):
 
 def periodic_hann(count):
     """Hann window of period count (not the symmetric one, which costs about 4 dB in band)."""
-    n = np.arange(count)
-    return 0.5 - 0.5 * np.cos(2.0 * np.pi * n / count)
+    return get_window("hann", count, fftbins=True)
 
 
 def sndr(record, signal_bin, band_bins, signal_width=1):

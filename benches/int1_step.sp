@@ -1,0 +1,62 @@
+int1_step: first integrator settling to a full-scale step, normal and stretched P2
+.option num_threads=1
+.param period = 488.28125n
+.param tclk = 1u
+
+.include ../circuits/int1.sp
+.include ../circuits/int2.sp
+.include ../circuits/quant.sp
+
+* supplies
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* +FS input and references, shared by both copies
+vinp inp_s 0 1.2
+vinn inn_s 0 0.6
+vrefp vrefp_s 0 1.2
+vrefn vrefn_s 0 0.6
+vvcm vcm_s 0 0.9
+
+* reset released before the sampling phase
+vrstn rstn_s 0 pwl(0 0 0.5u 0 {0.5u + 1n} {dvdd})
+
+* normal clock, and a clock whose first P2 lasts 2 us
+vclk clk_s 0 pulse(0 {dvdd} {tclk} 1n 1n {period/2 - 1n} {period})
+vclks clks_s 0 pwl(0 0 {tclk} 0 {tclk + 1n} {dvdd} {tclk + period/2} {dvdd} {tclk + period/2 + 1n} 0)
+
+* y held low, so the dac subtracts VREFN from the P side
+vy y 0 0
+vyb yb 0 {dvdd}
+
+.subckt stepbench inp_s inn_s vrefp_s vrefn_s vcm_s clk_s rstn_s y yb avdd dvdd
+rinp inp_s inp 1k
+rinn inn_s inn 1k
+rrefp vrefp_s vrefp 50
+rrefn vrefn_s vrefn 50
+rvcm vcm_s vcm 50
+rclk clk_s clk 50
+rrstn rstn_s rstn 50
+iibias avdd ibias 10u
+xbias ibias vbp vcp vcn vbn vcmi avdd 0 bias
+xclkgen clk rstn y yb p1 p1b p1d p1db p2 p2b p2d p2db pc dp dpb dn dnb rst rstb dvdd 0 clkgen
+xint1 inp inn out1p out1n vg1p vg1n vrefp vrefn vcm vcmi vbp vcp vcn vbn
++ p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb avdd 0 int1
+xint2 out1p out1n out2p out2n vg2p vg2n vrefp vrefn vcm vcmi vbp vcp vcn vbn
++ p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb avdd 0 int2
+xquant out2p out2n pc rstn q qb bs dvdd 0 quant
+cbs bs 0 20f
+.ends stepbench
+
+xnormal inp_s inn_s vrefp_s vrefn_s vcm_s clk_s rstn_s y yb avdd dvdd stepbench
+xstretch inp_s inn_s vrefp_s vrefn_s vcm_s clks_s rstn_s y yb avdd dvdd stepbench
+
+.save v(xnormal.out1p) v(xnormal.out1n) v(xnormal.p2) v(xstretch.out1p) v(xstretch.out1n)
+.tran 0.1n {tclk + period/2 + 2.1u}
+
+.control
+run
+set wr_singlescale
+wrdata step.txt v(xnormal.p2) v(xnormal.out1p)-v(xnormal.out1n) v(xstretch.out1p)-v(xstretch.out1n)
+.endc
+.end

@@ -1,0 +1,64 @@
+"""Settling time of the first integrator to 0.1% of a full-scale step.
+
+The final value is taken from the copy whose P2 lasts 2 us. The normal-clock
+waveform is read up to the end of its P2, and the stretched one after it, so a
+circuit that has not settled by the end of the phase reads longer than the phase.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from spidr.measure import settling_time  # noqa: E402
+
+PERIOD = 1 / 2.048e6
+T_CLOCK = 1e-6
+
+
+def crossings(t, v, level, rising):
+    above = v > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    dvdd = float(os.environ["SIGNOFF_DVDD"])
+    data = np.loadtxt(run / "step.txt", ndmin=2)
+    if data.shape[1] != 4:
+        raise SystemExit("step.txt: expected time, p2, normal and stretched outputs")
+    t, p2, normal, stretched = data.T
+
+    # the integrating phase after the first sampling phase
+    rises = crossings(t, p2, dvdd / 2, True)
+    falls = crossings(t, p2, dvdd / 2, False)
+    rises = rises[rises > T_CLOCK]
+    if rises.size == 0:
+        raise SystemExit("no P2 edge after the first sampling phase")
+    t_step = rises[0]
+    falls = falls[falls > t_step]
+    if falls.size == 0:
+        raise SystemExit("the normal-clock P2 never ends")
+    t_end = falls[0]
+
+    before = np.interp(t_step, t, normal)
+    final = stretched[-1]
+    step = final - before
+    if t[-1] < t_step + 1.9e-6:
+        raise SystemExit("stretched record shorter than its 2 us phase")
+    record = np.where(t <= t_end, normal, stretched)
+    settle = settling_time(t, record, t_step, final, step)
+
+    print(f"step_mv = {1e3 * step:.2f}")
+    print(f"phase_ns = {1e9 * (t_end - t_step):.1f}")
+    print(f"settle_ns = {1e9 * settle:.1f}")
+
+
+if __name__ == "__main__":
+    main()
