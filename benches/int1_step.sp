@@ -1,7 +1,9 @@
 int1_step: first integrator settling to a full-scale step, normal and stretched P2
 .option num_threads=1
+.option reltol=1e-4
 .param period = 488.28125n
-.param tclk = 1u
+.param cycles = 8
+.param tcut = {cycles*period + 0.75*period}
 
 .include ../circuits/int1.sp
 .include ../circuits/int2.sp
@@ -18,12 +20,12 @@ vrefp vrefp_s 0 1.2
 vrefn vrefn_s 0 0.6
 vvcm vcm_s 0 0.9
 
-* reset released before the sampling phase
-vrstn rstn_s 0 pwl(0 0 0.5u 0 {0.5u + 1n} {dvdd})
+* the clock runs in reset until the cmfb has settled, and reset ends in the P2 before the step
+vrstn rstn_s 0 pwl(0 0 {cycles*period - period/4} 0 {cycles*period - period/4 + 1n} {dvdd})
 
-* normal clock, and a clock whose first P2 lasts 2 us
-vclk clk_s 0 pulse(0 {dvdd} {tclk} 1n 1n {period/2 - 1n} {period})
-vclks clks_s 0 pwl(0 0 {tclk} 0 {tclk + 1n} {dvdd} {tclk + period/2} {dvdd} {tclk + period/2 + 1n} 0)
+* normal clock, and a copy held low from the middle of the step's P2, which stretches it
+vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n {period/2 - 1n} {period})
+bclks clks_s 0 v = v(clk_s) * u({tcut} - time)
 
 * y held low, so the dac subtracts VREFN from the P side
 vy y 0 0
@@ -51,8 +53,11 @@ cbs bs 0 20f
 xnormal inp_s inn_s vrefp_s vrefn_s vcm_s clk_s rstn_s y yb avdd dvdd stepbench
 xstretch inp_s inn_s vrefp_s vrefn_s vcm_s clks_s rstn_s y yb avdd dvdd stepbench
 
+* cmfb control nodes start near their settled level
+.ic v(xnormal.xint1.vctrl)=0.69 v(xnormal.xint2.vctrl)=0.69 v(xstretch.xint1.vctrl)=0.69 v(xstretch.xint2.vctrl)=0.69
+
 .save v(xnormal.out1p) v(xnormal.out1n) v(xnormal.p2) v(xstretch.out1p) v(xstretch.out1n)
-.tran 0.1n {tclk + period/2 + 2.1u}
+.tran 1n {cycles*period + period/2 + 2.1u}
 
 .control
 run

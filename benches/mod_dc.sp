@@ -43,7 +43,7 @@ xloadn bsb bs 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 
 xloadp bsb bs dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .save v(bs) v(avdd) i(vavdd)
-.tran 0.5n {tstop}
+.tran 20n {tstop}
 
 .control
 run

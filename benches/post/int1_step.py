@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from spidr.measure import settling_time  # noqa: E402
 
 PERIOD = 1 / 2.048e6
-T_CLOCK = 1e-6
+STEP_CYCLE = 8
 
 
 def crossings(t, v, level, rising):
@@ -38,7 +38,7 @@ def main():
     # the integrating phase after the first sampling phase
     rises = crossings(t, p2, dvdd / 2, True)
     falls = crossings(t, p2, dvdd / 2, False)
-    rises = rises[rises > T_CLOCK]
+    rises = rises[rises > STEP_CYCLE * PERIOD]
     if rises.size == 0:
         raise SystemExit("no P2 edge after the first sampling phase")
     t_step = rises[0]

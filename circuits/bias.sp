@@ -1,0 +1,87 @@
+.subckt bias IBIAS VBP VCP VCN VBN VCMI AVDD AVSS
+
+* reference sink
+* 2.5 uA/um at L=1, takes the 10 uA of ibias
+xmn0 n0 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode at 2.5 uA/um
+xmn0c IBIAS VCN n0 AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vbp branch
+* 10 uA copy of ibias
+xmn1 n1 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode at 2.5 uA/um
+xmn1c vbpi VCN n1 AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.5 uA/um at L=1, 10 uA
+xmp1 p1 vbpi AVDD AVDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* cascode at 0.5 uA/um
+xmp1c vbpi vcpi p1 AVDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* vcp branch
+* 5 uA copy of ibias
+xmn2 n2 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode at 2.5 uA/um
+xmn2c vcpi VCN n2 AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* triode, its drop puts the sources about 0.1 V above vsdsat
+xmp2 p2 vcpi AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* cascode replica at 0.5 uA/um
+xmp2c vcpi vcpi p2 AVDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* vcn branch
+* 5 uA from vbp
+xmp3 p3 vbpi AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cascode at 0.5 uA/um
+xmp3c VCN vcpi p3 AVDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* triode, its drop puts the sinks about 0.12 V above vdsat
+xmn3 n3 VCN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cascode replica at 2.5 uA/um
+xmn3c VCN VCN n3 AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* input pair replica
+* tail, about vsdsat + 0.1 V at 13 uA over the corners
+xmp4 t4 AVSS AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* input device at 2.5 uA/um, 13 uA
+xmp4i g4 g4 t4 AVDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* 10 uA copy of ibias
+xmn4 n4 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode at 2.5 uA/um
+xmn4c g4 VCN n4 AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vcmi divider
+* The replica gate sits near 0.94 V at tt. VCMI is taken at 0.48 of it, so the
+* OTA tail keeps about 0.4 V of extra headroom and the VCMI switches stay below 0.6 V.
+xrmi1 g4 VCMI AVSS sky130_fd_pr__res_high_po w=0.69 l=330
+xrmi2 VCMI AVSS AVSS sky130_fd_pr__res_high_po w=0.69 l=305
+
+* start-up
+* Conducts only while ibias floats above vcn, as it does in the zero-current state.
+* It lifts vcn until the cascodes open. Once the loop runs its gate sits about 0.3 V below its source.
+xms AVDD IBIAS VCN AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* line filters, 50 kOhm each
+xrbp vbpi VBP AVSS sky130_fd_pr__res_high_po w=0.69 l=106
+xrcp vcpi VCP AVSS sky130_fd_pr__res_high_po w=0.69 l=106
+xrbn IBIAS VBN AVSS sky130_fd_pr__res_high_po w=0.69 l=106
+
+* decoupling, 0.5 pF units with the bottom plate on the rail
+xcbp1 AVDD VBP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcbp2 AVDD VBP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccp1 AVDD VCP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccp2 AVDD VCP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcbn1 AVSS VBN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcbn2 AVSS VBN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccn1 AVSS VCN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcmi1 AVSS VCMI sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcmi2 AVSS VCMI sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcmi3 AVSS VCMI sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcmi4 AVSS VCMI sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* wire loads
+cwbp VBP AVSS 30f
+cwcp VCP AVSS 30f
+cwcn VCN AVSS 30f
+cwbn VBN AVSS 30f
+cwmi VCMI AVSS 30f
+cwref IBIAS AVSS 10f
+* bottom plates of the four units on avdd
+cwbot AVDD AVSS 100f
+.ends bias

@@ -1,0 +1,38 @@
+.subckt ota1 inp inn outp outn vctrl vbp vcp vcn vbn avdd avss
+
+* tail
+xm0a tail vbp avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 0.5 uA/um, 50 uA
+xm0b tail vbp avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ second half of the 100 uA tail
+
+* input pair
+* bulk tied to the tail node so that the pair keeps its threshold at the low input common mode
+xm1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ vcmi replica density, l=1 halves the fold-node load
+xm2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xm1
+
+* folding sinks
+xm3 foldp vbn avss avss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2.5 uA/um, 75 uA
+xm4 foldn vbn avss avss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches xm3
+xm5 foldp vctrl avss avss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cmfb share, 25 uA at vctrl = vbn
+xm6 foldn vctrl avss avss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xm5
+
+* nmos cascodes
+xm7 outp vcn foldp avss sky130_fd_pr__nfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ vcn replica current per square, long for gain
+xm8 outn vcn foldn avss sky130_fd_pr__nfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches xm7
+
+* pmos cascodes
+xm9 outp vcp loadp avdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ vcp replica current per square, l=1 for gain
+xm10 outn vcp loadn avdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ matches xm9
+
+* pmos loads
+xm11 loadp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 0.5 uA/um, 50 uA
+xm12 loadn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ matches xm11
+
+* wire loads
+cwtail tail avss 10f
+cwfoldp foldp avss 5f
+cwfoldn foldn avss 5f
+cwloadp loadp avss 5f
+cwloadn loadn avss 5f
+cwoutp outp avss 20f
+cwoutn outn avss 20f
+.ends ota1
