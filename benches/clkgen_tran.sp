@@ -83,7 +83,7 @@ let lag_max_ns = lagmax*1e9
 let both = (v(dp) gt vh) * (v(dn) gt vh)
 let n = length(both)
 let up = both[1,n-1] * (1 - both[0,n-2])
-let glitches = mean(up) * (n-1)
+let glitches = mean(up)*(n-1) + both[0]
 
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "lag_ns = $&lag_ns"
