@@ -1,0 +1,113 @@
+Design notes
+============
+
+These notes keep each design failure met while the first cut of the modulator
+was built, with its cause and the fix, and the run times that set the length
+of CI. Figures come from the schematic (transistor level) unless stated.
+
+Run times
+---------
+
+``mod_dc`` (2 us of reset, 64 settling cycles and 200 counted cycles, 269
+cycles in all) took 2 min 15 s at tt on one core with ``signoff sim``. Its
+first version limited the time step to 0.5 ns and took 2.4 s a cycle. With
+the limit at 20 ns the step control sets the step, the run takes about 0.5 s
+a cycle, and the bitstream of a 40-cycle trial was the same bit for bit from
+the seventh cycle on. From this, ``mod_sine`` (4165 cycles) was expected to
+take about 38 minutes. MOD_SINE_TIME
+
+CI_TIME
+
+Loop filter
+-----------
+
+OTA1 gain at first 61.7 dB
+   The lvt input pair at L 0.5 loaded the folding node with 16 uS of output
+   conductance. The pair was lengthened to L 1 and the NMOS cascodes to L 1.5,
+   which gives 69.8 dB at tt.
+
+OTA1 headroom 31 mV with the real bias block
+   The PMOS cascodes (80/1) ran at 2.5 times the current per square of the
+   VCP replica in the bias block, which pushed the PMOS loads to 0.15 V of
+   source-drain voltage. Both cascode types are now sized to the replica's
+   current per square (PMOS 200/1), which gives 82 mV at tt and 70 mV at
+   ss_cold.
+
+Loop-gain operating point lost at ss_cold
+   The first ``ota1_ac`` switched the gates with ``alter`` between AC runs, so
+   each run solved a new operating point, and source stepping lost the bias
+   start-up at ss_cold (a sampling-phase loop gain of -44 dB). The deck now
+   holds one copy of the loop per phase, so one operating point serves all of
+   them, with more Newton iterations before gmin stepping.
+
+Common-mode phase margin read 442 degrees
+   A pole-zero doublet near 300 kHz made the phase unwrap by 360 degrees. The
+   phase is now wrapped at the crossover before the margin is taken.
+
+Outputs railed under mismatch in ``ota1_psrr``
+   Holding the virtual grounds at VCMI left no differential DC feedback, so
+   the OTA offset drove the outputs to the rails. A differential servo through
+   1 TH now sets the DC point and is open for AC. The ``ota1_ac`` and
+   ``ota2_ac`` decks still hold the virtual grounds at VCMI, which is valid
+   with nominal devices only.
+
+First settling run read 1733 ns
+   The CMFB control node sits on capacitors alone, so the operating point left
+   it at 0.1 V and the integrator outputs near 1.73 V. The step then came
+   before the CMFB had settled. The bench now runs the clock in reset for 8
+   cycles and starts the control nodes near their settled level, and reads
+   73 ns at tt.
+
+Bias generator
+--------------
+
+Start-up stuck at ss_cold
+   The start-up device first ran from the VBP node to VCN and shorted them
+   near 0.63 V, where the VCN stack takes no current. It now feeds VCN from
+   AVDD with its gate on the IBIAS node, and turns off once the loop runs.
+
+Slow start at ss_cold
+   With a 0.42/4 start-up device, ``bias_start`` read 10.3 us at ss_cold. A
+   2/0.5 device brings it to 9.7 us.
+
+Replica tail starved
+   With its gate on VCP, the tail of the VCMI replica moved from 0.1 to 0.5 V
+   above saturation for small width changes. Its gate is now tied to AVSS
+   (W 1.3, L 1), which holds it 0.09 to 0.12 V above saturation over the
+   corners.
+
+Ideal reference current in the supply ramp
+   An ideal 10 uA source drives the IBIAS node far above the supply while the
+   loop is off, and the ramp stopped with a time step too small at 0.6 us.
+   ``bias_start`` models the reference as a mirror that runs out of
+   compliance near AVDD. The other benches start from an operating point, in
+   which the ideal source converges at every corner.
+
+VCMI
+   A replica whose tail is held at Vsdsat + 0.1 V puts the lvt gate at
+   0.94 V at tt, well above the 0.45 V wanted. VCMI is taken at 0.48 of that
+   gate voltage through a res_high_po divider, 0.31 to 0.57 V over the
+   corners, which keeps the NMOS switches at VCMI in range and leaves the OTA
+   tail at least 0.41 V above saturation at ss_cold.
+
+Clock generator and quantizer
+-----------------------------
+
+Quantizer hysteresis
+   At +-1 mV the comparator repeated the SR latch's previous state, because
+   the SR latch inputs loaded the StrongARM latch nodes differently in each
+   state. Both latch nodes now drive identical two-inverter buffers.
+
+Non-overlap gap too close to the lag
+   With P2 gated directly by P1D, the gap was only 0.5 ns longer than the lag,
+   1.7 ns at ff. Three current-starved stages now delay only the falling edge
+   of P1D and P2D, and the feedback into the other phase's gate gets a further
+   1 ns on its falling edge.
+
+P2D lag shorter than P1D lag
+   P2D carries about 30 fF against 180 fF on P1D. Phase 2 now has a smaller
+   driver and heavier delay loads.
+
+Clock generator operating point
+   Dynamic gmin stepping fails at every corner and true gmin stepping then
+   converges. CLK is low at time zero, so the starting state is fixed.

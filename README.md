@@ -1,0 +1,90 @@
+# Spidr
+
+Spidr is a second-order, 1-bit, discrete-time switched-capacitor delta-sigma
+modulator in SKY130 (sky130A) for the precision A/D channel of a mixed-signal
+chip. It samples at 2.048 MHz with an oversampling ratio of 128, so the signal
+band is 8 kHz, and takes a 1.2 Vpp differential input through a 1 kOhm source.
+Both integrators use fully differential folded-cascode OTAs with no Miller
+capacitor and switched-capacitor common-mode feedback, so the loop filter keeps
+its supply rejection up to the sampling rate. The loop uses Boser-Wooley scaling
+with both integrator gains at 0.5.
+
+```
+             VREFP VREFN                VREFP VREFN
+                 |   |                      |   |
+ INP --1k--+  +--DAC-+--------+         +--DAC-+-------+        +-------------+
+           +->| int1          |--OUT1-->| int2         |-OUT2-->| quant       |--BS-->
+ INN --1k--+  | Cs 2p, Cint 4p|         | Cs .5p, Ci 1p|        | StrongARM,  |
+              | ota1 + cmfb1  |         | ota2 + cmfb2 |        | SR latch,   |
+              +---------------+         +--------------+        | DFF         |
+                  ^      ^                  ^      ^            +------+------+
+                  |      |                  |      |                   | Y, YB
+ CLK ----> clkgen: P1 P1D P2 P2D, PC, DAC gating (P2D and Y) <---------+
+ IBIAS --> bias: cascoded mirrors, self-biased cascode loop, start-up -> VBP VCP VCN VBN VCMI
+```
+
+The OTA input pairs are pfet_01v8_lvt devices at an input common mode VCMI of
+about 0.45 V, which the bias block makes from a replica of the pair and its tail,
+so that the tail keeps its headroom at 1.7 V and -40 C. Every switch that passes
+a mid-rail level is an lvt transmission gate, and the switches at VCMI are NMOS.
+
+## Results
+
+Figures from `signoff run signoff/spidr.toml` on the schematic (transistor
+level, with junction areas and estimated wire loads), nominal devices unless a
+sample count is given. The modulator rows are from the whole circuit running in
+ngspice. The mean, settling time and SNDR are computed from the simulated
+waveforms by the code in `spidr/`.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows not built yet (the behavioural model and its SNDR and agreement rows, the
+sinc3 decimator, the drawn first integrator) are listed with their reasons in
+`signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| INP, INN | in | AVDD | differential input, common mode at VCM, 1 kOhm source each |
+| VREFP, VREFN | in | AVDD | DAC references, 1.2 V and 0.6 V, full scale 0.6 V differential |
+| VCM | in | AVDD | 0.9 V common mode for the input and the CMFB |
+| IBIAS | in | AVDD | 10 uA reference current sunk by the IP |
+| CLK | in | DVDD | 2.048 MHz, 50% duty |
+| RSTN | in | DVDD | active low, clears both integrators and holds Y low |
+| BS | out | DVDD | bitstream, 1 for positive full scale |
+| AVDD, AVSS | supply | | 1.7 to 1.9 V, OTAs, CMFB and bias |
+| DVDD, DVSS | supply | | 1.7 to 1.9 V, clock generator, switch drivers and quantizer |
+
+## Running it
+
+The project needs `signoff`, the sign-off command of this design flow, with
+ngspice and the sky130A PDK under `$PDK_ROOT`, GNU make, and Python 3. The
+Makefile installs the Python packages (numpy, scipy, pytest, matplotlib) into
+`build/venv`. On a fresh machine:
+
+```
+make modulator    # the modulator at typical: bitstream mean, power, then SNDR
+make test         # the measurement code against signals with known answers
+```
+
+`make modulator` runs `mod_dc` (a few minutes) and `mod_sine` (4096 clock
+cycles, about 40 minutes on one core). `make bench BENCH=ota1_ac` runs one
+bench at typical, and `make signoff` runs the whole sign-off, which is what CI
+does through `.ci/run`.
+
+Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the open list in `signoff/pending`.
+
+## Contents
+
+| Path | Contents |
+|---|---|
+| `circuits/` | one subcircuit a file, hand-written SPICE, `spidr.sp` the top level |
+| `benches/` | ngspice testbenches and their post-processing scripts |
+| `spidr/` | measurement code: weighted mean, settling time, SNDR, ideal loop |
+| `tests/` | pytest cases of the measurement code and planted faults |
+| `signoff/` | sign-off configuration, locked limits and the open list |
+| `doc/` | design review table and design notes |
