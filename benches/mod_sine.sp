@@ -36,6 +36,20 @@ rclk clk_s clk 50
 vrstn rstn_s 0 pwl(0 0 {trelease} 0 {trelease + 1n} {dvdd})
 rrstn rstn_s rstn 50
 
+* time-step breakpoints around the comparator strobe
+* Without them the step control crosses the StrongARM regeneration in 0.1 to 0.2 ns steps,
+* and about 8% of the decisions on inputs up to 40 mV came out wrong at reltol 1e-3.
+vbrk0 brk0 0 pulse(0 1 3n 0.2n 0.2n 1n {period})
+rbrk0 brk0 0 1meg
+vbrk1 brk1 0 pulse(0 1 4.5n 0.2n 0.2n 1n {period})
+rbrk1 brk1 0 1meg
+vbrk2 brk2 0 pulse(0 1 6n 0.2n 0.2n 1n {period})
+rbrk2 brk2 0 1meg
+vbrk3 brk3 0 pulse(0 1 7.5n 0.2n 0.2n 1n {period})
+rbrk3 brk3 0 1meg
+vbrk4 brk4 0 pulse(0 1 9n 0.2n 0.2n 1n {period})
+rbrk4 brk4 0 1meg
+
 xdut inp inn vrefp vrefn vcm ibias clk rstn bs avdd 0 dvdd 0 spidr
 
 * decimator input and wiring

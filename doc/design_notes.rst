@@ -14,7 +14,10 @@ first version limited the time step to 0.5 ns and took 2.4 s a cycle. With
 the limit at 20 ns the step control sets the step, the run takes about 0.5 s
 a cycle, and the bitstream of a 40-cycle trial was the same bit for bit from
 the seventh cycle on. From this, ``mod_sine`` (4165 cycles) was expected to
-take about 38 minutes. MOD_SINE_TIME
+take about 38 minutes, and it took 35 minutes, but read 50.5 dB (see the
+comparator note below). With the breakpoints that fixed it, ``mod_dc`` takes
+3 min 14 s at tt and ``mod_sine`` 52 min alone on one core, so its time limit
+is set to 90 minutes to leave room for a loaded machine.
 
 CI_TIME
 
@@ -107,6 +110,21 @@ Non-overlap gap too close to the lag
 P2D lag shorter than P1D lag
    P2D carries about 30 fF against 180 fF on P1D. Phase 2 now has a smaller
    driver and heavier delay loads.
+
+Comparator decisions wrong in the simulation
+   The first ``mod_sine`` read 50.5 dB against 81.4 dB for the ideal loop on
+   the same tone. A fit of each integrator's update to its charge equation
+   left residuals of about 0.05 mV a cycle, so both integrators were nearly
+   ideal, but 7 to 9% of the quantizer decisions disagreed with the sign of
+   the second integrator's output, for inputs of up to 40 mV. The StrongARM
+   alone decided every such input correctly. The step control had crossed the
+   latch regeneration in 0.1 to 0.2 ns steps while the strobe coincided with
+   the phase switching, and at the default reltol of 1e-3 the small initial
+   imbalance was lost. Tighter tolerances (reltol 3e-4, trtol 1, Gear
+   integration) all removed the errors at 2 to 2.7 times the run time.
+   Breakpoints every 1.5 ns from 3 to 10 ns after each clock edge removed them
+   at 1.5 times, so both modulator benches carry them. ``mod_sine`` then read
+   85.4 dB.
 
 Clock generator operating point
    Dynamic gmin stepping fails at every corner and true gmin stepping then
