@@ -19,7 +19,43 @@ comparator note below). With the breakpoints that fixed it, ``mod_dc`` takes
 3 min 14 s at tt and ``mod_sine`` 52 min alone on one core, so its time limit
 is set to 90 minutes to leave room for a loaded machine.
 
-CI_TIME
+The whole of ``.ci/run`` on a clean clone, with an empty HOME, took 53 min
+10 s on the 8-core machine and ended in SIGNOFF OPEN, with every failed item on
+the open list. Its ``mod_sine`` run took 49 min 29 s and read 84.5 dB against
+81.4 dB for the ideal loop on the same stimulus, and its ``mod_dc`` run at tt
+took 3 min 26 s. The planted fault (the DAC gating of the second integrator
+with Y and YB swapped) was caught by ``dc_mean``, which it moves to 6.2% FS at
+tt.
+
+Design benches outside CI
+-------------------------
+
+``switch_ron``, ``clkgen_tran`` and ``quant_tran`` carry no row, so
+``signoff run`` does not run them. They were run with ``signoff sim`` while the
+blocks were designed. At tt they read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - int1 transmission gate, worst Ron over 0.5 to 1.3 V
+     - 379 Ohm
+   * - int2 transmission gate, worst Ron
+     - 1.32 kOhm
+   * - int1 NMOS switch at VCMI, worst Ron
+     - 125 Ohm
+   * - Non-overlap gap between P1 and P2
+     - 4.72 ns
+   * - Lag of P1D and P2D, least and most
+     - 3.02 and 3.06 ns
+   * - Quantizer decision from the strobe, 1 mV input
+     - 0.60 ns
+
+The same benches were also run at the other corners. The int1 gate reached
+836 Ohm at ss_cold, within the 1 kOhm target. The non-overlap gap was 3.56 to
+6.87 ns and the lag 2.27 to 4.41 ns over ss_cold and ff_hot, and the decision
+took 0.96 ns at ss_cold. No decision error and no DAC gating overlap was seen.
 
 Loop filter
 -----------

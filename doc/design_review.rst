@@ -59,7 +59,9 @@ open list in ``signoff/pending``.
        the median, so a 60 dB median gives about 49 dB.
      - Blocks ``ota1_psrr``
      - Design target of 56 dB at the worst sample.
-     - ``ota1_psrr`` with 30 samples in CI; 300 samples once outside CI
+     - ``ota1_psrr`` with 30 samples in CI, whose worst sample (62.1 dB at
+       tt) stands beside the median of the same run's per-sample values
+       (71.3 dB); 300 samples once outside CI
      - 30 samples run; 300 samples not run yet
    * - R5
      - Stability was planned for the integrating phase only. In the sampling

@@ -30,15 +30,31 @@ a mid-rail level is an lvt transmission gate, and the switches at VCMI are NMOS.
 
 ## Results
 
-Figures from `signoff run signoff/spidr.toml` on the schematic (transistor
-level, with junction areas and estimated wire loads), nominal devices unless a
-sample count is given. The modulator rows are from the whole circuit running in
+Figures from `signoff run signoff/spidr.toml` in CI on a clean clone, on the
+schematic (transistor level, with junction areas and estimated wire loads), with
+nominal devices unless a sample count is given. The supply rejection medians
+were read from that run's per-sample values, and the rows of `mod_sine` and
+`ota1_psrr` run at tt only. The modulator rows are from the whole circuit running in
 ngspice. The mean, settling time and SNDR are computed from the simulated
 waveforms by the code in `spidr/`.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-RESULTS_TABLE
+| DC input +0.25 FS, weighted-mean error (% FS) | at most 1 | 0.0099 | 0.0297 | 0.0099 | 0.0099 | `mod_dc` |
+| Analog supply power (mW) | at most 1.5, tt | 0.574 | 0.539 | 0.543 | 0.610 | `mod_dc` |
+| SNDR, -6 dBFS, 8 kHz band, 4096 cycles (dB) | at least 78, tt | 84.5 | | | | `mod_sine` |
+| Ideal loop, same stimulus (dB) | printed | 81.4 | | | | `mod_sine` |
+| OTA1 DC gain (dB) | at least 60 | 69.8 | 70.7 | 69.7 | 68.5 | `ota1_ac` |
+| Integrator 1 phase margin, worst of P1 and P2 (deg) | at least 60 | 83.0 | 90.5 | 86.4 | 81.3 | `ota1_ac` |
+| CMFB 1 phase margin, worst of P1 and P2 (deg) | at least 45 | 82.2 | 82.6 | 83.9 | 81.1 | `ota1_ac` |
+| Integrator 2 phase margin (deg) | at least 60 | 76.3 | 77.3 | 77.3 | 75.9 | `ota2_ac` |
+| CMFB 2 phase margin (deg) | at least 45 | 74.5 | 75.2 | 74.8 | 73.7 | `ota2_ac` |
+| Least Vds - Vdsat in the OTA1 signal path (mV) | printed | 81.9 | 69.7 | 93.3 | 87.2 | `ota1_ac` |
+| Integrator 1 settling to 0.1% of a full-scale step (ns) | at most 220 | 73.0 | 72.2 | 88.2 | 70.9 | `int1_step` |
+| OTA1 supply rejection, DC to 100 kHz, worst of 30 samples (dB) | at least 50, tt | 62.1 (median 71.3) | | | | `ota1_psrr` |
+| OTA1 supply rejection at 1 MHz, worst of 30 samples (dB) | at least 40 (stretch), tt | 48.3 (median 58.5) | | | | `ota1_psrr` |
+| OTA1 supply rejection at 2.051 MHz, worst of 30 samples (dB) | printed | 46.5 (median 56.3) | | | | `ota1_psrr` |
+| Bias start-up after a 10 us supply ramp (us) | at most 20 | 9.03 | 9.68 | 9.05 | 9.11 | `bias_start` |
 
 Rows not built yet (the behavioural model and its SNDR and agreement rows, the
 sinc3 decimator, the drawn first integrator) are listed with their reasons in
@@ -70,8 +86,8 @@ make modulator    # the modulator at typical: bitstream mean, power, then SNDR
 make test         # the measurement code against signals with known answers
 ```
 
-`make modulator` runs `mod_dc` (a few minutes) and `mod_sine` (4096 clock
-cycles, about 40 minutes on one core). `make bench BENCH=ota1_ac` runs one
+`make modulator` runs `mod_dc` (about 3 minutes) and `mod_sine` (4096 clock
+cycles, about 50 minutes on one core). `make bench BENCH=ota1_ac` runs one
 bench at typical, and `make signoff` runs the whole sign-off, which is what CI
 does through `.ci/run`.
 
