@@ -49,7 +49,7 @@ waveforms by the code in `spidr/`.
 | CMFB 1 phase margin, worst of P1 and P2 (deg) | at least 45 | 82.2 | 82.6 | 83.9 | 81.1 | `ota1_ac` |
 | Integrator 2 phase margin (deg) | at least 60 | 76.3 | 77.3 | 77.3 | 75.9 | `ota2_ac` |
 | CMFB 2 phase margin (deg) | at least 45 | 74.5 | 75.2 | 74.8 | 73.7 | `ota2_ac` |
-| Least Vds - Vdsat in the OTA1 signal path (mV) | printed | 81.9 | 69.7 | 93.3 | 87.2 | `ota1_ac` |
+| Least Vds - Vdsat over the OTA1 devices, integrating phase (mV) | printed | 81.9 | 69.7 | 93.3 | 87.2 | `ota1_ac` |
 | Integrator 1 settling to 0.1% of a full-scale step (ns) | at most 220 | 73.0 | 72.2 | 88.2 | 70.9 | `int1_step` |
 | OTA1 supply rejection, DC to 100 kHz, worst of 30 samples (dB) | at least 50, tt | 62.1 (median 71.3) | | | | `ota1_psrr` |
 | OTA1 supply rejection at 1 MHz, worst of 30 samples (dB) | at least 40 (stretch), tt | 48.3 (median 58.5) | | | | `ota1_psrr` |
