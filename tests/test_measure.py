@@ -11,6 +11,7 @@ from spidr.measure import (
     triangular_weights,
     weighted_mean,
 )
+from spidr.records import PERIOD, bitstream, read_columns
 
 
 # triangular-weighted mean
@@ -244,3 +245,32 @@ def test_sndr_rejects_signal_outside_band():
 def test_sndr_rejects_silent_record():
     with pytest.raises(ValueError):
         sndr(np.zeros(4096), 2, 16)
+
+
+# run records
+
+def test_read_columns_checks_the_count(tmp_path):
+    path = tmp_path / "bs.txt"
+    np.savetxt(path, np.c_[np.arange(5.0), np.ones(5)])
+    t, v = read_columns(path, 2)
+    assert list(t) == [0, 1, 2, 3, 4] and list(v) == [1] * 5
+    with pytest.raises(ValueError):
+        read_columns(path, 4)
+
+
+def test_read_columns_rejects_missing_and_garbled(tmp_path):
+    with pytest.raises(OSError):
+        read_columns(tmp_path / "absent.txt", 2)
+    path = tmp_path / "garbled.txt"
+    path.write_text("0 1.8\n1e-9 high\n")
+    with pytest.raises(ValueError):
+        read_columns(path, 2)
+
+
+def test_bitstream_reads_each_decision_in_its_p2():
+    # a decision that changes at the middle of each cycle: 1, 0, 1, 1
+    t = np.linspace(0, 5 * PERIOD, 5001)
+    levels = np.array([0, 1, 0, 1, 1, 0])
+    v = 1.8 * levels[np.clip(np.floor(t / PERIOD - 0.5).astype(int) + 1, 0, 5)]
+    assert list(bitstream(t, v, 0, 4, 1.8)) == [1, 0, 1, 1]
+    assert list(bitstream(t, v, 1, 3, 1.8)) == [0, 1, 1]

@@ -5,7 +5,6 @@ waveform is read up to the end of its P2, and the stretched one after it, so a
 circuit that has not settled by the end of the phase reads longer than the phase.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,8 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from spidr.measure import settling_time  # noqa: E402
+from spidr.records import PERIOD, corner_dvdd, run_record  # noqa: E402
 
-PERIOD = 1 / 2.048e6
 STEP_CYCLE = 8
 
 
@@ -28,12 +27,8 @@ def crossings(t, v, level, rising):
 
 
 def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    dvdd = float(os.environ["SIGNOFF_DVDD"])
-    data = np.loadtxt(run / "step.txt", ndmin=2)
-    if data.shape[1] != 4:
-        raise SystemExit("step.txt: expected time, p2, normal and stretched outputs")
-    t, p2, normal, stretched = data.T
+    dvdd = corner_dvdd()
+    t, p2, normal, stretched = run_record("step.txt", 4)
 
     # the integrating phase after the first sampling phase
     rises = crossings(t, p2, dvdd / 2, True)
