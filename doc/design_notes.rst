@@ -19,13 +19,41 @@ comparator note below). With the breakpoints that fixed it, ``mod_dc`` takes
 3 min 14 s at tt and ``mod_sine`` 52 min alone on one core, so its time limit
 is set to 90 minutes to leave room for a loaded machine.
 
-The whole of ``.ci/run`` on a clean clone, with an empty HOME, took 53 min
-10 s on the 8-core machine and ended in SIGNOFF OPEN, with every failed item on
-the open list. Its ``mod_sine`` run took 49 min 29 s and read 84.5 dB against
-81.4 dB for the ideal loop on the same stimulus, and its ``mod_dc`` run at tt
-took 3 min 26 s. The planted fault (the DAC gating of the second integrator
+The whole of ``.ci/run`` on a clean clone of commit 7ef5393, with an empty
+HOME, took 53 min 10 s on the 8-core machine and ended in SIGNOFF OPEN, with
+every failed item on the open list. Its ``mod_sine`` run took 49 min 29 s and
+read 84.5 dB against 81.4 dB for the ideal loop on the same stimulus, and its
+``mod_dc`` run at tt took 3 min 26 s. After the post scripts were moved onto
+one shared reader, ``CI=true bash .ci/run`` on a fresh clone of commit 0271c5e
+took 48 min 16 s, with ``mod_sine`` at 44 min 40 s and ``mod_dc`` at tt at
+3 min 13 s, and gave the same figures and verdict. The figures in the README
+come from that run. The planted fault (the DAC gating of the second integrator
 with Y and YB swapped) was caught by ``dc_mean``, which it moves to 6.2% FS at
 tt.
+
+Testbench faults
+----------------
+
+Supply rejection deck refused under mismatch
+   ``ota1_psrr`` first set ``.param mc_mm_switch=1`` itself, which signoff
+   refuses because only a row's sample count may turn on the statistical
+   models. The line was removed, and the row's 30 samples still run.
+
+Quantizer bench read the wrong edge
+   ``quant_tran`` counted SR latch edges from time zero and took an edge of
+   an earlier cycle. Each cycle's measurement now starts in its own cycle, and
+   every measured value is preset to a failing one, because a failed ngspice
+   measurement keeps its old value.
+
+Quantizer bench stop time
+   ngspice's ``tran`` command in a control block does not take a brace
+   expression, so the stop time is written as a number.
+
+Stretch row on the open list
+   The first open list held a row for ``sndr_stretch``. signoff's own code
+   prints a stretch row as a note and fails a pending row that covers
+   nothing, so that row was taken out before the CI run, and the stretch row
+   is named in the description of the model entry instead.
 
 Design benches outside CI
 -------------------------

@@ -30,7 +30,8 @@ a mid-rail level is an lvt transmission gate, and the switches at VCMI are NMOS.
 
 ## Results
 
-Figures from `signoff run signoff/spidr.toml` in CI on a clean clone, on the
+Figures from the `signoff run signoff/spidr.toml` of `CI=true bash .ci/run`
+on a fresh clone of commit 0271c5e (2026-12-23), on the
 schematic (transistor level, with junction areas and estimated wire loads), with
 nominal devices unless a sample count is given. The supply rejection medians
 were read from that run's per-sample values, and the rows of `mod_sine` and
