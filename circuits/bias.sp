@@ -63,17 +63,17 @@ xrcp vcpi VCP AVSS sky130_fd_pr__res_high_po w=0.69 l=106
 xrbn IBIAS VBN AVSS sky130_fd_pr__res_high_po w=0.69 l=106
 
 * decoupling, 0.5 pF units with the bottom plate on the rail
-xcbp1 AVDD VBP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcbp2 AVDD VBP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xccp1 AVDD VCP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xccp2 AVDD VCP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcbn1 AVSS VBN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcbn2 AVSS VBN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xccn1 AVSS VCN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcmi1 AVSS VCMI sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcmi2 AVSS VCMI sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcmi3 AVSS VCMI sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcmi4 AVSS VCMI sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcbp1 VBP AVDD sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcbp2 VBP AVDD sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccp1 VCP AVDD sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccp2 VCP AVDD sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcbn1 VBN AVSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcbn2 VBN AVSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccn1 VCN AVSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcmi1 VCMI AVSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcmi2 VCMI AVSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcmi3 VCMI AVSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcmi4 VCMI AVSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * wire loads
 cwbp VBP AVSS 30f

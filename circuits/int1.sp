@@ -1,3 +1,6 @@
+.include ota1.sp
+.include cmfb1.sp
+
 .subckt int1 inp inn outp outn vgp vgn vrefp vrefn vcm vcmi vbp vcp vcn vbn p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb avdd avss
 
 * amplifier and cmfb
@@ -15,26 +18,24 @@ xmdp2n sp dn vrefn avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd
 xmdp2p sp dnb vrefn avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tg pmos half
 
 * sampling cap, p side
-xcsp1 sp gp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF unit
-xcsp2 sp gp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcsp3 sp gp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcsp4 sp gp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-cwcsp sp avss 100f
+xcsp1 gp sp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF unit
+xcsp2 gp sp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcsp3 gp sp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcsp4 gp sp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * ota-side switches, p side
 xmcp gp p1 vcmi avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nmos alone at vcmi, opens before p1d
 xmvp gp p2 vgp avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nmos alone at vcmi
 
 * integrating cap, p side
-xcip1 outp vgp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ bottom plate on the output
-xcip2 outp vgp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcip3 outp vgp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcip4 outp vgp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcip5 outp vgp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcip6 outp vgp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcip7 outp vgp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcip8 outp vgp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-cwcip outp avss 200f
+xcip1 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ bottom plate on the output
+xcip2 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcip3 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcip4 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcip5 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcip6 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcip7 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcip8 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * reset, p side
 xmrp vgp rst vcmi avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nmos alone at vcmi
@@ -50,26 +51,24 @@ xmdn2n sn dn vrefp avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd
 xmdn2p sn dnb vrefp avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the p side
 
 * sampling cap, n side
-xcsn1 sn gn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcsn2 sn gn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcsn3 sn gn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcsn4 sn gn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-cwcsn sn avss 100f
+xcsn1 gn sn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcsn2 gn sn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcsn3 gn sn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcsn4 gn sn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * ota-side switches, n side
 xmcn gn p1 vcmi avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the p side
 xmvn gn p2 vgn avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the p side
 
 * integrating cap, n side
-xcin1 outn vgn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcin2 outn vgn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcin3 outn vgn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcin4 outn vgn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcin5 outn vgn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcin6 outn vgn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcin7 outn vgn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcin8 outn vgn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-cwcin outn avss 200f
+xcin1 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcin2 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcin3 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcin4 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcin5 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcin6 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcin7 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcin8 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * reset, n side
 xmrn vgn rst vcmi avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the p side
@@ -77,14 +76,4 @@ xmrn vgn rst vcmi avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=
 * output short in reset
 xmron outp rst outn avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tg at the output common mode
 xmrop outp rstb outn avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tg pmos half
-
-* wire loads
-cwvgp vgp avss 10f
-cwvgn vgn avss 10f
-cwgp gp avss 10f
-cwgn gn avss 10f
-cwspwire sp avss 20f
-cwsnwire sn avss 20f
-cwoutp outp avss 20f
-cwoutn outn avss 20f
 .ends int1

@@ -15,7 +15,7 @@ xmdp2n sp dn vrefn avss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 p
 xmdp2p sp dnb vrefn avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tg pmos half
 
 * sampling cap, p side
-xcsp1 sp gp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF unit
+xcsp1 gp sp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF unit
 cwcsp sp avss 25f
 
 * ota-side switches, p side
@@ -23,8 +23,8 @@ xmcp gp p1 vcmi avss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6
 xmvp gp p2 vgp avss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ nmos alone at vcmi
 
 * integrating cap, p side
-xcip1 outp vgp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ bottom plate on the output
-xcip2 outp vgp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcip1 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ bottom plate on the output
+xcip2 vgp outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 cwcip outp avss 50f
 
 * reset, p side
@@ -41,7 +41,7 @@ xmdn2n sn dn vrefp avss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 p
 xmdn2p sn dnb vrefp avdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the p side
 
 * sampling cap, n side
-xcsn1 sn gn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcsn1 gn sn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 cwcsn sn avss 25f
 
 * ota-side switches, n side
@@ -49,8 +49,8 @@ xmcn gn p1 vcmi avss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6
 xmvn gn p2 vgn avss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the p side
 
 * integrating cap, n side
-xcin1 outn vgn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcin2 outn vgn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcin1 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcin2 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 cwcin outn avss 50f
 
 * reset, n side

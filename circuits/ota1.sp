@@ -26,13 +26,4 @@ xm10 outn vcp loadn avdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58
 * pmos loads
 xm11 loadp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ 0.5 uA/um, 50 uA
 xm12 loadn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ matches xm11
-
-* wire loads
-cwtail tail avss 10f
-cwfoldp foldp avss 5f
-cwfoldn foldn avss 5f
-cwloadp loadp avss 5f
-cwloadn loadn avss 5f
-cwoutp outp avss 20f
-cwoutn outn avss 20f
 .ends ota1
