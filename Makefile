@@ -2,8 +2,9 @@ PYTHON ?= python3
 VENV := build/venv
 BIN := $(VENV)/bin
 CONFIG := signoff/spidr.toml
+JOBS ?= 4
 
-.PHONY: setup test modulator bench signoff clean
+.PHONY: setup test layout modulator bench crossings psrr300 signoff clean
 
 setup: $(VENV)/.installed
 
@@ -15,16 +16,35 @@ $(VENV)/.installed: requirements.txt
 test: setup
 	$(BIN)/python -m pytest -q tests
 
+# first integrator drawn from the PDK's device generators
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 < /dev/null
+	test -s $@
+
 # the modulator at typical: bitstream mean and power, then the spectrum
-modulator: setup
+modulator: setup layout
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim $(CONFIG) mod_dc --corner tt
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim $(CONFIG) mod_sine --corner tt
 
 # one bench at typical, e.g. make bench BENCH=ota1_ac
-bench: setup
+bench: setup layout
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim $(CONFIG) $(BENCH) --corner tt
 
-signoff: setup
+# each block's shortest bench at the crossed corners, outside CI
+CROSSINGS := ff_17_hot,ff_19_cold,ss_19_cold,sf_17_cold,fs_17_cold,ss_rc_low,ff_rc_high
+crossings: setup layout
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) benches/crossings.toml \
+		ota1_ac ota2_ac int1_step bias_start switch_ron clkgen_tran quant_tran mod_dc \
+		--corner $(CROSSINGS) --out build/crossings
+
+# first OTA supply rejection and offset over 300 mismatch samples, outside CI
+psrr300: setup layout
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) ota1_psrr --samples 300 --out build/psrr300
+
+signoff: setup layout
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff run $(CONFIG)
 
 clean:
