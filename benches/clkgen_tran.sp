@@ -2,7 +2,8 @@ clkgen_tran: two-phase clock generator with modulator line loads
 .option num_threads=1
 .param tclk=488.28125n
 
-vdvdd dvdd 0 {dvdd}
+* the digital supply follows avdd at every corner
+vdvdd dvdd 0 {vdd}
 
 * clock and reset, 50 ohm sources
 vclk clks 0 pulse(0 {dvdd} 2n 1n 1n {tclk/2-1n} {tclk})

@@ -1,16 +1,21 @@
-quant_tran: quantizer decisions at +1 mV and -1 mV, 0.9 V common mode
+quant_tran: quantizer decisions at +1 mV and -1 mV, strobed by the clock generator
 .option num_threads=1
 .param tclk=488.28125n
 .param vcm=0.9
 .param vin=1m
 
-vdvdd dvdd 0 {dvdd}
+* the digital supply follows avdd at every corner
+vdvdd dvdd 0 {vdd}
 
 .include ../circuits/quant.sp
 
-* strobe inside p1, 50 ohm source
-vpc pcs 0 pulse(0 {dvdd} 6n 1n 1n {tclk/2-6n} {tclk})
-rpc pcs pc 50
+* clock and reset, 50 ohm sources
+vclk clks 0 pulse(0 {dvdd} 2n 1n 1n {tclk/2-1n} {tclk})
+rclk clks clk 50
+vrstn rstns 0 pwl(0 0 {1.75*tclk} 0 {1.75*tclk+1n} {dvdd})
+rrstn rstns rstn 50
+
+xclkgen clk rstn y yb p1 p1b p1d p1db p2 p2b p2d p2db pc dp dpb dn dnb rst rstb dvdd 0 clkgen
 
 * input sign alternates every cycle and changes in mid p2
 vinp inps 0 pulse({vcm+vin/2} {vcm-vin/2} {tclk*0.75} 1n 1n {tclk-1n} {2*tclk})
@@ -20,71 +25,31 @@ rinn inns inn 50
 cinp inp 0 1p
 cinn inn 0 1p
 
-* reset for two cycles, released in p2, then asserted again while y is high
-vrstn rstns 0 pwl(0 0 {1.75*tclk} 0 {1.75*tclk+1n} {dvdd} {10.7*tclk} {dvdd} {10.7*tclk+1n} 0)
-rrstn rstns rstn 50
-
 xdut inp inn pc rstn y yb bs dvdd 0 quant
-cy y 0 20f
-cyb yb 0 20f
+
+* line loads of the modulator, y and yb with their routing
+cp1 p1 0 150f
+cp1b p1b 0 250f
+cp1d p1d 0 150f
+cp1db p1db 0 250f
+cp2 p2 0 150f
+cp2b p2b 0 250f
+cdp dp 0 150f
+cdpb dpb 0 250f
+cdn dn 0 150f
+cdnb dnb 0 250f
+crst rst 0 100f
+crstb rstb 0 100f
+cy y 0 25f
+cyb yb 0 25f
 cbs bs 0 20f
 
 .ic v(xdut.q)=0 v(xdut.qb)={dvdd}
 
 .control
-save pc y bs xdut.q dvdd
+save p1 pc p2d y xdut.q
 tran 50p 5.38u 0 50p
-let vh = 0.5*v(dvdd)[0]
-let vhi = 0.9*v(dvdd)[0]
-let vlo = 0.1*v(dvdd)[0]
-let tclk = 488.28125e-9
-
-* decision time and wrong decisions, cycles 2 to 9
-* each measure is preset to a failing value, because a failed meas keeps the old one
-let worst = 0
-let errors = 0
-let k = 2
-while k le 9
-  let npc = k + 1
-  let tk0 = k*tclk
-  let half = floor(k/2)
-  let d = 1e-6
-  let yk = -1
-  if k eq 2*half
-    meas tran d trig v(pc) val=$&vh rise=$&npc targ v(xdut.q) val=$&vhi td=$&tk0 rise=1
-    let want = 1
-  else
-    meas tran d trig v(pc) val=$&vh rise=$&npc targ v(xdut.q) val=$&vlo td=$&tk0 fall=1
-    let want = 0
-  end
-  if d gt worst
-    let worst = d
-  end
-  let tk = (k + 0.9)*tclk
-  meas tran yk find v(y) at=$&tk
-  let got = yk gt vh
-  if got ne want
-    let errors = errors + 1
-  end
-  let k = k + 1
-end
-let decision_ns = worst*1e9
-
-* y held low by rstn after a positive decision, in cycle 0 and cycle 10
-let reset_errors = 0
-let t0 = 0.9*tclk
-meas tran y0 find v(y) at=$&t0
-let t1 = 10.9*tclk
-meas tran y1 find v(y) at=$&t1
-if y0 gt vh
-  let reset_errors = reset_errors + 1
-end
-if y1 gt vh
-  let reset_errors = reset_errors + 1
-end
-
-echo "decision_ns = $&decision_ns"
-echo "errors = $&errors"
-echo "reset_errors = $&reset_errors"
+set wr_singlescale
+wrdata quant.txt v(p1) v(pc) v(p2d) v(y) v(xdut.q)
 .endc
 .end

@@ -48,6 +48,32 @@ def sample_logic(t, v, times, high, low=0.0, margin=0.2):
     return (level > 0.5).astype(int)
 
 
+def crossings(t, v, level, rising):
+    """Times at which v crosses level upwards (rising) or downwards, interpolated linearly."""
+    t = _as_finite(t, "time")
+    v = _as_finite(v, "voltage")
+    if t.size != v.size:
+        raise ValueError("time and voltage differ in length")
+    above = v > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def decision_errors(out2, bits, threshold=1e-3):
+    """Decisions (0/1) that disagree with the sign of the comparator input while |out2| > threshold."""
+    out2 = _as_finite(out2, "comparator input")
+    bits = np.asarray(bits)
+    if out2.size != bits.size or out2.size == 0:
+        raise ValueError("comparator inputs and decisions differ in count")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("decisions must be 0 or 1")
+    clear = np.abs(out2) > threshold
+    return int(np.count_nonzero(clear & ((out2 > 0) != (bits == 1))))
+
+
 def triangular_weights(count):
     """w[n] = min(n + 1, count - n)."""
     n = np.arange(count)

@@ -4,6 +4,8 @@ import pytest
 from spidr.ideal import coherent_sine, mod2
 from spidr.measure import (
     bits_to_levels,
+    crossings,
+    decision_errors,
     periodic_hann,
     sample_logic,
     settling_time,
@@ -274,3 +276,49 @@ def test_bitstream_reads_each_decision_in_its_p2():
     v = 1.8 * levels[np.clip(np.floor(t / PERIOD - 0.5).astype(int) + 1, 0, 5)]
     assert list(bitstream(t, v, 0, 4, 1.8)) == [1, 0, 1, 1]
     assert list(bitstream(t, v, 1, 3, 1.8)) == [0, 1, 1]
+
+
+# edge crossings
+
+def test_crossings_of_a_ramp():
+    t = np.linspace(0, 10e-9, 11)
+    v = np.linspace(0, 1.0, 11)
+    assert crossings(t, v, 0.45, True) == pytest.approx([4.5e-9])
+    assert crossings(t, v, 0.45, False).size == 0
+
+
+def test_crossings_tell_edges_apart():
+    t = np.arange(8) * 1e-9
+    v = np.array([0, 1, 1, 0, 0, 1, 0, 0.0])
+    assert crossings(t, v, 0.5, True) == pytest.approx([0.5e-9, 4.5e-9])
+    assert crossings(t, v, 0.5, False) == pytest.approx([2.5e-9, 5.5e-9])
+
+
+def test_crossings_reject_garbled_record():
+    with pytest.raises(ValueError):
+        crossings(np.arange(4.0), np.array([0, np.nan, 1, 1]), 0.5, True)
+    with pytest.raises(ValueError):
+        crossings(np.arange(4.0), np.arange(3.0), 0.5, True)
+
+
+# comparator decisions against their input
+
+def test_decision_errors_counts_wrong_signs():
+    out2 = np.array([5e-3, -5e-3, 5e-3, -5e-3, 2e-3])
+    bits = np.array([1, 0, 0, 1, 1])
+    assert decision_errors(out2, bits) == 2
+
+
+def test_decision_errors_ignore_small_inputs():
+    out2 = np.array([0.5e-3, -0.9e-3, 1.5e-3])
+    bits = np.array([0, 1, 0])
+    assert decision_errors(out2, bits) == 1
+
+
+def test_decision_errors_reject_mismatched_or_garbled():
+    with pytest.raises(ValueError):
+        decision_errors(np.array([1e-2, 1e-2]), np.array([1]))
+    with pytest.raises(ValueError):
+        decision_errors(np.array([1e-2]), np.array([0.5]))
+    with pytest.raises(ValueError):
+        decision_errors(np.array([np.nan]), np.array([1]))

@@ -11,19 +11,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from spidr.measure import settling_time  # noqa: E402
+from spidr.measure import crossings, settling_time  # noqa: E402
 from spidr.records import PERIOD, corner_dvdd, run_record  # noqa: E402
 
 STEP_CYCLE = 8
-
-
-def crossings(t, v, level, rising):
-    above = v > level
-    if rising:
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
 def main():
@@ -31,8 +22,10 @@ def main():
     t, p2, normal, stretched = run_record("step.txt", 4)
 
     # the integrating phase after the first sampling phase
+    # The phase ends where P2 starts to fall, because the P2 switches kick the outputs
+    # through their overlap capacitance before the gate reaches mid-rail.
     rises = crossings(t, p2, dvdd / 2, True)
-    falls = crossings(t, p2, dvdd / 2, False)
+    falls = crossings(t, p2, 0.9 * dvdd, False)
     rises = rises[rises > STEP_CYCLE * PERIOD]
     if rises.size == 0:
         raise SystemExit("no P2 edge after the first sampling phase")
