@@ -35,12 +35,12 @@ def network(n, k, cs_units, ci_units, tgn, tgp, sw, load_tg, load_sw):
         L.append(mos(f"xmd{side}2n{s}", top, f"p2{s}", vdn, "nfet_01v8_lvt", nw, nl))
         L.append(mos(f"xmd{side}2p{s}", top, f"p2b{s}", vdn, "pfet_01v8_lvt", pw, pl))
         for u in range(cs_units):
-            L.append(f"xcs{side}{u+1}{s} {top} {g} sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8")
+            L.append(f"xcs{side}{u+1}{s} {g} {top} sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8")
         L.append(f"cwcs{side}{s} {top} 0 {25*cs_units}f")
         L.append(mos(f"xmc{side}{s}", g, f"p1{s}", "vcmi", "nfet_01v8_lvt", sw[0], sw[1]))
         L.append(mos(f"xmv{side}{s}", g, f"p2{s}", vg, "nfet_01v8_lvt", sw[0], sw[1]))
         for u in range(ci_units):
-            L.append(f"xci{side}{u+1}{s} {out} {vg} sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8")
+            L.append(f"xci{side}{u+1}{s} {vg} {out} sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8")
         L.append(f"cwci{side}{s} {out} 0 {25*ci_units}f")
         L.append(mos(f"xmr{side}{s}", vg, f"rst{s}", "vcmi", "nfet_01v8_lvt", sw[0], sw[1]))
         wire = 10 if n == 1 else 5
@@ -52,7 +52,7 @@ def network(n, k, cs_units, ci_units, tgn, tgp, sw, load_tg, load_sw):
             lw, ll = load_tg
             L.append(mos(f"xml{side}n{s}", f"ls{side}{s}", f"p1{s}", out, "nfet_01v8_lvt", lw, ll))
             L.append(mos(f"xml{side}p{s}", f"ls{side}{s}", f"p1b{s}", out, "pfet_01v8_lvt", 2 * lw, 0.35))
-            L.append(f"xcl{side}{s} ls{side}{s} lg{side}{s} sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8")
+            L.append(f"xcl{side}{s} lg{side}{s} ls{side}{s} sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8")
             L.append(f"cwl{side}{s} ls{side}{s} 0 25f")
             L.append(mos(f"xmlc{side}{s}", f"lg{side}{s}", f"p1{s}", "vcmi", "nfet_01v8_lvt", load_sw[0], load_sw[1]))
             L.append(f"rlg{side}{s} lg{side}{s} 0 1g")
@@ -76,6 +76,32 @@ def network(n, k, cs_units, ci_units, tgn, tgp, sw, load_tg, load_sw):
     L.append(f".nodeset v(outp{s})=0.9 v(outn{s})=0.9 v(vctrlr{s})=0.7 v(repp{s})=0.9 v(repn{s})=0.9")
     L.append("")
     return L
+
+def gain_copy():
+    """int1 itself in the integrating phase with static gates, for the DC gain of ota1."""
+    L = ["* gain of ota1 read on int1 itself, integrating phase, y low, gates static",
+         "* The virtual grounds and vctrl return to ideal servos through 1 TH, so they hold the dc point",
+         "* (a mismatched ota would otherwise rail) and are open for ac. The signal enters through the dac.",
+         "vgrefp grefp 0 dc 1.2 ac 0.5",
+         "vgrefn grefn 0 dc 0.6 ac 0.5 180",
+         "rgrefp grefp grefpr 50",
+         "rgrefn grefn grefnr 50",
+         "xint inp inn goutp goutn gvgp gvgn grefpr grefnr vcm vcmi vbp vcp vcn vbn",
+         "+ p1_2 p1b_2 0 dvdd p2_2 p2b_2 0 dvdd dvdd 0 rst_2 rstb_2 avdd 0 int1"]
+    for side, out in (("p", "goutp"), ("n", "goutn")):
+        L.append(mos(f"xmg{side}n", f"gls{side}", "0", out, "nfet_01v8_lvt", 3, 0.15))
+        L.append(mos(f"xmg{side}p", f"gls{side}", "dvdd", out, "pfet_01v8_lvt", 6, 0.35))
+        L.append(f"rgls{side} gls{side} vcm 1g")
+    L += ["bgholdp gholdp 0 v = v(vcmi) + 0.05*tanh(10*(v(goutp)-v(goutn)))",
+          "bgholdn gholdn 0 v = v(vcmi) - 0.05*tanh(10*(v(goutp)-v(goutn)))",
+          "lgholdp gvgp gholdp 1t",
+          "lgholdn gvgn gholdn 1t",
+          "bgserv gserv 0 v = v(vbn) + 0.4*tanh(25*((v(goutp)+v(goutn))/2 - v(vcm)))",
+          "lgserv xint.vctrl gserv 1t",
+          ".nodeset v(goutp)=0.9 v(goutn)=0.9 v(xint.vctrl)=0.7",
+          ""]
+    return L
+
 
 def loopgain(kind, k):
     s = f"_{k}"
@@ -106,6 +132,9 @@ def deck(n, *sizes):
     L.append("* more newton steps before gmin stepping, which loses the bias start-up at ss_cold")
     L.append(".option itl1=500")
     L.append("")
+    L.append(".include ../circuits/bias.sp")
+    L.append(f".include ../circuits/int{n}.sp")
+    L.append("")
     L.append("* supplies and references")
     L.append("vavdd avdd 0 {vdd}")
     L.append("vdvdd dvdd 0 {dvdd}")
@@ -135,6 +164,8 @@ def deck(n, *sizes):
     L.append("")
     for k in (1, 2, 3):
         L += network(n, k, *sizes)
+    if n == 1:
+        L += gain_copy()
     L.append(".control")
     L.append("op")
     L.append("let headroom = 10")
@@ -156,7 +187,12 @@ def deck(n, *sizes):
     L.append("")
     L.append("* differential")
     L.append("ac dec 20 1 10g")
-    L.append("let gain_db = db((v(outp_2)-v(outn_2))/(v(ainp_2)-v(ainn_2)))[0]")
+    if n == 1:
+        L.append("let gain_db = db((v(goutp)-v(goutn))/(v(gvgp)-v(gvgn)))[0]")
+        L.append("let gain_copy_db = db((v(outp_2)-v(outn_2))/(v(ainp_2)-v(ainn_2)))[0]")
+        L.append("print gain_copy_db")
+    else:
+        L.append("let gain_db = db((v(outp_2)-v(outn_2))/(v(ainp_2)-v(ainn_2)))[0]")
     for k in (1, 2, 3):
         L += loopgain("dm", k)
     L.append("let ugf_mhz = fu_dm_2/1e6")
@@ -169,6 +205,9 @@ def deck(n, *sizes):
     L.append("alter vinjp acmag = 0")
     L.append("alter vinjn acmag = 0")
     L.append("alter vinjc acmag = 1")
+    if n == 1:
+        L.append("alter vgrefp acmag = 0")
+        L.append("alter vgrefn acmag = 0")
     L.append("ac dec 20 1 10g")
     for k in (1, 2, 3):
         L += loopgain("cm", k)

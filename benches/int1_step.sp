@@ -5,6 +5,8 @@ int1_step: first integrator settling to a full-scale step, normal and stretched 
 .param cycles = 8
 .param tcut = {cycles*period + 0.75*period}
 
+.include ../circuits/bias.sp
+.include ../circuits/clkgen.sp
 .include ../circuits/int1.sp
 .include ../circuits/int2.sp
 .include ../circuits/quant.sp

@@ -16,6 +16,7 @@ rvrefn vrefnsrc vrefn 50
 rinp vcm inp 1k
 rinn vcm inn 1k
 
+.include ../circuits/bias.sp
 .include ../circuits/int1.sp
 
 * integrating phase, y low
@@ -62,7 +63,9 @@ op
 let outdiff_mv = 1000*(v(outp)-v(outn))
 let outcm_v = (v(outp)+v(outn))/2
 let vctrl_v = v(xint.vctrl)
-print outdiff_mv outcm_v vctrl_v
+* input-referred offset, the differential virtual-ground voltage that the servo needs
+let offset_mv = 1000*(v(vgn)-v(vgp))
+print outdiff_mv outcm_v vctrl_v offset_mv
 
 * signal through the dac references
 alter vvrefp acmag = 0.5

@@ -1,3 +1,6 @@
+.include ota2.sp
+.include cmfb2.sp
+
 .subckt int2 inp inn outp outn vgp vgn vrefp vrefn vcm vcmi vbp vcp vcn vbn p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb avdd avss
 
 * amplifier and cmfb
