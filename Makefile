@@ -24,6 +24,10 @@ build/layout/int1.gds: layout/int1.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 < /dev/null
 	test -s $@
 
+# layout picture for the documents, made from the built GDS
+doc/img/int1_layout.png: build/layout/int1.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
 # the modulator at typical: bitstream mean and power, then the spectrum
 modulator: setup layout
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim $(CONFIG) mod_dc --corner tt

@@ -1,10 +1,14 @@
 mod_dc: modulator at +0.25 FS DC, bitstream and analog supply power
 .option num_threads=1
+.option klu
+.option reltol=3e-4
 .param period = 488.28125n
 .param vin = 0.15
 .param trelease = 2u
 .param tstop = {269*period + 10n}
 
+.include ../circuits/bias.sp
+.include ../circuits/clkgen.sp
 .include ../circuits/int1.sp
 .include ../circuits/int2.sp
 .include ../circuits/quant.sp
@@ -35,19 +39,25 @@ rclk clk_s clk 50
 vrstn rstn_s 0 pwl(0 0 {trelease} 0 {trelease + 1n} {dvdd})
 rrstn rstn_s rstn 50
 
-* time-step breakpoints around the comparator strobe
-* Without them the step control crosses the StrongARM regeneration in 0.1 to 0.2 ns steps,
-* and about 8% of the decisions on inputs up to 40 mV came out wrong at reltol 1e-3.
-vbrk0 brk0 0 pulse(0 1 3n 0.2n 0.2n 1n {period})
+* time-step breakpoints across the comparator strobe, 13 to 25 ns into P1
+* The step control can cross the StrongARM regeneration in one step and lose the input's sign,
+* even for inputs of 300 mV, so every strobe over the corners falls on a dense run of breakpoints.
+vbrk0 brk0 0 pulse(0 1 13n 0.2n 0.2n 1n {period})
 rbrk0 brk0 0 1meg
-vbrk1 brk1 0 pulse(0 1 4.5n 0.2n 0.2n 1n {period})
+vbrk1 brk1 0 pulse(0 1 14.5n 0.2n 0.2n 1n {period})
 rbrk1 brk1 0 1meg
-vbrk2 brk2 0 pulse(0 1 6n 0.2n 0.2n 1n {period})
+vbrk2 brk2 0 pulse(0 1 16n 0.2n 0.2n 1n {period})
 rbrk2 brk2 0 1meg
-vbrk3 brk3 0 pulse(0 1 7.5n 0.2n 0.2n 1n {period})
+vbrk3 brk3 0 pulse(0 1 17.5n 0.2n 0.2n 1n {period})
 rbrk3 brk3 0 1meg
-vbrk4 brk4 0 pulse(0 1 9n 0.2n 0.2n 1n {period})
+vbrk4 brk4 0 pulse(0 1 19n 0.2n 0.2n 1n {period})
 rbrk4 brk4 0 1meg
+vbrk5 brk5 0 pulse(0 1 20.5n 0.2n 0.2n 1n {period})
+rbrk5 brk5 0 1meg
+vbrk6 brk6 0 pulse(0 1 22n 0.2n 0.2n 1n {period})
+rbrk6 brk6 0 1meg
+vbrk7 brk7 0 pulse(0 1 23.5n 0.2n 0.2n 1n {period})
+rbrk7 brk7 0 1meg
 
 xdut inp inn vrefp vrefn vcm ibias clk rstn bs avdd 0 dvdd 0 spidr
 
@@ -56,7 +66,7 @@ cbs bs 0 20f
 xloadn bsb bs 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xloadp bsb bs dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.save v(bs) v(avdd) i(vavdd)
+.save v(bs) v(avdd) i(vavdd) v(xdut.out2p) v(xdut.out2n) v(xdut.pc)
 .tran 20n {tstop}
 
 .control
@@ -71,8 +81,8 @@ meas tran pavdd avg pw from=$&t0 to=$&t1
 let avdd_mw = pavdd*1e3
 echo "avdd_mw = $&avdd_mw"
 
-* bitstream for the weighted mean
+* bitstream, comparator input and strobe
 set wr_singlescale
-wrdata bs.txt v(bs)
+wrdata mod.txt v(bs) v(xdut.out2p)-v(xdut.out2n) v(xdut.pc)
 .endc
 .end

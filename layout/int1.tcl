@@ -171,7 +171,9 @@ proc draw_ota {} {
                 apply $rect m2 0 $b0 [expr {$right + 0.5}] $b1
                 dict set pins $net [list 0 $b0 1.0 $b1]
             } else {
-                apply $rect m2 [expr {$left - 0.5}] $b0 $width $b1
+                # inputs run left past the outp trunk too, so each crosses both output trunks
+                set start [expr {$row eq "pair" ? 1.0 : $left - 0.5}]
+                apply $rect m2 $start $b0 $width $b1
                 dict set pins $net [list [expr {$width - 1.0}] $b0 $width $b1]
             }
             foreach s [dict get $strips $row] {
@@ -333,31 +335,32 @@ proc draw_sw {} {
         }
     }}
 
-    # upper and lower names, type, w, l, centre, left and right terminals, well tie
+    # upper and lower names, type, w, l, centre, left and right terminals, ring tie
     # A terminal gives the lane its stub ends on, the stub height, how it lands and the
     # track height, then the lane of the lower copy where that differs. A strap terminal
     # stops on a met2 strap, a stack climbs to its met3 track, and a jog runs up the lane.
     set devices {
-        xm11   xm12   n 2  0.15 17.6 2.6  {15.8 3.2 jog 0}        {19.4 2.2 stack 2.2}    {}
-        xm7    xm9    n 2  0.15 17.6 6.7  {15.8 6.2 stack 6.2}    {19.4 7.2 stack 7.2}    {}
+        xm11   xm12   n 2  0.15 17.6 2.6  {15.8 3.2 jog 0}        {19.4 2.2 stack 2.2}    {16.5 1.8}
+        xm7    xm9    n 2  0.15 17.6 6.7  {15.8 6.2 stack 6.2}    {19.4 7.2 stack 7.2}    {16.5 7.6}
         xm8    xm10   p 4  0.35 21.2 6.7  {19.4 6.2 stack 6.2}    {24.0 7.2 stack 7.2}    {23.0 5.2}
-        xm5    xm6    n 2  0.15 25.8 2.6  {24.0 2.2 stack 2.2}    {27.6 3.2 strap 0}      {}
-        xm1    xm3    n 2  0.15 25.8 6.7  {24.0 7.2 stack 7.2}    {28.6 6.2 strap 0}      {}
+        xm5    xm6    n 2  0.15 25.8 2.6  {24.0 2.2 stack 2.2}    {27.6 3.2 strap 0}      {24.7 3.6}
+        xm1    xm3    n 2  0.15 25.8 6.7  {24.0 7.2 stack 7.2}    {28.6 6.2 strap 0}      {24.7 5.8}
         xm2    xm4    p 4  0.35 30.4 6.7  {28.6 6.2 strap 0}      {33.2 7.2 stack 7.2}    {32.2 5.2}
-        xmrp   xmrn   n 10 0.15 45.4 6.05 {43.6 1.2 stack 1.2}    {47.2 5.2 strap 0}      {}
-        xmcp   xmcn   n 10 0.15 49.0 6.05 {47.2 5.2 strap 0}      {50.8 9.2 stack 9.2}    {}
-        xmvp   xmvn   n 10 0.15 52.6 6.05 {50.8 9.2 stack 9.2}    {54.4 1.2 stack 1.2}    {}
-        xmipn  xminn  n 10 0.15 65.6 6.05 {63.8 10.2 stack 10.2}  {67.4 5.2 strap 0}      {}
+        xmrp   xmrn   n 10 0.15 45.4 6.05 {43.6 1.2 stack 1.2}    {47.2 5.2 strap 0}      {44.3 6.0}
+        xmcp   xmcn   n 10 0.15 49.0 6.05 {47.2 5.2 strap 0}      {50.8 9.2 stack 9.2}    {47.9 8.0}
+        xmvp   xmvn   n 10 0.15 52.6 6.05 {50.8 9.2 stack 9.2}    {54.4 1.2 stack 1.2}    {51.5 6.0}
+        xmipn  xminn  n 10 0.15 65.6 6.05 {63.8 10.2 stack 10.2}  {67.4 5.2 strap 0}      {64.5 6.0}
         xmipp  xminp  p 20 0.35 69.2 11.75 {67.4 5.2 strap 0}      {72.0 10.2 stack 10.2}  {71.0 3.0}
-        xmdp1n xmdn1n n 10 0.15 73.8 6.05 {72.0 10.2 stack 10.2}  {75.6 5.2 strap 0 76.6} {}
+        xmdp1n xmdn1n n 10 0.15 73.8 6.05 {72.0 10.2 stack 10.2}  {75.6 5.2 strap 0 76.6} {72.7 6.0}
         xmdp1p xmdn1p p 20 0.35 78.4 11.75 {75.6 5.2 strap 0 76.6} {81.2 10.2 stack 10.2}  {80.2 3.0}
-        xmdp2n xmdn2n n 10 0.15 83.0 6.05 {81.2 10.2 stack 10.2}  {84.8 5.2 strap 0 85.8} {}
+        xmdp2n xmdn2n n 10 0.15 83.0 6.05 {81.2 10.2 stack 10.2}  {84.8 5.2 strap 0 85.8} {81.9 6.0}
         xmdp2p xmdn2p p 20 0.35 87.6 11.75 {84.8 5.2 strap 0 85.8} {90.4 10.2 stack 10.2}  {89.4 3.0}
-        xmron  {}     n 10 0.15 56.2 0    {54.4 4.6 jog 6.2}      {58.0 -4.6 jog -6.2}    {}
+        xmron  {}     n 10 0.15 56.2 0    {54.4 4.6 jog 6.2}      {58.0 -4.6 jog -6.2}    {55.1 2.0}
         xmrop  {}     p 20 0.35 59.9 0    {58.0 6.2 stack 6.2}    {61.8 -6.2 stack -6.2}  {62.8 3.0}
     }
 
     set gate_bottom [dict create]
+    set avss_top [dict create]
     foreach {upper lower type w l x y left right tie} $devices {
         set copies [list $upper 1]
         if {$lower ne ""} { lappend copies $lower -1 }
@@ -411,10 +414,10 @@ proc draw_sw {} {
                 }
             }
 
-            # n-well tie to an avdd strap
+            # ring tie to an avdd or avss strap
             if {$tie ne ""} {
                 lassign $tie lane level
-                set ring [expr {$lane > $x ? $x + 0.89 : $x - 0.89}]
+                set ring [expr {$lane > $x ? $x + $edge : $x - $edge}]
                 set inside [expr {$lane > $x ? $ring - 0.145 : $ring + 0.145}]
                 set ties [list [expr {$side * $level}]]
                 if {$lower eq ""} { lappend ties [expr {-$level}] }
@@ -424,8 +427,20 @@ proc draw_sw {} {
                     apply $rect m1 $inside [expr {$level - 0.15}] $lane [expr {$level + 0.15}]
                     apply $via via1 $lane $level
                 }
+                if {$type eq "n"} {
+                    set high [lindex $tie 1]
+                    if {![dict exists $avss_top $lane] || [dict get $avss_top $lane] < $high} {
+                        dict set avss_top $lane $high
+                    }
+                }
             }
         }
+    }
+
+    # avss straps from the bottom rail
+    dict for {x high} $avss_top {
+        apply $rect m2 [expr {$x - 0.2}] [expr {0.7 - $top}] [expr {$x + 0.2}] $high
+        apply $via via1 $x [expr {1.0 - $top}]
     }
 
     # clock straps

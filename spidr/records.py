@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spidr.measure import sample_logic
+from spidr.measure import crossings, decision_errors, sample_logic
 
 PERIOD = 1 / 2.048e6
 
@@ -35,3 +35,25 @@ def bitstream(t, v, first_cycle, count, high):
     """
     cycles = np.arange(first_cycle, first_cycle + count)
     return sample_logic(t, v, (cycles + 0.75) * PERIOD, high=high)
+
+
+def modulator_record(name="mod.txt"):
+    """Time, bitstream, comparator input and strobe that a modulator deck wrote."""
+    return run_record(name, 4)
+
+
+def strobe_errors(t, bs, out2, pc, first_cycle, count, high):
+    """Decisions of count cycles that disagree with the sign of OUT2 at their strobe.
+
+    The strobe of cycle k rises early in its P1, and its decision shows on BS in the same cycle.
+    """
+    rises = crossings(t, pc, high / 2, True)
+    cycles = np.arange(first_cycle, first_cycle + count)
+    index = np.searchsorted(rises, cycles * PERIOD)
+    if index.size and index[-1] >= rises.size:
+        raise ValueError("the record has fewer strobes than cycles")
+    strobes = rises[index]
+    if np.any(strobes >= (cycles + 0.5) * PERIOD):
+        raise ValueError("a cycle has no strobe in its sampling phase")
+    out2_at_strobe = np.interp(strobes, t, out2)
+    return decision_errors(out2_at_strobe, bitstream(t, bs, first_cycle, count, high))

@@ -8,9 +8,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from spidr.ideal import mod2  # noqa: E402
 from spidr.measure import bits_to_levels, sndr  # noqa: E402
-from spidr.records import bitstream, corner_dvdd, run_record  # noqa: E402
+from spidr.records import bitstream, corner_dvdd, modulator_record, strobe_errors  # noqa: E402
 
 FIRST_RUN = 4
+FIRST_DECISION = 5
 FIRST_COUNTED = 69
 COUNT = 4096
 TONE_BIN = 2
@@ -19,8 +20,10 @@ AMPLITUDE = 0.5
 
 
 def main():
-    t, v = run_record("bs.txt", 2)
-    levels = bits_to_levels(bitstream(t, v, FIRST_COUNTED, COUNT, corner_dvdd()))
+    dvdd = corner_dvdd()
+    t, bs, out2, pc = modulator_record()
+    levels = bits_to_levels(bitstream(t, bs, FIRST_COUNTED, COUNT, dvdd))
+    errors = strobe_errors(t, bs, out2, pc, FIRST_DECISION, FIRST_COUNTED + COUNT - FIRST_DECISION, dvdd)
 
     # the ideal loop sees the same tone at the end of each sampling phase
     every = np.arange(FIRST_RUN, FIRST_COUNTED + COUNT)
@@ -30,6 +33,7 @@ def main():
     print(f"sndr_db = {sndr(levels, TONE_BIN, BAND_BIN):.2f}")
     print(f"ideal_sndr_db = {sndr(ideal, TONE_BIN, BAND_BIN):.2f}")
     print(f"bitstream_mean = {np.mean(levels):.5f}")
+    print(f"decision_errors = {errors}")
 
 
 if __name__ == "__main__":
