@@ -1,9 +1,10 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first cut of the modulator
-was built, with its cause and the fix, and the run times that set the length
-of CI. Figures come from the schematic (transistor level) unless stated.
+These notes keep each design failure met while the modulator was built and
+its first integrator drawn, with its cause and the fix, and the run times that
+set the length of CI. Each figure names the run that made it and says whether
+int1 was the schematic or the extracted layout.
 
 Run times
 ---------
@@ -193,3 +194,183 @@ Comparator decisions wrong in the simulation
 Clock generator operating point
    Dynamic gmin stepping fails at every corner and true gmin stepping then
    converges. CLK is low at time zero, so the starting state is fixed.
+
+Drawn first integrator
+----------------------
+
+int1 is drawn by ``layout/int1.tcl`` (``make layout``) as one cell with three
+subcells: the OTA, the CMFB with every switch, and the 48-unit capacitor
+array (24 active units in four rows of six, ringed by 24 dummies tied to
+AVSS). The blocks share one horizontal mid-line with the P side above it.
+The input pair and its dummies sit in an n-well of their own tied to the
+tail node, and the tail devices sit in the AVDD well with the loads and
+cascodes. Every NMOS and PMOS guard ring of the switch block is tied by metal.
+``signoff run signoff/int1.toml --only drc,lvs,pex`` passed on the committed
+script: zero KLayout and Magic DRC errors and an LVS match, 42,747 um2.
+``doc/img/int1_layout.png`` is made from the built GDS by ``layout/png.py``.
+
+Capacitance on the virtual grounds (R12)
+   With the top plates on the virtual grounds, the extracted int1
+   (``signoff extract signoff/int1.toml int1``) puts 16.9 fF from VGP to
+   AVSS, 12.3 fF to GP and 8.1 fF to VGN, against the 10 fF that the
+   schematic carried as a wire load. The met4 straps over the bottom plates
+   add 198.6 fF between VGP and OUTP and 111 fF between GP and SP, about 5%
+   on Cint1 and on Cs1 alike, so the ratio Cs1/Cint1 moves by 0.6%. The
+   bottom plates carry 49 fF (SP) and 59 fF (OUTP) to AVSS.
+
+Extracted transistor count
+   The extracted int1 holds 164 transistors against 46 in the schematic,
+   because every finger and dummy of the OTA is a device of its own. This
+   alone made ``mod_dc`` about 1.4 times slower per cycle.
+
+Sign-off labels of the extracted runs
+   In ``signoff/spidr.toml`` (kind models) the rows that hold int1 are
+   printed as "met on the schematic" and ``values.csv`` names the netlist
+   "schematic", although each run folder's ``cells.spice`` holds the
+   extracted int1 (its nets carry Magic's names such as ``xota_foldp``) and
+   the figures differ from a ``--schematic`` run (OTA1 gain 68.48 dB against
+   69.80 dB at tt). ``signoff/int1.toml`` (kind analog) prints the same
+   figures as extracted.
+
+Settling read across the P2 kick
+   With int1's wire loads gone, ``int1_step`` read 239.6 ns at tt, the whole
+   phase. The P2 switches kick the outputs by about 9 mV through their
+   overlap capacitance before the gate reaches mid-rail, and the end of the
+   phase was taken at mid-rail. The phase now ends where P2 starts to fall
+   (90% of DVDD), and the same run reads 66.3 ns.
+
+Comparator strobe and DFF clock (R13)
+-------------------------------------
+
+The strobe now rises after a rising-edge delay of four slow stages in the
+clock generator, and the DFF is clocked by a second such delay in the
+quantizer, so Y changes early in P1. ``quant_tran`` (clock generator and
+quantizer together, ``signoff sim``) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Strobe after P1 (ns)
+     - Decision at 1 mV (ns)
+     - Y ahead of P2D (ns)
+   * - tt
+     - 12.5
+     - 0.56
+     - 221.5
+   * - ss_cold
+     - 14.4
+     - 0.88
+     - 217.9
+   * - ff_hot
+     - 11.2
+     - 0.44
+     - 223.7
+
+``quant_tran`` and ``clkgen_tran`` now carry rows, and signoff refused them
+because neither deck used ``{vdd}``. DVDD follows AVDD at every corner, so
+both decks take their supply from ``{vdd}``.
+
+Decision errors in the transient solver (R15, R20)
+--------------------------------------------------
+
+``mod_dc`` counts the decisions that disagree with the sign of OUT2 at the
+strobe while abs(OUT2) exceeds 1 mV. The new strobe was first run on a
+180-cycle copy of ``mod_sine`` (decisions of cycles 5 to 174) with KLU and no
+breakpoints, on the schematic int1. The attempts, each at tt, ss_cold and
+ff_hot unless stated, with the run time under a loaded machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Wrong decisions (tt, ss_cold, ff_hot)
+     - Time (s)
+   * - KLU, no breakpoints
+     - 34, 14, 33
+     - 95
+   * - eight breakpoint pulses from 13 to 25 ns after the clock edge
+     - 4, (not run), 10
+     - 137
+   * - 21 breakpoint pulses every 0.5 ns from 13 to 23 ns
+     - 0, (not run), 4
+     - 190
+   * - reltol 3e-4, no breakpoints
+     - 4, 3, 3
+     - 200
+   * - reltol 1e-4, no breakpoints
+     - 0, (not run), 0
+     - 290
+   * - trtol 1 with the eight pulses
+     - 0, (not run), 0
+     - 290
+   * - slower comparator (tail 1.5/0.5, 25 fF on each latch node), Gear
+     - 2, 1, 4
+     - 200
+   * - the same comparator with the eight pulses
+     - 1, 8, 0
+     - 150
+   * - earlier strobe, 0.2 ns after P1, with the five earlier pulses (extracted int1)
+     - 0, 4, 0
+     - 180
+   * - strobe 5 ns after P1 with eight pulses (extracted int1)
+     - 12, 2, 0
+     - 215
+   * - reltol 3e-4 with the eight pulses
+     - 0, 0, 0
+     - 250
+
+Without breakpoints the solver crossed the strobe edge and the whole latch
+regeneration in one step of about 2 ns, and the Newton solution then fell on
+either latch state, so even inputs of 300 mV were decided wrongly. With the
+pulses the remaining errors were on inputs below about 20 mV. Only reltol
+3e-4 together with the eight pulses gave no error at all three corners, and
+both modulator decks now carry it. ``mod_dc`` then reads no decision error
+at tt with the extracted int1 and took 495 s (1.84 s a cycle, on a loaded
+machine), against 201 s and 53 wrong decisions without the two settings.
+
+``mod_sine`` at or below 25 minutes
+   Not reached. The three attempts that bear on its time are the KLU deck
+   without breakpoints (0.53 s a cycle on the schematic int1, 0.75 s on the
+   extracted one, but up to 20% wrong decisions), the breakpoint pulses
+   alone (0.76 s a cycle on the schematic, wrong decisions remain), and
+   reltol 3e-4 with the pulses (no wrong decision, 1.84 s a cycle on the
+   extracted int1). At that rate the 4165 cycles of ``mod_sine`` take about
+   2 h on one core, past CI's limit, so ``mod_sine`` is run by ``make
+   modulator`` and not by ``signoff run``, and ``sndr_transistor`` stands in
+   ``signoff/pending``. Its last figure is 84.5 dB, from the CI run of commit
+   0271c5e on the schematic int1 with the earlier strobe.
+
+Supply rejection and offset over 300 samples
+--------------------------------------------
+
+``make psrr300`` ran ``ota1_psrr`` once at tt with 300 mismatch samples on
+the extracted int1 (``build/psrr300``). Every sample met 50 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Median
+     - Standard deviation
+   * - Rejection, DC to 100 kHz (dB)
+     - 56.1
+     - 69.3
+     - 5.7
+   * - Rejection at 1 MHz (dB)
+     - 41.8
+     - 57.3
+     - 8.4
+   * - Rejection at 2.051 MHz (dB)
+     - 40.6
+     - 55.7
+     - 6.5
+   * - OTA1 input-referred offset (mV)
+     - 10.3 (magnitude)
+     - mean 0.04
+     - 3.3
+
+The worst sample at 2.051 MHz lies below the 46 dB that the plan targets
+for the model's supply tone. That target is not a limit, and the model will
+take its rejection from its own stated imbalance.

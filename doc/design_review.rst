@@ -3,7 +3,8 @@ Design review
 
 The plan of the modulator was reviewed before design work by reading and hand
 calculation, and two findings were checked with one DC run each on the kit's
-models. A second review of the plan and the specification added finding R11.
+models. A second review of the plan and the specification added finding R11,
+and a review of the first landing added R12 to R21.
 The table keeps each finding with its failing case, its severity, the fix taken
 and the test or run that covers it. "Run" means that the test or bench exists
 and runs in CI; "not built yet" means that the part it needs is still on the
@@ -59,10 +60,10 @@ open list in ``signoff/pending``.
        the median, so a 60 dB median gives about 49 dB.
      - Blocks ``ota1_psrr``
      - Design target of 56 dB at the worst sample.
-     - ``ota1_psrr`` with 30 samples in CI, whose worst sample (62.1 dB at
-       tt) stands beside the median of the same run's per-sample values
-       (71.3 dB); 300 samples once outside CI
-     - 30 samples run; 300 samples not run yet
+     - ``ota1_psrr`` with 30 samples in CI; ``make psrr300`` with 300
+       samples once outside CI (worst 56.1 dB, median 69.3 dB on the
+       extracted int1, recorded in the design notes)
+     - Run
    * - R5
      - Stability was planned for the integrating phase only. In the sampling
        phase the feedback factor is 0.90 against 0.62 and the load is
@@ -122,8 +123,94 @@ open list in ``signoff/pending``.
      - The drawn first integrator gets its own configuration of kind analog
        holding ``int1_settle``, ``ota1_psrr``, ``ota1_psrr_1mhz`` and
        ``dc_mean`` with the same limits, corners and samples.
-     - The rule stands in the description of the open layout item
-     - Not built yet (layout)
+     - ``signoff run signoff/int1.toml`` judges the five rows on the
+       extracted int1 after DRC and LVS
+     - Run
+   * - R12
+     - Every MIM of int1, int2, the CMFBs and the bias block had its met3
+       bottom plate, with its substrate parasitic, on the virtual ground or
+       control node, and a drawn array that followed the plan would have
+       failed LVS against the netlists.
+     - Costs margin after extraction, hurts rejection
+     - The bottom plate is on the driven node and the top plate on the
+       virtual ground or control node in every block.
+     - Extracted virtual-ground capacitance beside the schematic's estimate
+       (design notes); LVS of int1
+     - Run
+   * - R13
+     - The DFF updated Y 4.7 ns before P2D opened the DAC gates, and the
+       strobe fired while the P1 switches kicked OUT2.
+     - Race on the DAC path
+     - The strobe rises about 12 ns after P1 and the DFF takes the decision
+       about 10 ns later, so Y settles more than 200 ns ahead of P2D.
+     - ``quant_tran`` row ``y_ahead`` (at least 100 ns) at every corner
+     - Run
+   * - R14
+     - ``switch_ron``, ``clkgen_tran`` and ``quant_tran`` carried no row, so
+       CI never ran them.
+     - A broken switch or clock edge would pass CI
+     - Project rows on the worst gate Ron, the non-overlap gap, the lags,
+       the DAC gating, Y ahead of P2D, the decision time and wrong decisions.
+     - Those rows in ``signoff run`` at every corner
+     - Run
+   * - R15
+     - CI took 48 minutes, 45 of them in ``mod_sine``, and without
+       breakpoints about 6% of the decisions came out wrong in simulation.
+     - CI aim missed
+     - KLU in the transient decks, decision errors counted in every
+       modulator run and held at zero, reltol 3e-4 with breakpoints across
+       the strobe. ``mod_sine`` at 25 minutes was not reached (about 2 h on
+       the extracted int1), so it runs outside ``signoff run``.
+     - ``mod_dc.decision_errors`` row at every corner; recorded times
+     - Run; ``mod_sine`` row open in ``signoff/pending``
+   * - R16
+     - signoff enables mismatch only through a row's samples at tt, so the
+       model cannot draw samples at each corner for its supply term.
+     - The model's supply term could not be built as planned
+     - A stated deterministic 3-sigma imbalance in the model's own netlist.
+     - Comparison with the worst of ``ota1_psrr``'s 30 samples
+     - Not built yet (model)
+   * - R17
+     - The first integrator's state reaches 0.81 V differential at -6 dBFS,
+       where a folded cascode at 1.7 V loses gain.
+     - The model's corners could read high
+     - Gain as a function of output from a DC sweep of int1.
+     - The sweep in the model's command
+     - Not built yet (model)
+   * - R18
+     - One well for the input pair and its tail either forward-biases the
+       tail sources or raises the pair's threshold, and LVS fails on the
+       body nets.
+     - Blocks int1's LVS
+     - The pair and its dummies in their own n-well at the tail node, the
+       tail devices in the AVDD well with the loads.
+     - LVS of int1 in ``signoff run signoff/int1.toml``. ``headroom_mv`` is
+       read on the schematic copies in ``ota1_ac``, because the extracted
+       devices are renumbered.
+     - Run
+   * - R19
+     - The configurations ran one after another, so int1's checks ran
+       ahead of the modulator benches.
+     - CI aim missed
+     - ``.ci/run`` starts both configurations at once with the cores split
+       by ``signoff run -j``.
+     - Recorded times of each configuration
+     - Run
+   * - R20
+     - A strobe moved into P1 falls outside the old breakpoints, and the KLU
+       gain was measured on a copy with wrong decisions.
+     - ``sndr_transistor`` could fall back to 50 dB
+     - The new strobe was run on a 180-cycle copy at tt, ss_cold and ff_hot
+       first, and the breakpoints are placed across the strobe.
+     - ``decision_errors`` in ``mod_dc`` and ``mod_sine``
+     - Run (``mod_dc``); ``mod_sine`` outside CI
+   * - R21
+     - A fault on OTA1's gain cannot move a model row, because the model
+       reads the same lowered gain.
+     - The model-moving fault would catch nothing
+     - One OTA1 PMOS load drawn 10% narrower, as a fault on ``sndr``.
+     - The fault entry with ``fails = "spec:sndr"``
+     - Not built yet (model)
 
 A symmetric Hann window costs about 4 dB on a 4096-point record, so the
 spectrum code uses the periodic window. This is a note from the budget
