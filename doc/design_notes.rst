@@ -374,3 +374,207 @@ the extracted int1 (``build/psrr300``). Every sample met 50 dB.
 The worst sample at 2.051 MHz lies below the 46 dB that the plan targets
 for the model's supply tone. That target is not a limit, and the model will
 take its rejection from its own stated imbalance.
+
+Crossed corners
+---------------
+
+``make crossings`` ran each block's shortest bench once at the crossed
+corners of ``benches/crossings.toml`` with the extracted int1 (``signoff sim``,
+``build/crossings``). ss at 1.7 V, 85 C with resistors and capacitors low is
+"ss, RC low", and ff at 1.9 V, 85 C with them high is "ff, RC high". Every
+block kept working and met the rows that the figures bear on, except the
+decision errors of ``mod_dc`` at sf (14) and at ss with RC low (1), which
+belong to the open ``dc_decisions`` item.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff 1.7 V 85 C
+     - ff 1.9 V -40 C
+     - ss 1.9 V -40 C
+     - sf 1.7 V -40 C
+     - fs 1.7 V -40 C
+     - ss, RC low
+     - ff, RC high
+   * - ``ota1_ac.gain_db``
+     - 66.46
+     - 67.75
+     - 69.91
+     - 68.87
+     - 67.84
+     - 68.42
+     - 67.03
+   * - ``ota1_ac.pm_dm_deg``
+     - 83.26
+     - 81.65
+     - 82.4
+     - 84.84
+     - 85.8
+     - 83.95
+     - 83.09
+   * - ``ota1_ac.pm_cm_deg``
+     - 81.98
+     - 80.31
+     - 81.93
+     - 81.19
+     - 81.71
+     - 82.93
+     - 81.98
+   * - ``ota1_ac.headroom_mv``
+     - 86.55
+     - 68.44
+     - 70.5
+     - 78.69
+     - 58.57
+     - 93.3
+     - 87.25
+   * - ``ota2_ac.pm_dm_deg``
+     - 76.86
+     - 76
+     - 75.11
+     - 75.47
+     - 76.85
+     - 75.71
+     - 77.31
+   * - ``ota2_ac.pm_cm_deg``
+     - 73.77
+     - 73.97
+     - 75.33
+     - 73.97
+     - 75.64
+     - 75.17
+     - 73.37
+   * - ``ota2_ac.headroom_mv``
+     - 85.76
+     - 67.63
+     - 69.78
+     - 78.06
+     - 57.69
+     - 92.62
+     - 86.46
+   * - ``int1_step.settle_ns``
+     - 81.8
+     - 66.2
+     - 64.4
+     - 64
+     - 69.6
+     - 72
+     - 88.9
+   * - ``bias_start.start_us``
+     - 9.018
+     - 9.022
+     - 9.214
+     - 9.417
+     - 9.684
+     - 9.268
+     - 8.738
+   * - ``switch_ron.ron_tg1_max_ohm``
+     - 357.5
+     - 250.9
+     - 441.4
+     - 623.5
+     - 430.5
+     - 559.7
+     - 285.1
+   * - ``clkgen_tran.nonoverlap_ns``
+     - 4.192
+     - 3.43
+     - 5.337
+     - 5.865
+     - 5.352
+     - 6.889
+     - 3.588
+   * - ``clkgen_tran.lag_ns``
+     - 2.647
+     - 2.136
+     - 3.408
+     - 3.623
+     - 3.446
+     - 4.482
+     - 2.271
+   * - ``clkgen_tran.lag_max_ns``
+     - 2.711
+     - 2.184
+     - 3.426
+     - 3.653
+     - 3.476
+     - 4.515
+     - 2.332
+   * - ``quant_tran.strobe_ns``
+     - 13.74
+     - 8.36
+     - 10.5
+     - 13.4
+     - 12.11
+     - 18.05
+     - 11.23
+   * - ``quant_tran.decision_ns``
+     - 0.491
+     - 0.424
+     - 0.724
+     - 0.651
+     - 0.755
+     - 0.747
+     - 0.436
+   * - ``quant_tran.y_ahead_ns``
+     - 219.2
+     - 229
+     - 225
+     - 219.7
+     - 222.2
+     - 211.4
+     - 223.7
+   * - ``quant_tran.errors``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``mod_dc.mean_error_pct``
+     - 0.0297
+     - 0.0099
+     - 0.0099
+     - 0.0495
+     - 0.0297
+     - 0.0099
+     - 0.0099
+   * - ``mod_dc.avdd_mw``
+     - 0.5595
+     - 0.6302
+     - 0.6266
+     - 0.557
+     - 0.5616
+     - 0.5572
+     - 0.6271
+   * - ``mod_dc.decision_errors``
+     - 0
+     - 0
+     - 0
+     - 14
+     - 0
+     - 1
+     - 0
+
+Operating point of ``ota1_ac`` at ss_hot
+   In the CI run of commit f959d29 the operating point of ``ota1_ac`` at
+   ss_hot converged to a wrong state (VBN -0.62 V, VCTRL -0.22 V, headroom
+   -46 mV), so the gain read 12.3 dB and both int1 phase margins read
+   nonsense values that pass. Three attempts each moved the failure to
+   another corner: a nodeset of the bias lines (ff_hot failed, and ss_cold
+   of ``ota2_ac``), ``noopiter`` (ss_hot still failed) and ``gmin=1e-10``
+   (ss_cold failed), and ``gminsteps=0 srcsteps=100`` failed at tt. The row
+   stands open. Outside CI, ``ota1_psrr`` run with 30 samples at each of the
+   four corners also failed to converge in one ss_cold sample.
+
+CI run of commit f959d29
+   ``CI=true bash .ci/run`` on a fresh clone with an empty HOME took 27 min
+   55 s of wall time on 8 cores and 142 min of CPU time. ``signoff/spidr.toml``
+   on 5 cores took 1656 s and ``signoff/int1.toml`` on 3 cores 1640 s, of
+   which the fault stage of ``spidr`` took 587 s. ``make crossings`` shared the
+   machine for the first 10 minutes. ``mod_dc`` took 8 to 9 minutes a corner.
+   The run ended in SIGNOFF FAIL only on ``ota1_gain`` at ss_hot, which now
+   stands in ``signoff/pending``. The planted faults were caught: the int2
+   DAC swap by ``dc_mean`` and the open Cint1 unit by LVS.

@@ -30,36 +30,51 @@ a mid-rail level is an lvt transmission gate, and the switches at VCMI are NMOS.
 
 ## Results
 
-Figures from the `signoff run signoff/spidr.toml` of `CI=true bash .ci/run`
-on a fresh clone of commit 0271c5e (2026-12-23), on the
-schematic (transistor level, with junction areas and estimated wire loads), with
-nominal devices unless a sample count is given. The supply rejection medians
-were read from that run's per-sample values, and the rows of `mod_sine` and
-`ota1_psrr` run at tt only. The modulator rows are from the whole circuit running in
-ngspice. The mean, settling time and SNDR are computed from the simulated
-waveforms by the code in `spidr/`.
+The first integrator (int1) is drawn by `layout/int1.tcl` and passes KLayout
+and Magic DRC with no error and an LVS match (42,747 um2). Its picture is
+`doc/img/int1_layout.png`. The extracted figures below come from `CI=true
+bash .ci/run` on a fresh clone of commit f959d29 (2026-12-23), whose two
+configurations ran every bench with the extracted int1 (capacitance only) and
+the other blocks as schematics with junction areas and estimated wire loads.
+The schematic figures come from `signoff sim --schematic` of the same benches
+at the same commit. Rows of `ota1_psrr` run at tt only, over 30 mismatch
+samples. The phase margins are read on loops rebuilt from the leaf cells on
+the schematic, because the loops cannot be broken inside the extracted int1.
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| DC input +0.25 FS, weighted-mean error (% FS) | at most 1 | 0.0099 | 0.0297 | 0.0099 | 0.0099 | `mod_dc` |
-| Analog supply power (mW) | at most 1.5, tt | 0.574 | 0.539 | 0.543 | 0.610 | `mod_dc` |
-| SNDR, -6 dBFS, 8 kHz band, 4096 cycles (dB) | at least 78, tt | 84.5 | | | | `mod_sine` |
-| Ideal loop, same stimulus (dB) | printed | 81.4 | | | | `mod_sine` |
-| OTA1 DC gain (dB) | at least 60 | 69.8 | 70.7 | 69.7 | 68.5 | `ota1_ac` |
-| Integrator 1 phase margin, worst of P1 and P2 (deg) | at least 60 | 83.0 | 90.5 | 86.4 | 81.3 | `ota1_ac` |
-| CMFB 1 phase margin, worst of P1 and P2 (deg) | at least 45 | 82.2 | 82.6 | 83.9 | 81.1 | `ota1_ac` |
-| Integrator 2 phase margin (deg) | at least 60 | 76.3 | 77.3 | 77.3 | 75.9 | `ota2_ac` |
-| CMFB 2 phase margin (deg) | at least 45 | 74.5 | 75.2 | 74.8 | 73.7 | `ota2_ac` |
-| Least Vds - Vdsat over the OTA1 devices, integrating phase (mV) | printed | 81.9 | 69.7 | 93.3 | 87.2 | `ota1_ac` |
-| Integrator 1 settling to 0.1% of a full-scale step (ns) | at most 220 | 73.0 | 72.2 | 88.2 | 70.9 | `int1_step` |
-| OTA1 supply rejection, DC to 100 kHz, worst of 30 samples (dB) | at least 50, tt | 62.1 (median 71.3) | | | | `ota1_psrr` |
-| OTA1 supply rejection at 1 MHz, worst of 30 samples (dB) | at least 40 (stretch), tt | 48.3 (median 58.5) | | | | `ota1_psrr` |
-| OTA1 supply rejection at 2.051 MHz, worst of 30 samples (dB) | printed | 46.5 (median 56.3) | | | | `ota1_psrr` |
-| Bias start-up after a 10 us supply ramp (us) | at most 20 | 9.03 | 9.68 | 9.05 | 9.11 | `bias_start` |
+| Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| OTA1 DC gain (dB) | at least 60 | extracted | 68.5 | 69.5 | 12.3, open | 67.0 | `ota1_ac` |
+| | | schematic | 69.8 | 70.7 | 69.7 | 68.5 | |
+| Integrator 1 settling to 0.1% (ns) | at most 220 | extracted | 73.7 | 72.2 | 88.5 | 71.9 | `int1_step` |
+| | | schematic | 66.3 | 66.6 | 81.0 | 63.1 | |
+| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted | 56.5 (median 67.9) | | | | `ota1_psrr` |
+| | | schematic | 62.1 (median 71.3) | | | | |
+| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted | 41.9 (median 56.0) | | | | `ota1_psrr` |
+| DC input +0.25 FS, weighted-mean error (% FS) | at most 1 | extracted int1 | 0.0099 | 0.0099 | 0.0099 | 0.0297 | `mod_dc` |
+| Wrong decisions in `mod_dc` | 0 (project row) | extracted int1 | 0 | 0 | 3, open | 0 | `mod_dc` |
+| Analog supply power (mW) | at most 1.5, tt | extracted int1 | 0.593 | 0.557 | 0.556 | 0.629 | `mod_dc` |
+| Integrator 1 phase margin (deg) | at least 60 | schematic copies | 82.9 | 82.8 | not valid | 81.2 | `ota1_ac` |
+| CMFB 1 phase margin (deg) | at least 45 | schematic copies | 82.1 | 82.3 | not valid | 81.2 | `ota1_ac` |
+| Integrator 2 phase margin (deg) | at least 60 | schematic | 76.3 | 77.3 | 77.3 | 75.9 | `ota2_ac` |
+| CMFB 2 phase margin (deg) | at least 45 | schematic | 74.5 | 75.2 | 74.8 | 73.7 | `ota2_ac` |
+| Bias start-up after a 10 us ramp (us) | at most 20 | schematic | 9.03 | 9.68 | 9.05 | 9.11 | `bias_start` |
+| int1 gate, worst Ron over 0.5 to 1.3 V (Ohm) | at most 1000 (project row) | schematic | 379 | 836 | 560 | 285 | `switch_ron` |
+| Non-overlap gap (ns) | 3 to 10 (project row) | schematic | 4.77 | 6.88 | 6.89 | 3.59 | `clkgen_tran` |
+| Y settled ahead of P2D (ns) | at least 100 (project row) | schematic | 221.5 | 217.9 | 211.4 | 223.7 | `quant_tran` |
+| Decision at 1 mV (ns) | at most 5 (project row) | schematic | 0.56 | 0.89 | 0.75 | 0.44 | `quant_tran` |
 
-Rows not built yet (the behavioural model and its SNDR and agreement rows, the
-sinc3 decimator, the drawn first integrator) are listed with their reasons in
-`signoff/pending`, which CI prints.
+At ss_hot the operating point of `ota1_ac` converged to a wrong state (VBN
+at -0.62 V), so its gain and both int1 phase margins at that corner are not
+valid readings. The gain row stands open in `signoff/pending`, and the phase
+margins pass only because of that wrong state. The transistor SNDR row
+(`mod_sine`) is not run by CI, because with the extracted int1 and the
+solver settings that keep the comparator decisions right it takes about 2 h.
+Its last figure, 84.5 dB, was measured on the schematic int1 with the earlier
+strobe. That CI run took 27 min 55 s of wall time on 8 cores and 142 min of
+CPU time, with `signoff/spidr.toml` at 1656 s and `signoff/int1.toml` at
+1640 s, while `make crossings` used 4 further cores for its first 10 minutes.
+Every other open item is listed with its reason in `signoff/pending`, which
+CI prints.
 
 ## Ports
 
@@ -78,7 +93,7 @@ sinc3 decimator, the drawn first integrator) are listed with their reasons in
 ## Running it
 
 The project needs `signoff`, the sign-off command of this design flow, with
-ngspice and the sky130A PDK under `$PDK_ROOT`, GNU make, and Python 3. The
+ngspice, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, GNU make, and Python 3. The
 Makefile installs the Python packages (numpy, scipy, pytest, matplotlib) into
 `build/venv`. On a fresh machine:
 
@@ -87,10 +102,16 @@ make modulator    # the modulator at typical: bitstream mean, power, then SNDR
 make test         # the measurement code against signals with known answers
 ```
 
-`make modulator` runs `mod_dc` (about 3 minutes) and `mod_sine` (4096 clock
-cycles, about 50 minutes on one core). `make bench BENCH=ota1_ac` runs one
-bench at typical, and `make signoff` runs the whole sign-off, which is what CI
-does through `.ci/run`.
+`make layout` draws the first integrator into `build/layout/int1.gds` with
+Magic, and every target that simulates builds it first. `make modulator` runs
+`mod_dc` (about 5 to 8 minutes) and `mod_sine` (4165 clock cycles, an
+estimated 2 hours on one core with the extracted first integrator, see the
+design notes). `make bench BENCH=ota1_ac` runs one bench at typical, `make
+crossings` runs each block's shortest bench at the crossed corners, `make
+psrr300` runs the supply rejection bench with 300 mismatch samples, and `make
+signoff` runs the sign-off of the modulator. CI runs `.ci/run`, which signs
+off both configurations, `signoff/spidr.toml` and `signoff/int1.toml`, at
+once.
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the open list in `signoff/pending`.
@@ -100,8 +121,9 @@ means that everything that failed is on the open list in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, hand-written SPICE, `spidr.sp` the top level |
+| `layout/` | Magic script that draws int1, and the script that renders its picture |
 | `benches/` | ngspice testbenches and their post-processing scripts |
 | `spidr/` | measurement code: weighted mean, settling time, SNDR, ideal loop |
 | `tests/` | pytest cases of the measurement code and planted faults |
 | `signoff/` | sign-off configuration, locked limits and the open list |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the layout picture (`doc/img/int1_layout.png`, made by `layout/png.py`) |
