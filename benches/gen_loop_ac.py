@@ -71,7 +71,7 @@ def network(n, k, cs_units, ci_units, tgn, tgp, sw, load_tg, load_sw):
     L.append(f"rrepn{s} repn{s} vcm 10k")
     L.append(f"lbrkc{s} vctrlr{s} vctrlo{s} 1t")
     L.append(f"cinjc{s} vctrlo{s} injc 1")
-    L.append(f"bserv{s} serv{s} 0 v = v(vbn) + 0.4*tanh(25*((v(outp{s})+v(outn{s}))/2 - v(vcm)))")
+    L.append(f"bserv{s} serv{s} 0 v = 0.7 + 0.4*tanh(25*((v(outp{s})+v(outn{s}))/2 - v(vcm)))")
     L.append(f"lserv{s} vctrlr{s} serv{s} 1t")
     L.append(f".nodeset v(outp{s})=0.9 v(outn{s})=0.9 v(vctrlr{s})=0.7 v(repp{s})=0.9 v(repn{s})=0.9")
     L.append("")
@@ -96,7 +96,7 @@ def gain_copy():
           "bgholdn gholdn 0 v = v(vcmi) - 0.05*tanh(10*(v(goutp)-v(goutn)))",
           "lgholdp gvgp gholdp 1t",
           "lgholdn gvgn gholdn 1t",
-          "bgserv gserv 0 v = v(vbn) + 0.4*tanh(25*((v(goutp)+v(goutn))/2 - v(vcm)))",
+          "bgserv gserv 0 v = 0.7 + 0.4*tanh(25*((v(goutp)+v(goutn))/2 - v(vcm)))",
           "lgserv xint.vctrl gserv 1t",
           ".nodeset v(goutp)=0.9 v(goutn)=0.9 v(xint.vctrl)=0.7",
           ""]
@@ -161,6 +161,8 @@ def deck(n, *sizes):
     L.append("* Each loop is broken through 1 TH with the signal injected through 1 F. A replica ota loads")
     L.append("* the return nodes. The ideal servo only sets the dc point that the sc cmfb settles to, and")
     L.append("* its inductor cuts it off for ac. The virtual grounds are held at vcmi the same way.")
+    L.append("* Each servo swings vctrl over 0.3 to 1.1 V about a fixed 0.7 V. Centred on vbn it once pulled")
+    L.append("* vbn down through the cmfb switches at ss_hot and held the bias in its zero-current state.")
     L.append("")
     for k in (1, 2, 3):
         L += network(n, k, *sizes)

@@ -48,12 +48,13 @@ rlsn lsn vcm 1g
 * The virtual grounds and vctrl return to ideal servos through 1 TH, so all are open for ac.
 * With static gates neither has a dc path. The servos null the differential output, which
 * a mismatched ota would otherwise rail, and hold the output common mode where the sc cmfb
-* settles it.
+* settles it. The vctrl servo swings 0.3 to 1.1 V about a fixed 0.7 V: centred on vbn, it
+* can pull vbn down through the cmfb switches and hold the bias in its zero-current state.
 bholdp holdp 0 v = v(vcmi) + 0.05*tanh(10*(v(outp)-v(outn)))
 bholdn holdn 0 v = v(vcmi) - 0.05*tanh(10*(v(outp)-v(outn)))
 lholdp vgp holdp 1t
 lholdn vgn holdn 1t
-bserv serv 0 v = v(vbn) + 0.4*tanh(25*((v(outp)+v(outn))/2 - v(vcm)))
+bserv serv 0 v = 0.7 + 0.4*tanh(25*((v(outp)+v(outn))/2 - v(vcm)))
 lserv xint.vctrl serv 1t
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xint.vctrl)=0.7
 .nodeset v(vbp)=0.6 v(vcp)=0.4 v(vcn)=1 v(vbn)=0.75 v(vcmi)=0.4

@@ -569,6 +569,23 @@ Operating point of ``ota1_ac`` at ss_hot
    stands open. Outside CI, ``ota1_psrr`` run with 30 samples at each of the
    four corners also failed to converge in one ss_cold sample.
 
+   Cause, found in the next session: the failure needs the kit's
+   ``ngbehavior=hsa`` start-up file that signoff uses; a plain ``ngspice -b``
+   of the same deck converged to the right state, which had hidden it. The
+   bench's VCTRL servo was centred on ``v(vbn)``. In P2 the CMFB switches
+   join VBN to the control-side capacitor nodes, and the drain junctions of
+   the VCTRL switches tie those to VCTRL, so a servo output below ground
+   pulls VBN down, which lowers the servo output further: a second,
+   self-consistent state with IBIAS at -36 mV, VCN at 85 mV (bias cascodes
+   off) and VCTRL at -1.02 V. Fix (fourth attempt): every servo of
+   ``ota1_ac``, ``ota2_ac`` and ``ota1_psrr`` swings VCTRL over 0.3 to 1.1 V
+   about a fixed 0.7 V, so it no longer depends on any circuit node.
+   ``signoff sim`` then read, on the extracted int1, ota1_gain 68.5, 69.5,
+   68.5 and 67.0 dB at tt, ss_cold, ss_hot and ff_hot, int1 phase margins
+   83.0, 91.6, 86.5 and 81.2 degrees (CM 82.1, 82.3, 83.7, 81.2), headroom
+   82, 70, 93 and 87 mV; ``ota2_ac`` and ``ota1_psrr`` (no samples) were met
+   at the four corners as before.
+
 CI run of commit f959d29
    ``CI=true bash .ci/run`` on a fresh clone with an empty HOME took 27 min
    55 s of wall time on 8 cores and 142 min of CPU time. ``signoff/spidr.toml``

@@ -43,7 +43,7 @@ the schematic, because the loops cannot be broken inside the extracted int1.
 
 | Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| OTA1 DC gain (dB) | at least 60 | extracted | 68.5 | 69.5 | 12.3, open | 67.0 | `ota1_ac` |
+| OTA1 DC gain (dB) | at least 60 | extracted | 68.5 | 69.5 | 68.5 (a) | 67.0 | `ota1_ac` |
 | | | schematic | 69.8 | 70.7 | 69.7 | 68.5 | |
 | Integrator 1 settling to 0.1% (ns) | at most 220 | extracted | 73.7 | 72.2 | 88.5 | 71.9 | `int1_step` |
 | | | schematic | 66.3 | 66.6 | 81.0 | 63.1 | |
@@ -53,8 +53,8 @@ the schematic, because the loops cannot be broken inside the extracted int1.
 | DC input +0.25 FS, weighted-mean error (% FS) | at most 1 | extracted int1 | 0.0099 | 0.0099 | 0.0099 | 0.0297 | `mod_dc` |
 | Wrong decisions in `mod_dc` | 0 (project row) | extracted int1 | 0 | 0 | 3, open | 0 | `mod_dc` |
 | Analog supply power (mW) | at most 1.5, tt | extracted int1 | 0.593 | 0.557 | 0.556 | 0.629 | `mod_dc` |
-| Integrator 1 phase margin (deg) | at least 60 | schematic copies | 82.9 | 82.8 | not valid | 81.2 | `ota1_ac` |
-| CMFB 1 phase margin (deg) | at least 45 | schematic copies | 82.1 | 82.3 | not valid | 81.2 | `ota1_ac` |
+| Integrator 1 phase margin (deg) | at least 60 | schematic copies | 82.9 | 82.8 | 86.5 (a) | 81.2 | `ota1_ac` |
+| CMFB 1 phase margin (deg) | at least 45 | schematic copies | 82.1 | 82.3 | 83.7 (a) | 81.2 | `ota1_ac` |
 | Integrator 2 phase margin (deg) | at least 60 | schematic | 76.3 | 77.3 | 77.3 | 75.9 | `ota2_ac` |
 | CMFB 2 phase margin (deg) | at least 45 | schematic | 74.5 | 75.2 | 74.8 | 73.7 | `ota2_ac` |
 | Bias start-up after a 10 us ramp (us) | at most 20 | schematic | 9.03 | 9.68 | 9.05 | 9.11 | `bias_start` |
@@ -63,10 +63,13 @@ the schematic, because the loops cannot be broken inside the extracted int1.
 | Y settled ahead of P2D (ns) | at least 100 (project row) | schematic | 221.5 | 217.9 | 211.4 | 223.7 | `quant_tran` |
 | Decision at 1 mV (ns) | at most 5 (project row) | schematic | 0.56 | 0.89 | 0.75 | 0.44 | `quant_tran` |
 
-At ss_hot the operating point of `ota1_ac` converged to a wrong state (VBN
-at -0.62 V), so its gain and both int1 phase margins at that corner are not
-valid readings. The gain row stands open in `signoff/pending`, and the phase
-margins pass only because of that wrong state. The transistor SNDR row
+(a) `signoff sim signoff/int1.toml ota1_ac --corner ss_hot` after the servo fix of
+the design notes (Operating point of `ota1_ac` at ss_hot); the CI run of f959d29
+read 12.3 dB there from a false operating point.
+
+At ss_hot the operating point of `ota1_ac` in that run converged to a false
+state (VBN at -0.62 V) set up by the bench's own VCTRL servo; with the servo
+centred on a fixed voltage the bench reads the figures marked (a). The transistor SNDR row
 (`mod_sine`) is not run by CI, because with the extracted int1 and the
 solver settings that keep the comparator decisions right it takes about 2 h.
 Its last figure, 84.5 dB, was measured on the schematic int1 with the earlier
