@@ -31,7 +31,7 @@ doc/img/int1_layout.png: build/layout/int1.gds layout/png.py
 # the modulator at typical: bitstream mean and power, then the spectrum
 modulator: setup layout
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim $(CONFIG) mod_dc --corner tt
-	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim $(CONFIG) mod_sine --corner tt
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim benches/modulator.toml mod_sine --corner tt --out build/modulator
 
 # one bench at typical, e.g. make bench BENCH=ota1_ac
 bench: setup layout

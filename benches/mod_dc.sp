@@ -2,6 +2,9 @@ mod_dc: modulator at +0.25 FS DC, bitstream and analog supply power
 .option num_threads=1
 .option klu
 .option reltol=3e-4
+* Gear integration: trapezoidal steps of about 1 ns across the DFF clock edge rang on the local
+* clock lines and flipped the master latch, so Y missed a decision at ss_hot
+.option method=gear
 .param period = 488.28125n
 .param vin = 0.15
 .param trelease = 2u

@@ -595,3 +595,92 @@ CI run of commit f959d29
    The run ended in SIGNOFF FAIL only on ``ota1_gain`` at ss_hot, which now
    stands in ``signoff/pending``. The planted faults were caught: the int2
    DAC swap by ``dc_mean`` and the open Cint1 unit by LVS.
+
+Decision errors at ss_hot: the DFF, not the comparator
+   The three wrong decisions of ``mod_dc`` at ss_hot (cycles 49, 119 and
+   244 of the CI run of f959d29) all kept Y high while OUT2 was 50 to 88 mV
+   below zero. A 52-cycle copy with the quantizer's inner nodes saved showed
+   that the StrongARM and the SR latch had decided correctly at the strobe
+   (26 ns into the cycle at ss_hot, past the last breakpoint pulse at
+   23.5 ns). At the DFF clock edge, 41 ns into the cycle, the solver took
+   one 1.2 ns trapezoidal step across the whole edge: the local clock lines
+   rang (CK 1.79, 1.63, 1.75 V on successive points) and the master latch
+   node flipped from 0 to 1.7 V with D at 0, so the slave passed the old
+   value. The crossed corners' errors at sf (14) and at ss with RC low (1)
+   were of the same kind. Attempts, each a whole ``mod_dc`` with the
+   extracted int1 (errors at ss_hot; sf 1.7 V -40 C; ss RC low):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Wrong decisions
+      * - DFF with clocked keepers in place of the ratioed ones, trapezoidal
+        - 11; 0; 8
+      * - ``method=gear``, reltol 3e-4, the eight pulses, DFF as drawn
+        - 0; 0; 0
+      * - the same with reltol 1e-3
+        - 6 (and a mean error of 0.0495% FS against 0.0099%); not run; not run
+      * - the same with reltol 3e-4 and no pulses, clocked-keeper DFF
+        - 1; not run; not run
+      * - reltol 3e-4 and the pulses, clocked-keeper DFF, Gear
+        - 1 at ss_hot, 0 at tt
+
+   The clocked-keeper DFF was not kept. ``mod_dc`` and ``mod_sine`` now
+   integrate with Gear at reltol 3e-4 and keep the eight pulses. On a
+   24-cycle copy at tt, Gear took 18,770 time points against 13,715 for
+   the trapezoidal rule but the same 73 to 75 s, because its Newton
+   iterations were cheaper. Three quarters of the time is the loading of
+   the device models (about 460 MOSFETs, 164 of them in the extracted
+   int1).
+
+Comparator offset for the model
+   A first ramp of the StrongARM and SR latch input at default tolerances
+   gave decisions that chattered between -0.7 and +0.6 mV: the solver's
+   relative tolerance at a 0.9 V common mode is about 0.9 mV. The model's
+   offset deck runs at reltol 1e-6 and then gave one clean switching point:
+   2.5 uV at tt with a hysteresis below the 10 uV step of the fine ramp.
+
+Noise of the first integrator (R9)
+   The model's ``.noise`` run of int1 in its integrating phase (extracted,
+   gates static) reads an output density of about 950 nV/sqrt(Hz) at 1 kHz
+   with a 1/f corner near 300 kHz. Referred to the input as the plan's noise
+   paragraph does, the in-band OTA noise is 59 uV at tt (56 uV of it 1/f,
+   18 uV thermal), 52 uV at ss_cold, 60 uV at ss_hot and 65 uV at ff_hot,
+   against the plan's 7.5 uV thermal and 4 uV 1/f allowance. About 78% of
+   the 1/f noise comes from the NMOS folding sinks on VBN and 20% from the
+   CMFB sinks, which are nfet_01v8 at L = 1 um. The thermal part exceeds the
+   plan's formula (7.8 uV with its own noise factor of 2.2) because the
+   sinks and the NMOS cascodes raise the noise factor well above 2.2. The
+   model then reads 71.1 dB SNDR at tt (``signoff sim`` of the ``model``
+   bench), 84.2 dB with the noise off and 71.4 dB without the supply ripple,
+   so the sndr row is not met. The 1/f part is integrated from 1 Hz; from
+   the first bin of the 2^16-point record (31 Hz) it would be 0.78 times as
+   large, which does not change the verdict. The fix that analysis points to
+   is larger folding sinks (for example four times the width and the length,
+   at the same overdrive, for a sixteenth of the 1/f power) or chopping of
+   OTA1. Either changes the drawn OTA, and neither was attempted yet, so the
+   row stands in ``signoff/pending`` with no attempt recorded against it.
+
+Supply term of the model (R16)
+   The model's supply rejection comes from its own copy of the extracted
+   int1 with a deterministic 3-sigma imbalance on one side: gate sources of
+   7.31 mV on the input pair (8 x 5/1 um, pfet_01v8_lvt), 2.48 mV on the
+   PMOS loads (8 x 12.5/1 um), 2.76 mV on the VBN folding sinks and
+   -5.16 mV on the CMFB sinks (values at tt, from the kit's own threshold
+   mismatch expressions for those sizes; the kit gives these 1.8 V devices
+   no width mismatch, so no width offset is applied). Signs are chosen so
+   that the supply gains add. At tt this gives 53.5 dB from DC to 100 kHz
+   and 41.0 dB at 1 MHz, against 56.5 and 41.9 dB for the worst of the 30
+   samples of ``ota1_psrr`` on the extracted int1 (CI run of f959d29), so
+   the stated imbalance is no better than the Monte Carlo, as required. At
+   2.051 MHz it reads 39.6 dB at tt (nominal 65.4 dB), below the plan's
+   46 dB target. The figure is an estimate.
+
+Capacitances of the extracted int1
+   An AC measurement on the extracted int1 reads Cs1 2.149 pF and Cint1
+   4.277 pF per side at tt, about 5% above the 24 MIM units alone (2.035 and
+   4.070 pF), from 25 to 28 fF of coupling per unit between the two plate
+   nets in the extraction. The ratio moves from 0.500 to 0.502. The
+   virtual-ground parasitic, with the input pair's gates, is 324 fF. Whether
+   the extraction counts the plate coupling twice was not checked.

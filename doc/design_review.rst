@@ -54,7 +54,9 @@ open list in ``signoff/pending``.
        filtered.
      - ``ota1_psrr`` figure; the model with ripple on and off and a pytest
        on a known injected tone
-     - ``ota1_psrr`` run; model not built yet
+     - Run: ``ota1_psrr``, ``model.sndr_db`` and ``sndr_no_ripple_db``, and
+       the injected-tone pytest. The model takes its rejection from the
+       imbalance of R16, not from samples
    * - R4
      - Supply rejection at the worst of 30 samples sits about 10.6 dB below
        the median, so a 60 dB median gives about 49 dB.
@@ -82,7 +84,7 @@ open list in ``signoff/pending``.
        point, comparator offset with its sign.
      - pytest of the pole at A = 100 (0.995); agreement printed beside the
        gain at every corner
-     - Not built yet (model)
+     - Run (``tests/test_model.py``; ``agree`` and ``model`` in ``signoff run``)
    * - R7
      - A settling band centred on the end-of-phase value can never read
        longer than the phase, so a 48 ns time constant reads 219 ns and
@@ -105,15 +107,20 @@ open list in ``signoff/pending``.
        the folding devices.
      - Costs margin
      - 7.5 uV carried, 12.2 uV total.
-     - ``.noise`` on int1 in P2 at ss_hot, compared with the formula
-     - Not built yet (model)
+     - ``.noise`` on int1 in P2 at every corner, printed by the ``model``
+       bench beside the formula
+     - Run. The extracted int1 reads 59 uV in band at tt, mostly 1/f noise
+       of the NMOS folding sinks, so ``sndr`` is open (design notes)
    * - R10
      - A sinc3 fed with 0/1 reaches +2^21 at positive full scale, which
        wraps to the most negative code.
      - Minor
      - Inputs map to +1 and -1, 23-bit state, saturated 16-bit code.
-     - ``sinc3_tb`` with BS held at 1 and at 0 for 400 cycles
-     - Not built yet (decimator)
+     - ``sinc3_tb`` with BS held at 1 and at 0 for 640 cycles. At 400
+       cycles the third code is 2^21 - 1, which reads 32767 without the
+       clip, so a filter with no saturation passed; the clip first acts on
+       the fourth code, at cycle 511.
+     - Run (``sinc3_tb`` in ``signoff run``)
    * - R11
      - Settling, supply rejection and the +0.25 FS mean are binding on the
        extracted layout, but only the DC gain row would be judged on the
@@ -169,14 +176,14 @@ open list in ``signoff/pending``.
      - The model's supply term could not be built as planned
      - A stated deterministic 3-sigma imbalance in the model's own netlist.
      - Comparison with the worst of ``ota1_psrr``'s 30 samples
-     - Not built yet (model)
+     - Run (design notes: 53.5 dB against 56.5 dB at tt)
    * - R17
      - The first integrator's state reaches 0.81 V differential at -6 dBFS,
        where a folded cascode at 1.7 V loses gain.
      - The model's corners could read high
      - Gain as a function of output from a DC sweep of int1.
      - The sweep in the model's command
-     - Not built yet (model)
+     - Run (``model`` bench at every corner)
    * - R18
      - One well for the input pair and its tail either forward-biases the
        tail sources or raises the pair's threshold, and LVS fails on the
@@ -210,7 +217,8 @@ open list in ``signoff/pending``.
      - The model-moving fault would catch nothing
      - One OTA1 PMOS load drawn 10% narrower, as a fault on ``sndr``.
      - The fault entry with ``fails = "spec:sndr"``
-     - Not built yet (model)
+     - Not built yet: ``sndr`` misses its limit without the fault, so the
+       fault cannot be shown to turn it from met to missed
 
 A symmetric Hann window costs about 4 dB on a 4096-point record, so the
 spectrum code uses the periodic window. This is a note from the budget

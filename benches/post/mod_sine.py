@@ -1,5 +1,6 @@
 """SNDR of the mod_sine bitstream in the 8 kHz band, beside the ideal loop's."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -29,6 +30,9 @@ def main():
     every = np.arange(FIRST_RUN, FIRST_COUNTED + COUNT)
     tone = AMPLITUDE * np.sin(2 * np.pi * TONE_BIN / COUNT * (every + 0.5))
     ideal = mod2(tone)[FIRST_COUNTED - FIRST_RUN:]
+
+    # for the datasheet's spectrum (doc/plots.py)
+    np.savetxt(Path(os.environ["SIGNOFF_DIR"]) / "levels.txt", levels, fmt="%d")
 
     print(f"sndr_db = {sndr(levels, TONE_BIN, BAND_BIN):.2f}")
     print(f"ideal_sndr_db = {sndr(ideal, TONE_BIN, BAND_BIN):.2f}")

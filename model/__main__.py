@@ -1,0 +1,71 @@
+"""The model's command bench: block simulations at the corner, then the loop."""
+
+import json
+import sys
+
+import numpy as np
+
+from model import comparator, decks
+from model.characterise import characterise
+from model.loop import FS, OSR, input_noise_sigma, run
+from model.params import corner_params, plan_ota_noise
+from spidr.ideal import coherent_sine
+from spidr.measure import sndr
+
+COUNT = 2 ** 16
+SETTLE = 256
+TONE_BIN = 31
+AMPLITUDE = 10 ** (-6 / 20)
+
+
+def tone_sndr(params):
+    u = coherent_sine(COUNT + SETTLE, TONE_BIN * (COUNT + SETTLE) / COUNT, AMPLITUDE)
+    bits = run(u, params)[SETTLE:]
+    return sndr(bits, TONE_BIN, COUNT // (2 * OSR))
+
+
+def main():
+    env = decks.corner()
+    folder = env["dir"]
+    measured = characterise(env["header"], env["netlist"], folder / "blocks")
+    offset, hysteresis = comparator.offset(env["header"], env["netlist"], folder / "comparator", env["dvdd"])
+    measured["comparator"] = {"offset_v": offset, "hysteresis_v": hysteresis}
+    (folder / "measured.json").write_text(json.dumps(measured, indent=1))
+
+    params = corner_params(measured, offset, env["temp"])
+    quiet = corner_params(measured, offset, env["temp"], ripple=False)
+    ideal_noise = corner_params(measured, offset, env["temp"], noise=False, ripple=False)
+
+    stage1 = params.stage1
+    caps = measured["caps"]
+    figures = {
+        "sndr_db": tone_sndr(params),
+        "sndr_no_ripple_db": tone_sndr(quiet),
+        "sndr_no_noise_db": tone_sndr(ideal_noise),
+        "a1_zero_db": 20 * np.log10(stage1.gain_at(0.0)),
+        "a1_min_db": 20 * np.log10(min(stage1.gain)),
+        "a2_zero_db": 20 * np.log10(params.stage2.gain_at(0.0)),
+        "pole1": stage1.pole_and_gain(stage1.gain_at(0.0))[0],
+        "tau1_ns": stage1.tau * 1e9,
+        "slew1_v_per_us": stage1.slew * 1e-6,
+        "swing1_v": stage1.swing,
+        "cs1_pf": stage1.cs * 1e12,
+        "cint1_pf": stage1.cint * 1e12,
+        "cp1_ff": stage1.cp * 1e15,
+        "ratio_error_ppm": stage1.ratio_error * 1e6,
+        "psrr_100k_db": measured["int1_psrr_db_100k"],
+        "psrr_fs_db": measured["int1_psrr_db_fs"],
+        "noise_in_band_uv": input_noise_sigma(quiet) / np.sqrt(OSR) * 1e6,
+        "ota_noise_uv": measured["int1_noise_in_band_v"] * 1e6,
+        "ota_noise_plan_uv": plan_ota_noise(env["temp"], 2.2, 0.62, 1.9e-12, stage1.cs, stage1.cp) * 1e6,
+        "offset_uv": offset * 1e6,
+        "hysteresis_uv": hysteresis * 1e6,
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise RuntimeError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
