@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CONFIG := signoff/spidr.toml
 JOBS ?= 4
 
-.PHONY: setup test layout modulator bench crossings psrr300 signoff clean
+.PHONY: setup test layout modulator bench crossings psrr300 plots signoff clean
 
 setup: $(VENV)/.installed
 
@@ -27,6 +27,11 @@ build/layout/int1.gds: layout/int1.tcl
 # layout picture for the documents, made from the built GDS
 doc/img/int1_layout.png: build/layout/int1.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
+
+# datasheet curves from the model bench's run folder at typical (after make signoff or CI)
+MODEL_RUN ?= build/signoff/spidr/spec/model/tt
+plots: setup
+	$(BIN)/python doc/plots.py $(MODEL_RUN)
 
 # the modulator at typical: bitstream mean and power, then the spectrum
 modulator: setup layout

@@ -79,6 +79,8 @@ CPU time, with `signoff/spidr.toml` at 1656 s and `signoff/int1.toml` at
 Every other open item is listed with its reason in `signoff/pending`, which
 CI prints.
 
+The datasheet is `doc/datasheet.md`.
+
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -96,7 +98,9 @@ CI prints.
 ## Running it
 
 The project needs `signoff`, the sign-off command of this design flow, with
-ngspice, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`, GNU make, and Python 3. The
+ngspice, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with its
+flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, GNU make,
+and Python 3. The
 Makefile installs the Python packages (numpy, scipy, pytest, matplotlib) into
 `build/venv`. On a fresh machine:
 
@@ -127,6 +131,9 @@ means that everything that failed is on the open list in `signoff/pending`.
 | `layout/` | Magic script that draws int1, and the script that renders its picture |
 | `benches/` | ngspice testbenches and their post-processing scripts |
 | `spidr/` | measurement code: weighted mean, settling time, SNDR, ideal loop |
+| `model/` | the behavioural model: loop equations, block simulations at a corner, comparator offset, reference sinc3 |
+| `rtl/` | the sinc3 decimator in SystemVerilog |
+| `flow/` | the OpenROAD flow settings of the decimator, run by `benches/sinc3_flow.py` |
 | `tests/` | pytest cases of the measurement code and planted faults |
 | `signoff/` | sign-off configuration, locked limits and the open list |
-| `doc/` | design review table, design notes and the layout picture (`doc/img/int1_layout.png`, made by `layout/png.py`) |
+| `doc/` | datasheet, design review table, design notes, and the pictures in `doc/img/` (the layout by `layout/png.py`, the curves by `doc/plots.py`) |

@@ -1,0 +1,122 @@
+# Spidr datasheet
+
+Spidr is a second-order, 1-bit, switched-capacitor delta-sigma modulator in
+SKY130 for the precision A/D channel of a mixed-signal chip. It samples a
+1.2 Vpp differential input at 2.048 MHz with an oversampling ratio of 128 and
+delivers a bitstream. A sinc3 decimate-by-128 filter in SystemVerilog turns the
+bitstream into 16-bit codes at 16 kS/s. Both integrators use fully
+differential folded-cascode OTAs without a Miller capacitor and with
+switched-capacitor common-mode feedback. The first integrator is drawn
+(`layout/int1.tcl`) and every figure below that involves it uses its extracted
+netlist (capacitance only).
+
+![int1 layout](img/int1_layout.png)
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| INP, INN | in | AVDD | differential input, common mode at VCM, 1 kOhm source each |
+| VREFP, VREFN | in | AVDD | DAC references, 1.2 V and 0.6 V, full scale 0.6 V differential |
+| VCM | in | AVDD | 0.9 V common mode for the input and the CMFB |
+| IBIAS | in | AVDD | 10 uA reference current sunk by the IP |
+| CLK | in | DVDD | 2.048 MHz, 50% duty |
+| RSTN | in | DVDD | active low, clears both integrators and holds Y low |
+| BS | out | DVDD | bitstream, 1 for positive full scale, valid from about 40 ns after CLK rises |
+| AVDD, AVSS | supply | | OTAs, CMFB and bias |
+| DVDD, DVSS | supply | | clock generator, switch drivers and quantizer |
+
+The decimator `sinc3` (`rtl/sinc3.sv`) has the ports below. It takes BS on the
+falling CLK edge.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | the modulator's CLK |
+| rst_n | in | synchronous, active low |
+| bs | in | the modulator's BS |
+| code[15:0] | out | two's complement, +32767 at positive full scale, saturated |
+| valid | out | high for one clock with each new code, every 128 clocks |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| AVDD, DVDD | 1.7 | 1.8 | 1.9 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Clock | | 2.048 | | MHz |
+| Input, differential | -0.6 | | 0.6 | V |
+| Input common mode | | 0.9 | | V |
+| IBIAS | | 10 | | uA |
+
+## Performance
+
+Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, RC high), ss_hot (1.7 V,
+85 C, RC high) and ff_hot (1.9 V, 85 C, RC low). The source of each figure is
+given as model, schematic or extracted. Extracted and schematic figures come from the CI run of
+commit f959d29 unless marked (a), the model figures from `signoff sim` of the
+`model` bench at tt.
+
+| Figure | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 71.1 | | | |
+| SNDR without the noise terms (dB) | | model | 84.2 | | | |
+| SNDR, -6 dBFS, 4096 cycles (dB) | at least 78, tt | transistors | see README | | | |
+| +0.25 FS weighted-mean error (% FS) | at most 1 | extracted int1 | 0.0099 | 0.0099 (a) | 0.0099 | 0.0297 (a) |
+| Model against transistors, -0.5 FS (% FS) | at most 0.2 | extracted int1 and model | 0.0198 (a) | | | |
+| OTA1 DC gain (dB) | at least 60 | extracted | 68.5 | 69.5 | 68.5 (a) | 67.0 |
+| OTA1 gain at 1.0 V differential output (dB) | | extracted, model sweep | 47.9 (a) | | | |
+| Integrator 1 settling to 0.1% (ns) | at most 220 | extracted | 73.7 | 72.2 | 88.5 | 71.9 |
+| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted | 56.5 | | | |
+| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted | 41.9 | | | |
+| int1 supply rejection at 2.051 MHz, 3-sigma imbalance (dB) | | extracted, model | 39.6 (a) | | | |
+| In-band OTA1 noise, input-referred (uV) | | extracted, `.noise`, estimate | 59.1 (a) | 52.3 (a) | 59.5 (a) | 64.6 (a) |
+| Analog supply power (mW) | at most 1.5, tt | extracted int1 | 0.593 | 0.557 | 0.556 | 0.629 |
+| Comparator offset (uV) | | schematic, model | 2.5 (a) | | | |
+
+(a) `signoff sim` of the bench at commit 1def39f or its successors, outside
+CI; the noise figures at the other corners come from the model's block
+simulations run by hand at each corner.
+
+The model's SNDR is an estimate: ngspice devices are silent in transient, so
+the noise terms come from `.noise` and kT/C. It misses the specification's
+78 dB at every corner because of the 1/f noise of OTA1's NMOS folding sinks,
+about 59 uV in band at tt against the 4 uV that the noise budget allows. With
+the noise terms off the model reads 84.2 dB at tt. See the design notes.
+
+## Curves
+
+The curves are drawn by `doc/plots.py` from the run folder of the `model`
+bench at tt (`signoff sim signoff/spidr.toml model --corner tt`), so they are
+model figures with parameters from the extracted int1.
+
+![bitstream spectrum](img/spectrum.png)
+
+![SNDR against input level](img/sndr_level.png)
+
+![SNDR against supply ripple](img/sndr_ripple.png)
+
+The ripple plot scales the plan's assumed ripple on AVDD (a 2 mV peak tone at
+fs + 3 kHz and 1 mV rms of broadband noise) through the first integrator's
+supply rejection with a 3-sigma device imbalance.
+
+![supply rejection](img/psrr.png)
+
+![OTA1 gain against output](img/gain_output.png)
+
+The decimated codes see the shaped noise between 8 and 16 kHz alias into
+band, and the sinc3 passband droops by 11.8 dB at 8 kHz.
+
+![decimated codes](img/decimated.png)
+
+## Decimator
+
+The sinc3 filter runs three integrators at 2.048 MHz and three combs at
+16 kHz in 23-bit two's complement with wrap-around, maps BS to +1 and -1, and
+scales the comb output by 1/64 to 16 bits with saturation. Its Icarus
+testbench (`benches/sinc3_tb.py`) compares every code with the model's own
+sinc3 (`model/sinc3.py`) on bitstreams of the ideal loop, including BS held at
+1 and at 0 for 640 cycles, and counts unknown outputs after reset. The
+OpenROAD flow (`benches/sinc3_flow.py`) places and routes it on
+sky130_fd_sc_hd and reads timing at the slow and fast corners with a 5%
+derate. A run of the flow script on one core read no route violation,
+144.8 ns of setup slack and 0.21 ns of hold slack, at a 488 ns clock.
