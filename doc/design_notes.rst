@@ -684,3 +684,56 @@ Capacitances of the extracted int1
    nets in the extraction. The ratio moves from 0.500 to 0.502. The
    virtual-ground parasitic, with the input pair's gates, is 324 fF. Whether
    the extraction counts the plate coupling twice was not checked.
+
+Behavioural model and agreement
+-------------------------------
+
+The model (``model/``) runs the two delaying integrators in units of full
+scale, with the charge-conservation pole and input gain of each stage at
+the OTA gain read from its output (R6, R17), slewing then linear settling
+in the integrating phase, clipping at the measured output limit, input
+noise (kT/C of Cs1 at the corner's temperature and OTA1's ``.noise``
+estimate, both turned into white noise of the same in-band power), the
+comparator offset, a seeded draw of the MIM unit mismatch, and the supply
+ripple through the measured rejection. Its command bench (``python3 -m
+model``) simulates the blocks at the corner first (about 65 to 100 s) and
+then runs 2^16 cycles of a -6 dBFS tone.
+
+``signoff sim`` of the ``model`` bench at tt read 71.1 dB SNDR, 71.4 dB
+without the supply ripple and 84.2 dB without the noise terms, with OTA1's
+gain at 68.5 dB at zero output and 47.9 dB at 1.0 V, a pole of 0.99981,
+tau 7.9 ns and 52 V/us. ``signoff sim`` of ``agree`` at tt read 0.0198% FS
+at each of -0.5, 0 and +0.5 FS, with no decision error in its three
+transistor runs. Each of those runs took about 12 minutes for 220 cycles
+while five other simulations shared the machine.
+
+   In the CI run of commit 6a97cb1, ``agree`` read 0.0198, 0.0000, 0.0198
+   and 0.0198% FS at tt, ss_cold, ss_hot and ff_hot, and the model read
+   71.1, 71.9, 71.3 and 70.4 dB SNDR. One of agree's twelve transistor runs
+   (ss_hot, 0 FS) counted one decision against the sign of OUT2; its
+   weighted mean still equalled the model's. No row gates agree's
+   ``decision_errors``, and that run was not examined further. The
+   comparator offset read 2.5 uV at every corner, which is the grid of the
+   offset ramp (fine step about 10 uV), not a resolved figure.
+
+CI run of commit 6a97cb1
+   ``CI=true bash .ci/run`` on a fresh clone with an empty HOME exited 0
+   after 82 min 41 s of wall time on 8 cores and 374 min of CPU time.
+   ``signoff/int1.toml`` on 3 cores took 2251 s and ended in SIGNOFF PASS.
+   ``signoff/spidr.toml`` on 5 cores took 4929 s (spec stage 3344 s, fault
+   stage 1584 s) and ended in SIGNOFF OPEN on ``sndr`` and
+   ``sndr_transistor``. Both planted faults of the configuration were
+   caught: the int2 DAC swap by ``dc_mean`` and the 21-bit sinc3 by
+   ``sinc3_bench``. The mod_dc runs took 13 to 16 minutes a corner while
+   eight simulations shared the machine, and each ``agree`` corner ran three
+   such transistor runs of 220 cycles one after another.
+
+   The run misses the 30-minute aim and the budget of about 200 CPU
+   minutes. Twelve ``mod_dc`` runs (four in each configuration and four in
+   the DAC-swap fault) and twelve ``agree`` transistor runs make about 5,900
+   modulator cycles at 2.5 to 3.5 s a cycle. A 24-cycle copy spent three
+   quarters of its time loading device models (about 460 MOSFETs, 164 of
+   them in the extracted int1, 20 of those dummies), so the ways left are
+   fewer extracted devices (fewer, wider fingers in the drawn OTA), a
+   lighter clock generator, and a fault aimed at a shorter bench than
+   ``mod_dc``. None of them was tried in this landing.

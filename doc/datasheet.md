@@ -52,30 +52,30 @@ falling CLK edge.
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, RC high), ss_hot (1.7 V,
 85 C, RC high) and ff_hot (1.9 V, 85 C, RC low). The source of each figure is
-given as model, schematic or extracted. Extracted and schematic figures come from the CI run of
-commit f959d29 unless marked (a), the model figures from `signoff sim` of the
-`model` bench at tt.
+given as model, schematic or extracted. Model, extracted and schematic-leaf figures come from the CI run of commit
+6a97cb1.
 
 | Figure | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 71.1 | | | |
-| SNDR without the noise terms (dB) | | model | 84.2 | | | |
-| SNDR, -6 dBFS, 4096 cycles (dB) | at least 78, tt | transistors | see README | | | |
-| +0.25 FS weighted-mean error (% FS) | at most 1 | extracted int1 | 0.0099 | 0.0099 (a) | 0.0099 | 0.0297 (a) |
-| Model against transistors, -0.5 FS (% FS) | at most 0.2 | extracted int1 and model | 0.0198 (a) | | | |
-| OTA1 DC gain (dB) | at least 60 | extracted | 68.5 | 69.5 | 68.5 (a) | 67.0 |
-| OTA1 gain at 1.0 V differential output (dB) | | extracted, model sweep | 47.9 (a) | | | |
+| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 71.1 | 71.9 | 71.3 | 70.4 |
+| SNDR without the supply ripple (dB) | | model | 71.4 | 72.2 | 71.4 | 70.8 |
+| SNDR without the noise terms (dB) | | model | 84.2 | 83.3 | 85.4 | 85.0 |
+| SNDR, -6 dBFS, 4096 cycles (dB) | at least 78, tt | transistors, schematic int1, earlier strobe | 84.5 (not run by CI) | | | |
+| +0.25 FS weighted-mean error (% FS) | at most 1 | extracted int1 | 0.0099 | 0.0099 | 0.0099 | 0.0297 |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | extracted int1 and model | 0.0198 | 0.0000 | 0.0198 | 0.0198 |
+| OTA1 DC gain (dB) | at least 60 | extracted | 68.5 | 69.5 | 68.5 | 67.0 |
+| OTA1 gain, least over the output range (dB) | | extracted, model sweep | 47.9 | 55.4 | 34.3 | 41.4 |
 | Integrator 1 settling to 0.1% (ns) | at most 220 | extracted | 73.7 | 72.2 | 88.5 | 71.9 |
 | OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted | 56.5 | | | |
 | OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted | 41.9 | | | |
-| int1 supply rejection at 2.051 MHz, 3-sigma imbalance (dB) | | extracted, model | 39.6 (a) | | | |
-| In-band OTA1 noise, input-referred (uV) | | extracted, `.noise`, estimate | 59.1 (a) | 52.3 (a) | 59.5 (a) | 64.6 (a) |
+| int1 supply rejection, DC to 100 kHz, 3-sigma imbalance (dB) | | extracted, model | 53.5 | 51.8 | 53.5 | 54.5 |
+| int1 supply rejection at 2.051 MHz, 3-sigma imbalance (dB) | | extracted, model | 39.6 | 38.1 | 40.7 | 40.5 |
+| In-band OTA1 noise, input-referred (uV) | | extracted, `.noise`, estimate | 59.1 | 52.3 | 59.5 | 64.6 |
 | Analog supply power (mW) | at most 1.5, tt | extracted int1 | 0.593 | 0.557 | 0.556 | 0.629 |
-| Comparator offset (uV) | | schematic, model | 2.5 (a) | | | |
+| Comparator offset (uV) | | schematic, model | below 10 | below 10 | below 10 | below 10 |
 
-(a) `signoff sim` of the bench at commit 1def39f or its successors, outside
-CI; the noise figures at the other corners come from the model's block
-simulations run by hand at each corner.
+The comparator offset reads 2.5 uV at every corner, which is the ramp's
+grid and not a resolved figure; its fine step is about 10 uV.
 
 The model's SNDR is an estimate: ngspice devices are silent in transient, so
 the noise terms come from `.noise` and kT/C. It misses the specification's
