@@ -128,7 +128,8 @@ Magic, and every target that simulates builds it first. `make modulator` runs
 estimated 2 hours on one core with the extracted first integrator, see the
 design notes). `make bench BENCH=ota1_ac` runs one bench at typical, `make
 crossings` runs each block's shortest bench at the crossed corners, `make
-psrr300` runs the supply rejection bench with 300 mismatch samples, and `make
+psrr300` runs the supply rejection bench with 300 mismatch samples, `make
+plots` draws the datasheet's curves from the model bench's run folder, and `make
 signoff` runs the sign-off of the modulator. CI runs `.ci/run`, which signs
 off both configurations, `signoff/spidr.toml` and `signoff/int1.toml`, at
 once.
