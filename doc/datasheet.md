@@ -60,7 +60,7 @@ given as model, schematic or extracted. Model, extracted and schematic-leaf figu
 | SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 71.1 | 71.9 | 71.3 | 70.4 |
 | SNDR without the supply ripple (dB) | | model | 71.4 | 72.2 | 71.4 | 70.8 |
 | SNDR without the noise terms (dB) | | model | 84.2 | 83.3 | 85.4 | 85.0 |
-| SNDR, -6 dBFS, 4096 cycles (dB) | at least 78, tt | transistors, schematic int1, earlier strobe | 84.5 (not run by CI) | | | |
+| SNDR, -6 dBFS, 4096 cycles (dB) | at least 78, tt | transistors, schematic int1, earlier strobe | 84.5 (CI run of 0271c5e) | | | |
 | +0.25 FS weighted-mean error (% FS) | at most 1 | extracted int1 | 0.0099 | 0.0099 | 0.0099 | 0.0297 |
 | Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | extracted int1 and model | 0.0198 | 0.0000 | 0.0198 | 0.0198 |
 | OTA1 DC gain (dB) | at least 60 | extracted | 68.5 | 69.5 | 68.5 | 67.0 |
@@ -86,8 +86,9 @@ the noise terms off the model reads 84.2 dB at tt. See the design notes.
 ## Curves
 
 The curves are drawn by `doc/plots.py` from the run folder of the `model`
-bench at tt (`signoff sim signoff/spidr.toml model --corner tt`), so they are
-model figures with parameters from the extracted int1.
+bench at tt (`signoff sim signoff/spidr.toml model --corner tt` at commit
+1def39f, whose figures equal those of the CI run of 6a97cb1 at tt), so they
+are model figures with parameters from the extracted int1.
 
 ![bitstream spectrum](img/spectrum.png)
 
@@ -118,5 +119,6 @@ sinc3 (`model/sinc3.py`) on bitstreams of the ideal loop, including BS held at
 1 and at 0 for 640 cycles, and counts unknown outputs after reset. The
 OpenROAD flow (`benches/sinc3_flow.py`) places and routes it on
 sky130_fd_sc_hd and reads timing at the slow and fast corners with a 5%
-derate. A run of the flow script on one core read no route violation,
-144.8 ns of setup slack and 0.21 ns of hold slack, at a 488 ns clock.
+derate. In the CI run of 6a97cb1 the flow script read no route violation,
+144.8 ns of setup slack and 0.21 ns of hold slack, at a 488 ns clock, and the
+testbench found no differing code and no unknown output.
