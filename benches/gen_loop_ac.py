@@ -58,6 +58,9 @@ def network(n, k, cs_units, ci_units, tgn, tgp, sw, load_tg, load_sw):
             L.append(f"rlg{side}{s} lg{side}{s} 0 1g")
         else:
             L.append(f"cload{side}{s} {out} 0 20f")
+    if n == 1:
+        L.append(f"xcdp{s} outp{s} outn{s} sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8")
+        L.append(f"xcdn{s} outn{s} outp{s} sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8")
     L.append(mos(f"xmron{s}", f"outp{s}", f"rst{s}", f"outn{s}", "nfet_01v8_lvt", nw, nl))
     L.append(mos(f"xmrop{s}", f"outp{s}", f"rstb{s}", f"outn{s}", "pfet_01v8_lvt", pw, pl))
     L.append(f"lbrkp{s} vgn{s} ainp{s} 1t")

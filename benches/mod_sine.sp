@@ -1,9 +1,9 @@
 mod_sine: modulator with a -6 dBFS coherent tone, bitstream for the spectrum
 .option num_threads=1
 .option klu
-.option reltol=3e-4
-* Gear integration: trapezoidal steps of about 1 ns across the DFF clock edge rang on the local
-* clock lines and flipped the master latch, so Y missed a decision at ss_hot
+* Gear integration and reltol 2e-4: a step of about 1 ns across the DFF clock edge flipped the
+* master latch, so Y missed a decision at ss_hot (trapezoidal at 3e-4, then Gear at 3e-4)
+.option reltol=2e-4
 .option method=gear
 .param period = 488.28125n
 .param amplitude = 0.15

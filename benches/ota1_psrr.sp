@@ -50,8 +50,10 @@ rlsn lsn vcm 1g
 * a mismatched ota would otherwise rail, and hold the output common mode where the sc cmfb
 * settles it. The vctrl servo swings 0.3 to 1.1 V about a fixed 0.7 V: centred on vbn, it
 * can pull vbn down through the cmfb switches and hold the bias in its zero-current state.
-bholdp holdp 0 v = v(vcmi) + 0.05*tanh(10*(v(outp)-v(outn)))
-bholdn holdn 0 v = v(vcmi) - 0.05*tanh(10*(v(outp)-v(outn)))
+* The virtual-ground reference stops at 0.2 V, because below it the reset switches conduct
+* and the servo, pulling vcmi negative through them, found a second dc solution.
+bholdp holdp 0 v = max(v(vcmi), 0.2) + 0.05*tanh(10*(v(outp)-v(outn)))
+bholdn holdn 0 v = max(v(vcmi), 0.2) - 0.05*tanh(10*(v(outp)-v(outn)))
 lholdp vgp holdp 1t
 lholdn vgn holdn 1t
 bserv serv 0 v = 0.7 + 0.4*tanh(25*((v(outp)+v(outn))/2 - v(vcm)))

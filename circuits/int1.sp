@@ -73,6 +73,12 @@ xcin8 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * reset, n side
 xmrn vgn rst vcmi avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the p side
 
+* output load
+* Sets the amplifier's noise bandwidth in P2, which halves its sampled thermal noise.
+* The units run in opposite directions so that each output sees one bottom plate.
+xclp outp outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
+xcln outn outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
 * output short in reset
 xmron outp rst outn avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tg at the output common mode
 xmrop outp rstb outn avdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ tg pmos half

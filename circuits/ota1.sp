@@ -6,14 +6,17 @@ xm0b tail vbp avdd avdd sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 
 
 * input pair
 * bulk tied to the tail node so that the pair keeps its threshold at the low input common mode
-xm1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ vcmi replica density, l=1 halves the fold-node load
-xm2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xm1
+xm1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 0.6 uA/um, moderate inversion for gm above the sinks'
+xm2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xm1
 
 * folding sinks
-xm3 foldp vbn avss avss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 2.5 uA/um, 75 uA
-xm4 foldn vbn avss avss sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches xm3
-xm5 foldp vctrl avss avss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cmfb share, 25 uA at vctrl = vbn
-xm6 foldn vctrl avss avss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xm5
+* They set the 1/f noise of the amplifier, so they are long. At the vbn of the l=1 reference
+* an l=4 device carries about 1.3 times the current per square. w/l = 18.6 is 8% above 75 uA at
+* tt, which centres the vctrl that the cmfb needs about vbn over the corners.
+xm3 foldp vbn avss avss sky130_fd_pr__nfet_01v8 w=74.4 l=4 ad=21.58 as=21.58 pd=149.38 ps=149.38 $ 81 uA at tt
+xm4 foldn vbn avss avss sky130_fd_pr__nfet_01v8 w=74.4 l=4 ad=21.58 as=21.58 pd=149.38 ps=149.38 $ matches xm3
+xm5 foldp vctrl avss avss sky130_fd_pr__nfet_01v8 w=23 l=4 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ cmfb share, 25 uA at vctrl = vbn
+xm6 foldn vctrl avss avss sky130_fd_pr__nfet_01v8 w=23 l=4 ad=6.67 as=6.67 pd=46.58 ps=46.58 $ matches xm5
 
 * nmos cascodes
 xm7 outp vcn foldp avss sky130_fd_pr__nfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ vcn replica current per square, long for gain

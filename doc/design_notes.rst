@@ -634,6 +634,18 @@ Decision errors at ss_hot: the DFF, not the comparator
    the device models (about 460 MOSFETs, 164 of them in the extracted
    int1).
 
+   With the redesigned OTA1 the same settings gave one wrong decision at
+   ss_hot (cycle 94, OUT2 at -8.1 mV). A 96-cycle copy with the quantizer's
+   inner nodes saved showed the same mechanism: the StrongARM and the SR
+   latch decided correctly, and the solver then took one 0.41 ns step across
+   the DFF clock edge, 41 ns into the cycle, in which the master-latch node
+   went from 0 to 1.06 V with D at 0. Two attempts ran ``mod_dc`` at the four
+   corners: reltol 2e-4 with Gear and the pulses gave no wrong decision at
+   any corner (0.0099, 0.0297, 0.0099 and 0.0297% FS at tt, ss_cold, ss_hot
+   and ff_hot), and ``trtol=3`` at reltol 3e-4 was stopped unfinished once
+   the first had passed. ``mod_dc`` and ``mod_sine`` now run at reltol
+   2e-4, and so do ``agree``'s transistor runs, which use ``mod_dc``.
+
 Comparator offset for the model
    A first ramp of the StrongARM and SR latch input at default tolerances
    gave decisions that chattered between -0.7 and +0.6 mV: the solver's
@@ -656,11 +668,120 @@ Noise of the first integrator (R9)
    bench), 84.2 dB with the noise off and 71.4 dB without the supply ripple,
    so the sndr row is not met. The 1/f part is integrated from 1 Hz; from
    the first bin of the 2^16-point record (31 Hz) it would be 0.78 times as
-   large, which does not change the verdict. The fix that analysis points to
-   is larger folding sinks (for example four times the width and the length,
-   at the same overdrive, for a sixteenth of the 1/f power) or chopping of
-   OTA1. Either changes the drawn OTA, and neither was attempted yet, so the
-   row stands in ``signoff/pending`` with no attempt recorded against it.
+   large, which does not change the verdict. These figures belong to the
+   first drawn OTA1; the next section gives the redesign that followed.
+
+First amplifier redesigned for noise (R9)
+   Operating points of that first OTA1 at tt explained the noise. The input
+   pair (pfet_01v8_lvt, 8 x 5/1 um a side, 6.6 uA a finger) ran in strong
+   inversion at a source-gate voltage of 0.67 V against a threshold of
+   0.44 V, a gm/Id of 8.2 and 0.43 mS a side, while the VBN folding sinks
+   ran in moderate inversion at a gm/Id of 12.5 and 1.0 mS a side, with
+   0.33 mS more in the CMFB sinks. Every device's noise current meets the
+   pair's at the folding node, so the noise factor was about 13: of the
+   sampled thermal noise on the virtual ground, the sinks gave 48%, the NMOS
+   cascodes 15% (through the folding-node capacitance), the PMOS loads 10%,
+   the PMOS cascodes 8% and the pair 7%. The 1/f noise of an nfet_01v8 sink
+   referred to the input scales as its current over L^2 and gm_in^2.
+
+   The redesign was tried on scratch copies with int1 flattened to its
+   schematic, reading the ``model`` bench at tt, each step adding to the one
+   before:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - OTA1 noise in band (sampled, 1/f)
+        - Model SNDR
+      * - first drawn OTA1 (extracted)
+        - 59 uV (18, 56)
+        - 71.1 dB
+      * - 1: input pair 160/1 um a side
+        - 43.2 uV
+        - 73.7 dB
+      * - 2: and the VBN and CMFB sinks at L = 4 um (69 and 23 um wide)
+        - 21.3 uV (17.0, 12.9)
+        - 79.0 dB
+      * - 3: and a 1 pF differential load on the outputs
+        - 16.3 uV (10.0, 12.9)
+        - 80.5 dB
+
+   At the VBN of the L = 1 um reference an L = 4 um sink carries about 1.3
+   times the current per square, hence its width. The load limits the
+   amplifier's noise bandwidth in P2, where the settling of about 10 ns
+   time constant has room to spare. A pair of 160/0.5 um with the tail at
+   200 uA settled faster but sampled more cascode noise, and sinks at
+   L = 6 um did not fit the drawn row. The drawn form keeps the pair's W/L
+   of attempt 1 at a quarter of its area (80/0.5 um a side, 16 units of
+   2 x 5 um), so the virtual-ground parasitic stays near 270 fF; the sinks
+   sit in one row of six long units (CMFB sink, VBN sink P, VBN sink N, N,
+   P, CMFB sink), where the CMFB sinks at the ends stand in for dummies,
+   because dummies at L = 4 um do not fit the amplifier's width; and the
+   load is two 0.5 pF MIM units below the switches, one in each direction
+   so that each output sees one bottom plate. On the schematic this read
+   81.3, 80.5 and 80.4 dB at ss_cold, ss_hot and ff_hot.
+
+   The drawn sinks first left the output common mode 55 mV high at ff_hot.
+   The switched-capacitor CMFB settles VCTRL minus the output common mode to
+   VBN minus VCM, so any difference between the sinks' current and the
+   pair's and loads' shows up as a common-mode error equal to the VCTRL
+   shift that corrects it. Long sinks do not track the L = 1 um reference
+   over the corners: the VCTRL that the amplifier needs lay 41 mV below VBN
+   at ss_cold and 22 mV above it at ff_hot. The VBN sinks were widened by 8%
+   (74.4/4 um a side) to centre that range. The CMFB sinks at L = 4 um also
+   put 1.5 pF of gate on VCTRL against 0.5 pF of sense capacitors, which
+   slows the common mode's settling from the start-up state, so the model's
+   step fixture now holds reset for twelve cycles in place of eight.
+
+   ``signoff sim`` of the extracted int1 then read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - model SNDR (dB)
+        - 80.37
+        - 80.89
+        - 80.57
+        - 80.28
+      * - OTA1 noise in band, estimate (uV)
+        - 15.7
+        - 13.8
+        - 16.1
+        - 17.3
+      * - model rejection with the 3-sigma imbalance, DC to 100 kHz / 2.051 MHz (dB)
+        - 65.6 / 56.3
+        - 63.0 / 49.6
+        - 65.6 / 56.1
+        - 64.7 / 60.0
+      * - int1_settle (ns)
+        - 95.9
+        - 94.7
+        - 115.5
+        - 92.7
+
+   ``ota1_ac`` read a gain of 68.9, 70.1, 68.2 and 67.3 dB and differential
+   phase margins of 83.8, 86.4, 85.2 and 82.7 degrees (common mode 83.0
+   degrees or more), and the 30 samples of ``ota1_psrr`` at tt gave a worst
+   of 67.9 dB (62.4 dB at 1 MHz) against 56.1 dB for the first OTA1. With
+   sinks 69 um wide, ``mod_dc`` at tt read 0.0297% FS with no decision
+   error and 0.594 mW. The ``ota1_ac`` deck rebuilds each loop from the leaf cells and
+   now carries the load units too (``benches/gen_loop_ac.py``); without them
+   it read 57 degrees at ss_cold in P2.
+
+Supply-rejection fixture with a second DC state
+   With the redesigned amplifier and the 3-sigma imbalance, the model's
+   supply-rejection deck at tt converged to VCMI at -0.65 V. Its servos held
+   the virtual grounds at VCMI plus or minus 50 mV, and once VCMI is below
+   ground the reset switches (gate at 0 V) conduct between the virtual
+   grounds and VCMI, so the servo could hold VCMI itself there. The servo
+   reference in that fixture and in ``ota1_psrr`` now stops at 0.2 V, which
+   leaves the normal state unchanged and has no such second solution.
 
 Supply term of the model (R16)
    The model's supply rejection comes from its own copy of the extracted
@@ -676,6 +797,23 @@ Supply term of the model (R16)
    the stated imbalance is no better than the Monte Carlo, as required. At
    2.051 MHz it reads 39.6 dB at tt (nominal 65.4 dB), below the plan's
    46 dB target. The figure is an estimate.
+
+Planted load slip (R21)
+   The fault ``ota1_load`` draws one PMOS load of OTA1 (the loadp side) 10%
+   narrower than its twin, in the layout and the schematic alike. The model
+   accepts a width difference between the two sides of a group and measures
+   the rejection with it. One ``signoff sim`` of the model with the slip
+   read 80.49, 80.41 and 80.11 dB SNDR at tt, ss_hot and ff_hot, against
+   80.37, 80.57 and 80.28 dB without it: the rejection from DC to 100 kHz
+   fell from 65.6 to 58.9 dB at tt, but at 2.051 MHz, where the model's
+   supply tone sits, it read 57.0 dB against 56.3 dB, because the stated
+   3-sigma imbalance already sets it there. The fall of about 20 dB that the
+   plan expected for the first OTA1 does not occur with the redesigned one,
+   so the slip does not take ``model.sndr_db`` below 78 dB through the
+   rejection. At ss_cold the slip moves the output common mode to 0.849 V,
+   outside the model's 50 mV window, so the model refuses the circuit and
+   the row reads no value there. The fault is kept as the plan states it,
+   with ``fails = "spec:sndr"``, and the way it is caught is recorded here.
 
 Capacitances of the extracted int1
    An AC measurement on the extracted int1 reads Cs1 2.149 pF and Cint1

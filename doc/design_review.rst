@@ -109,8 +109,10 @@ open list in ``signoff/pending``.
      - 7.5 uV carried, 12.2 uV total.
      - ``.noise`` on int1 in P2 at every corner, printed by the ``model``
        bench beside the formula
-     - Run. The extracted int1 reads 59 uV in band at tt, mostly 1/f noise
-       of the NMOS folding sinks, so ``sndr`` is open (design notes)
+     - Run. The first drawn OTA1 read 59 uV in band at tt, mostly 1/f noise
+       of its NMOS folding sinks. The redesigned one (wider pair, sinks at
+       L = 4 um, 1 pF output load) reads 14 to 17 uV and ``sndr`` is met
+       (design notes)
    * - R10
      - A sinc3 fed with 0/1 reaches +2^21 at positive full scale, which
        wraps to the most negative code.
@@ -216,9 +218,11 @@ open list in ``signoff/pending``.
        reads the same lowered gain.
      - The model-moving fault would catch nothing
      - One OTA1 PMOS load drawn 10% narrower, as a fault on ``sndr``.
-     - The fault entry with ``fails = "spec:sndr"``
-     - Not built yet: ``sndr`` misses its limit without the fault, so the
-       fault cannot be shown to turn it from met to missed
+     - The fault ``ota1_load`` with ``fails = "spec:sndr"``
+     - Run. With the redesigned OTA1 the slip leaves the rejection near fs
+       unchanged, so SNDR stays above 80 dB at three corners; the row fails
+       only at ss_cold, where the model refuses an output common mode 51 mV
+       off (design notes)
 
 A symmetric Hann window costs about 4 dB on a 4096-point record, so the
 spectrum code uses the periodic window. This is a note from the budget

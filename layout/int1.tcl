@@ -4,6 +4,7 @@ proc draw_ota {} {
     # block outline
     set width 62.6
     set height 63.4
+    set bottom -11.1
     set xc [expr {$width / 2.0}]
 
     set rect {{layer x0 y0 x1 y1} {
@@ -27,11 +28,10 @@ proc draw_ota {} {
     # rows: kinds, per-kind nets (outer mid gate), buses over the diffusion
     set rows {
         sink {
-            device sky130_fd_pr__nfet_01v8 l 1 gate top y 2.6 gap 0.4
-            kinds {d c a b e e b a c d}
-            w {d 2.5 a 7.5 b 7.5 c 2.5 e 2.5}
-            nets {d {avss avss avss} a {avss foldp vbn} b {avss foldn vbn}
-                  c {avss foldp vctrl} e {avss foldn vctrl}}
+            device sky130_fd_pr__nfet_01v8 l 4 gate top top 10.1 gap 0.4
+            kinds {c a b b a e}
+            w {a 18.6 b 18.6 c 11.5 e 11.5}
+            nets {a {avss foldp vbn} b {avss foldn vbn} c {avss foldp vctrl} e {avss foldn vctrl}}
             buses {foldp {3.0 3.8} foldn {4.2 5.0}}
         }
         ncas {
@@ -42,8 +42,8 @@ proc draw_ota {} {
             buses {foldp {14.0 15.0} foldn {15.8 16.8} outp {17.6 18.6} outn {19.4 20.4}}
         }
         pair {
-            device sky130_fd_pr__pfet_01v8_lvt l 1 gate top y 23.2 gap 0
-            kinds {d a b b a a b b a d}
+            device sky130_fd_pr__pfet_01v8_lvt l 0.5 gate top y 23.2 gap 0
+            kinds {d a b b a a b b a a b b a a b b a d}
             w {d 5 a 5 b 5}
             nets {d {tail tail tail} a {tail foldn inp} b {tail foldp inn}}
             buses {tail {23.9 24.9} foldn {25.5 26.5} foldp {27.1 28.1}}
@@ -69,7 +69,6 @@ proc draw_ota {} {
     foreach {row spec} $rows {
         set device [dict get $spec device]
         set l [dict get $spec l]
-        set y [dict get $spec y]
         set gap [dict get $spec gap]
         set pmos [string match *pfet* $device]
         set kinds [dict get $spec kinds]
@@ -81,6 +80,11 @@ proc draw_ota {} {
         set index 0
         foreach kind $kinds {
             set w [dict get $spec w $kind]
+            if {[dict exists $spec top]} {
+                set y [expr {[dict get $spec top] - $w}]
+            } else {
+                set y [dict get $spec y]
+            }
             set x [expr {$x0 + $index * $pitch}]
             apply $unit ${row}_$index $device $w $l [dict get $spec gate] $x $y
             set xs {}
@@ -198,7 +202,7 @@ proc draw_ota {} {
         lassign $s kind outer mid gatenet xs diff
         foreach i {0 2} {
             set xv [lindex $xs $i]
-            apply $rect m1 [expr {$xv - 0.115}] 1.0 [expr {$xv + 0.115}] [lindex $diff 0]
+            apply $rect m1 [expr {$xv - 0.115}] [expr {$bottom + 1.0}] [expr {$xv + 0.115}] [lindex $diff 0]
         }
     }
 
@@ -219,7 +223,7 @@ proc draw_ota {} {
     set pairx [expr {[lindex [dict get $rows pair span] 1] - $xc + 0.6}]
     box values [expr {$xc - $pairx}]um 22.6um [expr {$xc + $pairx}]um 31.6um
     sky130::nwell_draw
-    box values 0.5um 1.0um [expr {$width - 0.5}]um [expr {$height - 0.5}]um
+    box values 0.5um [expr {$bottom + 1.0}]um [expr {$width - 0.5}]um [expr {$height - 0.5}]um
     sky130::subconn_guard_draw
 
     # substrate tie between the nmos rows
@@ -230,15 +234,15 @@ proc draw_ota {} {
 
     # ring contacts: avdd well on the top rail, pair well on tail, substrate on the sides
     apply $rect mcon [expr {$xc - $ringx + 0.4}] 61.815 [expr {$xc + $ringx - 0.4}] 61.985
-    apply $rect mcon 0.9 0.915 [expr {$width - 0.9}] 1.085
+    apply $rect mcon 0.9 [expr {$bottom + 0.915}] [expr {$width - 0.9}] [expr {$bottom + 1.085}]
     foreach side {-1 1} {
         set xr [expr {$xc + $side * $pairx}]
         apply $rect m1 [expr {$xr - 0.17}] 23.0 [expr {$xr + 0.17}] 31.2
         apply $rect mcon [expr {$xr - 0.085}] 23.1 [expr {$xr + 0.085}] 31.1
         apply $rect via1 [expr {$xr - 0.13}] 24.0 [expr {$xr + 0.13}] 24.8
         set xs [expr {$side < 0 ? 0.5 : $width - 0.5}]
-        apply $rect m1 [expr {$xs - 0.17}] 1.0 [expr {$xs + 0.17}] 32.0
-        apply $rect mcon [expr {$xs - 0.085}] 1.4 [expr {$xs + 0.085}] 31.6
+        apply $rect m1 [expr {$xs - 0.17}] [expr {$bottom + 1.0}] [expr {$xs + 0.17}] 32.0
+        apply $rect mcon [expr {$xs - 0.085}] [expr {$bottom + 1.4}] [expr {$xs + 0.085}] 31.6
     }
 
     # pair and nmos cascode dummies to their rings
@@ -250,7 +254,7 @@ proc draw_ota {} {
     }
 
     # rails
-    apply $rect m1 0 0 $width 2.0
+    apply $rect m1 0 $bottom $width [expr {$bottom + 2.0}]
     apply $rect m1 0 [expr {$height - 2.0}] $width $height
 
     # vertical trunks on met3
@@ -275,8 +279,10 @@ proc draw_ota {} {
     }
 
     # tail bus reaches the trunks
+    # and the via of each pair-well contact
     lassign [dict get $rows pair buses tail] b0 b1
-    apply $rect m2 [expr {$xc - 18.9}] $b0 [expr {$xc + 18.9}] $b1
+    set reach [expr {max(18.9, $pairx + 0.4)}]
+    apply $rect m2 [expr {$xc - $reach}] $b0 [expr {$xc + $reach}] $b1
 
     # outputs to the right edge
     foreach {net row} {outp pcas outn ncas} {
@@ -289,7 +295,7 @@ proc draw_ota {} {
     # pins
     set order {inp inn outp outn vctrl vbp vcp vcn vbn avdd avss}
     dict set pins avdd [list 0 [expr {$height - 2.0}] $width $height]
-    dict set pins avss [list 0 0 $width 2.0]
+    dict set pins avss [list 0 $bottom $width [expr {$bottom + 2.0}]]
     set index 1
     foreach net $order {
         lassign [dict get $pins $net] x0 y0 x1 y1
@@ -687,7 +693,8 @@ proc draw_int1 {} {
     # blocks on one mid-line, left to right
     set sw_x 73.0
     set caps_x 175.4
-    apply $place int1_ota xota 0 -31.7
+    # the box sets the amplifier's lower left corner, the bottom of its avss rail
+    apply $place int1_ota xota 0 -42.8
     apply $place int1_sw xsw $sw_x -27.5
     apply $place int1_caps xcaps $caps_x -63.0
     set ota_right 62.6
@@ -736,12 +743,14 @@ proc draw_int1 {} {
         }
     }
 
-    # supply joins
+    # supply joins, the amplifier's avss rail lies below its sink row
+    apply $rect m1 [expr {$ota_right - 1.0}] 29.7 68.0 31.7
+    apply $rect m1 [expr {$ota_right - 1.0}] -42.8 68.0 -40.8
     foreach side {1 -1} {
-        apply $rect m1 [expr {$ota_right - 1.0}] [expr {$side * 29.7}] 68.0 [expr {$side * 31.7}]
         apply $rect m1 66.0 [expr {$side * 25.5}] [expr {$sw_x + 1.0}] [expr {$side * 27.5}]
-        apply $rect m1 66.0 [expr {$side * 25.5}] 68.0 [expr {$side * 31.7}]
     }
+    apply $rect m1 66.0 25.5 68.0 31.7
+    apply $rect m1 66.0 -42.8 68.0 -25.5
     apply $rect m1 [expr {$sw_right - 1.0}] -27.5 167.0 -25.5
     apply $rect m1 165.6 -63.0 167.0 -25.5
     apply $rect m1 165.6 -63.0 [expr {$caps_x + 1.0}] -61.0
@@ -749,6 +758,32 @@ proc draw_int1 {} {
     label avdd center m1
     box 66.0um -31.7um 68.0um -25.5um
     label avss center m1
+
+    # output load below the switches (unit, left edge, top plate, bottom plate)
+    # Each output reaches one top and one bottom plate, on a row of its own under the units.
+    set unit [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set unit w 15.8
+    dict set unit l 15.8
+    set cap_y -50.0
+    set rows {outn -53.0 outp -56.0}
+    apply $rect m3 67.9 -53.5 68.5 -12.1
+    apply $rect m3 69.7 -56.5 70.3 6.5
+    apply $via 68.2 -53.0
+    apply $via 70.0 -56.0
+    apply $rect m2 67.9 -53.5 100.5 -52.5
+    apply $rect m2 69.7 -56.5 108.5 -55.5
+    foreach {name x0 top bottom} {xclp 76.0 outp outn xcln 96.0 outn outp} {
+        box [format %.3fum $x0] [format %.3fum $cap_y] [format %.3fum $x0] [format %.3fum $cap_y]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$unit
+        set y_top [dict get $rows $top]
+        set y_bottom [dict get $rows $bottom]
+        apply $rect m4 [expr {$x0 + 3.0}] [expr {$y_top - 0.5}] [expr {$x0 + 5.0}] [expr {$cap_y + 0.5}]
+        apply $rect m3 [expr {$x0 + 3.5}] [expr {$y_top - 0.5}] [expr {$x0 + 4.5}] [expr {$y_top + 0.5}]
+        apply $rect via3 [expr {$x0 + 3.6}] [expr {$y_top - 0.4}] [expr {$x0 + 4.4}] [expr {$y_top + 0.4}]
+        apply $rect via2 [expr {$x0 + 3.6}] [expr {$y_top - 0.4}] [expr {$x0 + 4.4}] [expr {$y_top + 0.4}]
+        apply $rect m3 [expr {$x0 + 11.0}] [expr {$y_bottom - 0.5}] [expr {$x0 + 13.0}] [expr {$cap_y + 0.5}]
+        apply $rect via2 [expr {$x0 + 11.6}] [expr {$y_bottom - 0.4}] [expr {$x0 + 12.4}] [expr {$y_bottom + 0.4}]
+    }
 
     # vbn over the amplifier to its left edge
     set bias_x [expr {$sw_x + 27.6}]

@@ -7,7 +7,7 @@ import numpy as np
 
 from model import comparator, decks
 from model.characterise import characterise
-from model.loop import FS, OSR, input_noise_sigma, run
+from model.loop import OSR, input_noise_sigma, run
 from model.params import corner_params, plan_ota_noise
 from spidr.ideal import coherent_sine
 from spidr.measure import sndr

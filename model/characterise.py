@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from spidr.measure import crossings, settling_time  # noqa: E402
+from spidr.measure import as_finite, crossings, settling_time  # noqa: E402
 
 CIRCUITS = ROOT / "circuits"
 FS = 2.048e6
@@ -55,18 +55,9 @@ def log(message):
 
 # measurement helpers
 
-def _finite(values, name):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size == 0:
-        raise ValueError(f"{name}: expected a non-empty 1-D record")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name}: record holds NaN or infinity")
-    return array
-
-
 def _pair(x, y, xname, yname, least=2):
-    x = _finite(x, xname)
-    y = _finite(y, yname)
+    x = as_finite(x, xname)
+    y = as_finite(y, yname)
     if x.size != y.size:
         raise ValueError(f"{xname} and {yname} differ in length")
     if x.size < least:
@@ -89,7 +80,7 @@ def gain_curve(vin, vout, grid):
     """
     gain = finite_difference_gain(vin, vout)
     vout = np.asarray(vout, dtype=float)
-    grid = _finite(grid, "grid")
+    grid = as_finite(grid, "grid")
     if np.any(np.diff(vout) <= 0):
         raise ValueError("output must rise strictly with the input")
     if grid.min() < vout[0] or grid.max() > vout[-1]:
@@ -395,18 +386,22 @@ def ota1_signal_devices(devices):
 
 
 def imbalance_groups(devices, models_fet_text, slopes):
-    """Side-p fingers of each group with the pair-difference sigma of the kit for their sizes."""
+    """Side-p fingers of each group with the pair-difference sigma of the kit for their sizes.
+
+    The two sides must have the same fingers and lengths. Their widths may differ, because a
+    drawn width slip is part of what the supply rejection is measured with.
+    """
     groups = {}
     for group, (model, gate, net, twin_gate, twin_net) in OTA1_GROUPS.items():
         side = ota1_group(devices, model, gate, net)
         twin = ota1_group(devices, model, twin_gate, twin_net)
-        if not side or sorted((d["w"], d["l"]) for d in side) != sorted((d["w"], d["l"]) for d in twin):
+        if not side or sorted(d["l"] for d in side) != sorted(d["l"] for d in twin):
             raise CharacterisationError(f"{group}: the two sides of the extracted ota1 do not match")
         total = sum(d["w"] for d in side)
         variance = sum((d["w"] * threshold_sigma(models_fet_text, slopes, model, d["w"], d["l"])) ** 2
                        for d in side) / total ** 2
         groups[group] = {"model": model, "devices": [d["name"] for d in side], "fingers": len(side),
-                         "w_side_um": total, "l_um": side[0]["l"],
+                         "w_side_um": total, "w_twin_um": sum(d["w"] for d in twin), "l_um": side[0]["l"],
                          "sigma_side_v": math.sqrt(variance), "sigma_pair_v": math.sqrt(2 * variance)}
     return groups
 
@@ -582,9 +577,11 @@ def static_fixture(cell, vg="hold", bias_lines=None):
         lines += ["* comparator input", "cloadp outp 0 20f", "cloadn outn 0 20f", ""]
     lines.append("* dc hold")
     if vg == "hold":
-        lines += ["* The servos hold the dc point through 1 TH, so they are open for ac.",
-                  "bholdp holdp 0 v = v(vcmi) + 0.05*tanh(10*(v(outp)-v(outn)))",
-                  "bholdn holdn 0 v = v(vcmi) - 0.05*tanh(10*(v(outp)-v(outn)))",
+        lines += ["* The servos hold the dc point through 1 TH, so they are open for ac. Their reference",
+                  "* stops at 0.2 V: below it the reset switches conduct, and with vcmi pulled negative",
+                  "* through them the servo found a second dc solution.",
+                  "bholdp holdp 0 v = max(v(vcmi), 0.2) + 0.05*tanh(10*(v(outp)-v(outn)))",
+                  "bholdn holdn 0 v = max(v(vcmi), 0.2) - 0.05*tanh(10*(v(outp)-v(outn)))",
                   "lholdp vgp holdp 1t",
                   "lholdn vgn holdn 1t"]
     else:
@@ -955,11 +952,12 @@ def noise(corner, caps):
 
 # step
 
-def step(corner, bias_lines, cycles=8, stretch=1.2e-6, max_step=1e-9):
+def step(corner, bias_lines, cycles=12, stretch=1.2e-6, max_step=1e-9):
     """int1 with clkgen, int2 and quant as in int1_step, with P2 of the step cycle held for 1.2 us.
 
     The P2 waveform up to the normal end of the phase is the normal-clock one, and the long
-    tail gives the final value and the exponential.
+    tail gives the final value and the exponential. The reset before the step lasts twelve
+    cycles, which the output common mode needs to settle from its start-up value within 50 mV.
     """
     head = deck_head(corner, "int1_step: int1 settling to a full-scale step, P2 stretched",
                      parents=("int2", "quant"), options=("* transient only", ".option klu", ".option reltol=1e-4"))

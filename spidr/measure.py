@@ -4,7 +4,7 @@ import numpy as np
 from scipy.signal import get_window
 
 
-def _as_finite(values, name):
+def as_finite(values, name):
     array = np.asarray(values, dtype=float)
     if array.ndim != 1 or array.size == 0:
         raise ValueError(f"{name}: expected a non-empty 1-D record")
@@ -15,7 +15,7 @@ def _as_finite(values, name):
 
 def bits_to_levels(bits):
     """Map a bitstream of 0/1 (or -1/+1) to -1/+1."""
-    array = _as_finite(bits, "bits")
+    array = as_finite(bits, "bits")
     if np.all(np.isin(array, (0.0, 1.0))):
         return 2.0 * array - 1.0
     if np.all(np.isin(array, (-1.0, 1.0))):
@@ -29,9 +29,9 @@ def sample_logic(t, v, times, high, low=0.0, margin=0.2):
     A sample closer than margin*(high-low) to mid-swing is neither level,
     so it raises instead of being rounded.
     """
-    t = _as_finite(t, "time")
-    v = _as_finite(v, "voltage")
-    times = _as_finite(times, "sample times")
+    t = as_finite(t, "time")
+    v = as_finite(v, "voltage")
+    times = as_finite(times, "sample times")
     if t.size != v.size:
         raise ValueError("time and voltage differ in length")
     if np.any(np.diff(t) < 0):
@@ -50,8 +50,8 @@ def sample_logic(t, v, times, high, low=0.0, margin=0.2):
 
 def crossings(t, v, level, rising):
     """Times at which v crosses level upwards (rising) or downwards, interpolated linearly."""
-    t = _as_finite(t, "time")
-    v = _as_finite(v, "voltage")
+    t = as_finite(t, "time")
+    v = as_finite(v, "voltage")
     if t.size != v.size:
         raise ValueError("time and voltage differ in length")
     above = v > level
@@ -64,7 +64,7 @@ def crossings(t, v, level, rising):
 
 def decision_errors(out2, bits, threshold=1e-3):
     """Decisions (0/1) that disagree with the sign of the comparator input while |out2| > threshold."""
-    out2 = _as_finite(out2, "comparator input")
+    out2 = as_finite(out2, "comparator input")
     bits = np.asarray(bits)
     if out2.size != bits.size or out2.size == 0:
         raise ValueError("comparator inputs and decisions differ in count")
@@ -95,8 +95,8 @@ def settling_time(t, v, t_step, v_final, step, tolerance=1e-3):
 
     The record must end inside the band, else the settling time is not decided.
     """
-    t = _as_finite(t, "time")
-    v = _as_finite(v, "voltage")
+    t = as_finite(t, "time")
+    v = as_finite(v, "voltage")
     if t.size != v.size:
         raise ValueError("time and voltage differ in length")
     if np.any(np.diff(t) < 0):
@@ -132,7 +132,7 @@ def sndr(record, signal_bin, band_bins, signal_width=1):
     The signal is bins signal_bin +- signal_width (Hann main lobe), DC is bin 0.
     Every other bin from 1 to band_bins is noise and distortion.
     """
-    x = _as_finite(record, "record")
+    x = as_finite(record, "record")
     count = x.size
     if count < 64:
         raise ValueError("record too short for a spectrum")

@@ -359,8 +359,23 @@ def test_imbalance_groups_and_sigma():
     assert groups["cmfb sinks"]["sigma_pair_v"] == pytest.approx(1e-2 * math.sqrt(2 / 2.5))
 
 
-def test_imbalance_groups_reject_unequal_sides():
+def test_imbalance_groups_keep_a_width_slip():
     _, lines = subckt_body(NETLIST.replace("w=12.5", "w=11.25", 1), "int1")
+    text, slopes = kit_for_ota()
+    groups = imbalance_groups(mos_devices(lines), text, slopes)
+    assert groups["pmos loads"]["w_side_um"] == 11.25
+    assert groups["pmos loads"]["w_twin_um"] == 12.5
+
+
+def test_imbalance_groups_reject_unequal_sides():
+    _, lines = subckt_body(NETLIST.replace("X8 xota_foldn vbn", "X8 xota_foldn vcn"), "int1")
+    text, slopes = kit_for_ota()
+    with pytest.raises(CharacterisationError):
+        imbalance_groups(mos_devices(lines), text, slopes)
+
+
+def test_imbalance_groups_reject_unequal_lengths():
+    _, lines = subckt_body(NETLIST.replace("w=7.5 l=1", "w=7.5 l=2", 1), "int1")
     text, slopes = kit_for_ota()
     with pytest.raises(CharacterisationError):
         imbalance_groups(mos_devices(lines), text, slopes)
