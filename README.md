@@ -33,34 +33,30 @@ a mid-rail level is an lvt transmission gate, and the switches at VCMI are NMOS.
 The first integrator (int1) is drawn by `layout/int1.tcl` and passes KLayout
 and Magic DRC with no error and an LVS match (42,747 um2). Its picture is
 `doc/img/int1_layout.png`. The figures below come from `CI=true bash .ci/run`
-on a fresh clone of commit 6a97cb1 (2026-12-23), whose two configurations ran
+on a fresh clone of commit bd07152 (2026-12-23), whose two configurations ran
 every bench with the extracted int1 (capacitance only) and the other blocks as
 schematics with junction areas and estimated wire loads. `signoff/int1.toml`
-ended in SIGNOFF PASS and `signoff/spidr.toml` in SIGNOFF OPEN. The schematic
-figures come from `signoff sim --schematic` at commit f959d29. Rows of
-`ota1_psrr` run at tt only, over 30 mismatch samples. The phase margins are
-read on loops rebuilt from the leaf cells on the schematic, because the loops
-cannot be broken inside the extracted int1. Model figures are estimates: the
-model's parameters come from block simulations of the extracted int1 and the
-schematic leaves at each corner.
+ended in SIGNOFF PASS and `signoff/spidr.toml` in SIGNOFF OPEN, open only on
+the transistor SNDR row. Rows of `ota1_psrr` run at tt only, over 30 mismatch
+samples. The phase margins are read on loops rebuilt from the leaf cells on
+the schematic, because the loops cannot be broken inside the extracted int1.
+Model figures are estimates: the model's parameters come from block
+simulations of the extracted int1 and the schematic leaves at each corner.
 
 | Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 71.1, open | 71.9, open | 71.3, open | 70.4, open | `model` |
-| SNDR with the model's noise off (dB) | | model | 84.2 | 83.3 | 85.4 | 85.0 | `model` |
-| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | extracted int1 and model | 0.0198 | 0.0000 | 0.0198 | 0.0198 | `agree` |
-| OTA1 DC gain (dB) | at least 60 | extracted | 68.5 | 69.5 | 68.5 | 67.0 | `ota1_ac` |
-| | | schematic | 69.8 | 70.7 | 69.7 | 68.5 | |
-| Integrator 1 settling to 0.1% (ns) | at most 220 | extracted | 73.7 | 72.2 | 88.5 | 71.9 | `int1_step` |
-| | | schematic | 66.3 | 66.6 | 81.0 | 63.1 | |
-| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted | 56.5 | | | | `ota1_psrr` |
-| | | schematic | 62.1 (median 71.3) | | | | |
-| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted | 41.9 | | | | `ota1_psrr` |
-| DC input +0.25 FS, weighted-mean error (% FS) | at most 1 | extracted int1 | 0.0099 | 0.0099 | 0.0099 | 0.0297 | `mod_dc` |
+| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 80.4 | 80.9 | 80.6 | 80.3 | `model` |
+| SNDR with the model's noise off (dB) | | model | 84.7 | 82.3 | 85.0 | 85.6 | `model` |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | extracted int1 and model | 0.0396 | 0.0396 | 0.0000 | 0.0396 | `agree` |
+| OTA1 DC gain (dB) | at least 60 | extracted | 68.9 | 70.1 | 68.2 | 67.3 | `ota1_ac` |
+| Integrator 1 settling to 0.1% (ns) | at most 220 | extracted | 95.9 | 94.7 | 115.5 | 92.7 | `int1_step` |
+| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted | 67.9 | | | | `ota1_psrr` |
+| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted | 62.4 | | | | `ota1_psrr` |
+| DC input +0.25 FS, weighted-mean error (% FS) | at most 1 | extracted int1 | 0.0099 | 0.0297 | 0.0099 | 0.0297 | `mod_dc` |
 | Wrong decisions in `mod_dc` | 0 (project row) | extracted int1 | 0 | 0 | 0 | 0 | `mod_dc` |
-| Analog supply power (mW) | at most 1.5, tt | extracted int1 | 0.593 | | | | `mod_dc` |
-| Integrator 1 phase margin (deg) | at least 60 | schematic copies | 83.0 | 91.6 | 86.5 | 81.2 | `ota1_ac` |
-| CMFB 1 phase margin (deg) | at least 45 | schematic copies | 82.1 | 82.3 | 83.7 | 81.2 | `ota1_ac` |
+| Analog supply power (mW) | at most 1.5, tt | extracted int1 | 0.594 | | | | `mod_dc` |
+| Integrator 1 phase margin (deg) | at least 60 | schematic copies | 83.8 | 86.4 | 85.2 | 82.7 | `ota1_ac` |
+| CMFB 1 phase margin (deg) | at least 45 | schematic copies | 83.8 | 86.6 | 85.0 | 83.0 | `ota1_ac` |
 | Integrator 2 phase margin (deg) | at least 60 | schematic | 76.3 | 77.3 | 77.3 | 75.9 | `ota2_ac` |
 | CMFB 2 phase margin (deg) | at least 45 | schematic | 74.5 | 75.2 | 74.8 | 73.7 | `ota2_ac` |
 | Bias start-up after a 10 us ramp (us) | at most 20 | schematic | 9.03 | 9.68 | 9.05 | 9.11 | `bias_start` |
@@ -77,18 +73,16 @@ schematic leaves at each corner.
 | worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 144.8 | `sinc3_flow` |
 | worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.21 | `sinc3_flow` |
 
-The SNDR row is not met. The model's noise terms, chiefly the 1/f noise of
-OTA1's NMOS folding sinks (59 uV in band at tt against the 4 uV of the noise
-budget), hold it near 71 dB, and it stands open in `signoff/pending` until the
-OTA is changed (design notes). The transistor SNDR row (`mod_sine`) is not run
-by CI, because with the extracted int1 and the solver settings that keep the
-decisions right it takes about 2 h; `make modulator` runs it. Its last figure,
-84.5 dB, was measured on the schematic int1 with the earlier strobe. That CI run took 82 min 41 s of
-wall time on 8 cores and 374 min of CPU time: `signoff/spidr.toml` on 5 cores
-took 4929 s, of which 1584 s were the fault stage, and `signoff/int1.toml` on
-3 cores took 2251 s. It misses the 30-minute aim and the budget of about 200
-CPU minutes, so on a 2-core machine it would pass CI's 120-minute limit; the
-design notes give the cause.
+The SNDR row is met at every corner. It took a redesign of OTA1: the first
+drawn amplifier read 71 dB, held back by the 1/f noise of its NMOS folding
+sinks and by a noise factor near 13, because its input pair ran in strong
+inversion. The pair is now 80/0.5 um a side, the folding and CMFB sinks are
+4 um long, and a 1 pF differential load limits the noise bandwidth (design
+notes). The transistor SNDR row (`mod_sine`) is not run by CI, because with
+the extracted int1 and the solver settings that keep the decisions right it
+takes about 2 h; `make modulator` runs it. Its last figure, 84.5 dB, was
+measured on the schematic int1 of the first OTA1 with the earlier strobe.
+CI_TIMES_PLACEHOLDER
 Every other open item is listed with its reason in `signoff/pending`, which
 CI prints.
 

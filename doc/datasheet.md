@@ -52,43 +52,48 @@ falling CLK edge.
 
 Corners are tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C, RC high), ss_hot (1.7 V,
 85 C, RC high) and ff_hot (1.9 V, 85 C, RC low). The source of each figure is
-given as model, schematic or extracted. Model, extracted and schematic-leaf figures come from the CI run of commit
-6a97cb1.
+given as model, schematic or extracted. Model, extracted and schematic-leaf
+figures come from the CI run of commit bd07152.
 
 | Figure | Limit | Source | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 71.1 | 71.9 | 71.3 | 70.4 |
-| SNDR without the supply ripple (dB) | | model | 71.4 | 72.2 | 71.4 | 70.8 |
-| SNDR without the noise terms (dB) | | model | 84.2 | 83.3 | 85.4 | 85.0 |
-| SNDR, -6 dBFS, 4096 cycles (dB) | at least 78, tt | transistors, schematic int1, earlier strobe | 84.5 (CI run of 0271c5e) | | | |
-| +0.25 FS weighted-mean error (% FS) | at most 1 | extracted int1 | 0.0099 | 0.0099 | 0.0099 | 0.0297 |
-| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | extracted int1 and model | 0.0198 | 0.0000 | 0.0198 | 0.0198 |
-| OTA1 DC gain (dB) | at least 60 | extracted | 68.5 | 69.5 | 68.5 | 67.0 |
-| OTA1 gain, least over the output range (dB) | | extracted, model sweep | 47.9 | 55.4 | 34.3 | 41.4 |
-| Integrator 1 settling to 0.1% (ns) | at most 220 | extracted | 73.7 | 72.2 | 88.5 | 71.9 |
-| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted | 56.5 | | | |
-| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted | 41.9 | | | |
-| int1 supply rejection, DC to 100 kHz, 3-sigma imbalance (dB) | | extracted, model | 53.5 | 51.8 | 53.5 | 54.5 |
-| int1 supply rejection at 2.051 MHz, 3-sigma imbalance (dB) | | extracted, model | 39.6 | 38.1 | 40.7 | 40.5 |
-| In-band OTA1 noise, input-referred (uV) | | extracted, `.noise`, estimate | 59.1 | 52.3 | 59.5 | 64.6 |
-| Analog supply power (mW) | at most 1.5, tt | extracted int1 | 0.593 | 0.557 | 0.556 | 0.629 |
+| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 80.4 | 80.9 | 80.6 | 80.3 |
+| SNDR without the supply ripple (dB) | | model | 80.5 | 81.2 | 80.6 | 80.0 |
+| SNDR without the noise terms (dB) | | model | 84.7 | 82.3 | 85.0 | 85.6 |
+| SNDR, -6 dBFS, 4096 cycles (dB) | at least 78, tt | transistors, schematic int1 of the first OTA1, earlier strobe | 84.5 (CI run of 0271c5e) | | | |
+| +0.25 FS weighted-mean error (% FS) | at most 1 | extracted int1 | 0.0099 | 0.0297 | 0.0099 | 0.0297 |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | extracted int1 and model | 0.0396 | 0.0396 | 0.0000 | 0.0396 |
+| OTA1 DC gain (dB) | at least 60 | extracted | 68.9 | 70.1 | 68.2 | 67.3 |
+| OTA1 gain, least over the output range (dB) | | extracted, model sweep | 48.0 | 56.2 | 34.6 | 41.7 |
+| Integrator 1 settling to 0.1% (ns) | at most 220 | extracted | 95.9 | 94.7 | 115.5 | 92.7 |
+| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted | 67.9 | | | |
+| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted | 62.4 | | | |
+| int1 supply rejection, DC to 100 kHz, 3-sigma imbalance (dB) | | extracted, model | 65.6 | 63.0 | 65.6 | 64.7 |
+| int1 supply rejection at 2.051 MHz, 3-sigma imbalance (dB) | | extracted, model | 56.3 | 49.6 | 56.1 | 60.0 |
+| In-band OTA1 noise, input-referred (uV) | | extracted, `.noise`, estimate | 15.7 | 13.8 | 16.1 | 17.3 |
+| In-band input noise with kT/C (uV) | | extracted, estimate | 17.5 | 15.2 | 18.0 | 19.5 |
+| Analog supply power (mW) | at most 1.5, tt | extracted int1 | 0.594 | 0.558 | 0.557 | 0.631 |
 | Comparator offset (uV) | | schematic, model | below 10 | below 10 | below 10 | below 10 |
 
 The comparator offset reads 2.5 uV at every corner, which is the ramp's
 grid and not a resolved figure; its fine step is about 10 uV.
 
 The model's SNDR is an estimate: ngspice devices are silent in transient, so
-the noise terms come from `.noise` and kT/C. It misses the specification's
-78 dB at every corner because of the 1/f noise of OTA1's NMOS folding sinks,
-about 59 uV in band at tt against the 4 uV that the noise budget allows. With
-the noise terms off the model reads 84.2 dB at tt. See the design notes.
+the noise terms come from `.noise` and kT/C. It meets the specification's
+78 dB at every corner with at least 2.3 dB of margin. Its input noise is
+mostly OTA1's thermal noise sampled at the end of P2 and the 1/f noise of
+OTA1's NMOS folding sinks, which are 4 um long for that reason, and a 1 pF
+differential load on OTA1's outputs sets the amplifier's noise bandwidth. The
+84 dB stretch row is not reached; with its noise terms off the model reads
+82.3 to 85.6 dB, the quantization limit of this loop. The transistor SNDR
+figure belongs to the first OTA1 and has not been measured again on the
+redesigned one. See the design notes.
 
 ## Curves
 
 The curves are drawn by `doc/plots.py` from the run folder of the `model`
-bench at tt (`signoff sim signoff/spidr.toml model --corner tt` at commit
-1def39f, whose figures equal those of the CI run of 6a97cb1 at tt), so they
-are model figures with parameters from the extracted int1.
+bench at tt in the CI run of commit bd07152, so they are model figures with
+parameters from the extracted int1.
 
 ![bitstream spectrum](img/spectrum.png)
 
@@ -119,6 +124,6 @@ sinc3 (`model/sinc3.py`) on bitstreams of the ideal loop, including BS held at
 1 and at 0 for 640 cycles, and counts unknown outputs after reset. The
 OpenROAD flow (`benches/sinc3_flow.py`) places and routes it on
 sky130_fd_sc_hd and reads timing at the slow and fast corners with a 5%
-derate. In the CI run of 6a97cb1 the flow script read no route violation,
+derate. In the CI run of bd07152 the flow script read no route violation,
 144.8 ns of setup slack and 0.21 ns of hold slack, at a 488 ns clock, and the
 testbench found no differing code and no unknown output.
