@@ -813,7 +813,10 @@ Planted load slip (R21)
    rejection. At ss_cold the slip moves the output common mode to 0.849 V,
    outside the model's 50 mV window, so the model refuses the circuit and
    the row reads no value there. The fault is kept as the plan states it,
-   with ``fails = "spec:sndr"``, and the way it is caught is recorded here.
+   with ``fails = "spec:sndr"``. In the CI run of bd07152 signoff counted
+   the ss_cold run as an error and not as a fail, so no item of ``sndr``
+   went from pass to fail and the fault was not caught. It stays in as a
+   listed miss in ``signoff/pending`` (``spidr:faults:ota1_load``).
 
 Capacitances of the extracted int1
    An AC measurement on the extracted int1 reads Cs1 2.149 pF and Cint1
@@ -875,3 +878,26 @@ CI run of commit 6a97cb1
    fewer extracted devices (fewer, wider fingers in the drawn OTA), a
    lighter clock generator, and a fault aimed at a shorter bench than
    ``mod_dc``. None of them was tried in this landing.
+
+CI run of commit bd07152
+   ``CI=true bash .ci/run`` on a fresh clone with an empty HOME ended after
+   72 min 42 s (4362 s) of wall time on 8 cores and 347 min of CPU time,
+   while one ``mod_sine`` run outside CI shared the machine on one core.
+   ``signoff/int1.toml`` on 3 cores took 2148 s and ended in SIGNOFF PASS.
+   ``signoff/spidr.toml`` on 5 cores took 4335 s (spec stage 3448 s, fault
+   stage 887 s) and ended in SIGNOFF FAIL, only because the planted load
+   slip was not caught (see the R21 note above), so CI exited 1. Every row
+   of the specification but ``sndr_transistor`` was met, ``sndr`` among
+   them at 80.4, 80.9, 80.6 and 80.3 dB. The DAC-swap fault, now aimed at
+   ``dc_mean_typical``, was caught, and so was the 21-bit sinc3. The fault
+   stage took 887 s against 1584 s before. The run still misses the 30-minute
+   aim and the budget of about 200 CPU minutes; on a 2-core machine it would
+   take about 175 minutes.
+
+CI run of commit d115c90
+   The same run with the load slip listed in ``signoff/pending`` exited 0
+   after 75 min 47 s (4547 s) of wall time on 8 cores and 366 min of CPU
+   time, again beside the one ``mod_sine`` run. ``signoff/int1.toml`` on 3
+   cores took 2270 s and ended in SIGNOFF PASS; ``signoff/spidr.toml`` on 5
+   cores took 4521 s (spec stage 3727 s, fault stage 794 s) and ended in
+   SIGNOFF OPEN on ``sndr_transistor`` and the load-slip fault.

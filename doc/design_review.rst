@@ -219,10 +219,11 @@ open list in ``signoff/pending``.
      - The model-moving fault would catch nothing
      - One OTA1 PMOS load drawn 10% narrower, as a fault on ``sndr``.
      - The fault ``ota1_load`` with ``fails = "spec:sndr"``
-     - Run. With the redesigned OTA1 the slip leaves the rejection near fs
-       unchanged, so SNDR stays above 80 dB at three corners; the row fails
-       only at ss_cold, where the model refuses an output common mode 51 mV
-       off (design notes)
+     - Run, not caught: with the redesigned OTA1 the slip leaves the
+       rejection near fs unchanged, so SNDR stays above 80 dB at three
+       corners, and at ss_cold the model refuses an output common mode 51 mV
+       off, which counts as an error. Listed miss in ``signoff/pending``
+       (design notes)
 
 A symmetric Hann window costs about 4 dB on a 4096-point record, so the
 spectrum code uses the periodic window. This is a note from the budget

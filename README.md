@@ -36,8 +36,9 @@ and Magic DRC with no error and an LVS match (42,747 um2). Its picture is
 on a fresh clone of commit bd07152 (2026-12-23), whose two configurations ran
 every bench with the extracted int1 (capacitance only) and the other blocks as
 schematics with junction areas and estimated wire loads. `signoff/int1.toml`
-ended in SIGNOFF PASS and `signoff/spidr.toml` in SIGNOFF OPEN, open only on
-the transistor SNDR row. Rows of `ota1_psrr` run at tt only, over 30 mismatch
+ended in SIGNOFF PASS and `signoff/spidr.toml` met every row but the
+transistor SNDR row, which stands open, and failed only on a planted fault
+(below). Rows of `ota1_psrr` run at tt only, over 30 mismatch
 samples. The phase margins are read on loops rebuilt from the leaf cells on
 the schematic, because the loops cannot be broken inside the extracted int1.
 Model figures are estimates: the model's parameters come from block
@@ -82,7 +83,17 @@ notes). The transistor SNDR row (`mod_sine`) is not run by CI, because with
 the extracted int1 and the solver settings that keep the decisions right it
 takes about 2 h; `make modulator` runs it. Its last figure, 84.5 dB, was
 measured on the schematic int1 of the first OTA1 with the earlier strobe.
-CI_TIMES_PLACEHOLDER
+That CI run took 72 min 42 s of wall time on 8 cores and 347 min of CPU time:
+`signoff/spidr.toml` on 5 cores took 4335 s, of which 887 s were the fault
+stage, and `signoff/int1.toml` on 3 cores took 2148 s. It ended in SIGNOFF
+FAIL on one planted fault, the OTA1 load slip, which the redesigned OTA1 no
+longer turns into an SNDR miss; that fault is now a listed miss in
+`signoff/pending`. The rerun of commit d115c90, which lists it there, exited 0
+with `signoff/spidr.toml` at SIGNOFF OPEN and `signoff/int1.toml` at SIGNOFF
+PASS, in 75 min 47 s of wall time and 366 min of CPU time. Both runs miss the
+30-minute aim and the budget of about
+200 CPU minutes, so on a 2-core machine it would pass CI's 120-minute limit;
+the design notes give the cause.
 Every other open item is listed with its reason in `signoff/pending`, which
 CI prints.
 
