@@ -774,6 +774,15 @@ First amplifier redesigned for noise (R9)
    now carries the load units too (``benches/gen_loop_ac.py``); without them
    it read 57 degrees at ss_cold in P2.
 
+Amplifier placed 9.75 um too high in the first redraw
+   The first LVS of the redrawn int1 found 48 nets against 42, with half of
+   the input pair's gates on OUTP. Magic's ``getcell`` puts the cell's lower
+   left corner, not its origin, at the box, and the amplifier's AVSS rail
+   had moved down with the longer sink row, so the whole amplifier sat
+   9.75 um higher and its inn bus landed on the OUTP strap. The amplifier
+   is now placed by the bottom of its rail (-42.8 um once the sinks were
+   widened), and DRC and LVS pass.
+
 Supply-rejection fixture with a second DC state
    With the redesigned amplifier and the 3-sigma imbalance, the model's
    supply-rejection deck at tt converged to VCMI at -0.65 V. Its servos held

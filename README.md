@@ -82,7 +82,8 @@ inversion. The pair is now 80/0.5 um a side, the folding and CMFB sinks are
 notes). The transistor SNDR row (`mod_sine`) is not run by CI, because with
 the extracted int1 and the solver settings that keep the decisions right it
 takes about 2 h; `make modulator` runs it. Its last figure, 84.5 dB, was
-measured on the schematic int1 of the first OTA1 with the earlier strobe.
+measured in the CI run of 0271c5e on the schematic int1 of the first OTA1 with
+the earlier strobe.
 That CI run took 72 min 42 s of wall time on 8 cores and 347 min of CPU time:
 `signoff/spidr.toml` on 5 cores took 4335 s, of which 887 s were the fault
 stage, and `signoff/int1.toml` on 3 cores took 2148 s. It ended in SIGNOFF
