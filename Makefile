@@ -16,13 +16,17 @@ $(VENV)/.installed: requirements.txt
 test: setup
 	$(BIN)/python -m pytest -q tests
 
-# first integrator drawn from the PDK's device generators
-layout: build/layout/int1.gds
+# first integrator drawn from the PDK's device generators, then extracted with its fingers merged
+layout: build/layout/int1.gds build/layout/int1_merged.spice
 
 build/layout/int1.gds: layout/int1.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 < /dev/null
 	test -s $@
+
+build/layout/int1_merged.spice: build/layout/int1.gds layout/merge.py layout/extract.toml circuits/int1.sp circuits/ota1.sp circuits/cmfb1.sp
+	signoff extract layout/extract.toml int1
+	$(PYTHON) layout/merge.py build/extracted/int1.spice $@
 
 # layout picture for the documents, made from the built GDS
 doc/img/int1_layout.png: build/layout/int1.gds layout/png.py
