@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CONFIG := signoff/spidr.toml
 JOBS ?= 4
 
-.PHONY: setup test layout modulator bench crossings psrr300 plots signoff clean
+.PHONY: setup test layout modulator spectrum bench crossings psrr300 plots signoff clean
 
 setup: $(VENV)/.installed
 
@@ -37,10 +37,15 @@ MODEL_RUN ?= build/signoff/spidr/spec/model/tt
 plots: setup
 	$(BIN)/python doc/plots.py $(MODEL_RUN)
 
-# the modulator at typical: bitstream mean and power, then the spectrum
+# the modulator at typical: bitstream mean, power and decision errors, then the model's SNDR
 modulator: setup layout
-	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim $(CONFIG) mod_dc --corner tt
-	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim benches/modulator.toml mod_sine --corner tt --out build/modulator
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j 2 $(CONFIG) mod_dc model --corner tt --out build/modulator
+
+# the transistor spectrum at typical, 4165 cycles on one core
+spectrum: setup layout
+	@start=$$(date +%s); \
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim benches/modulator.toml mod_sine --corner tt --out build/spectrum; \
+	status=$$?; echo "mod_sine run time: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # one bench at typical, e.g. make bench BENCH=ota1_ac
 bench: setup layout

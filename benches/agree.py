@@ -29,9 +29,6 @@ def transistor(env, u, parents):
     folder = env["dir"] / f"transistor_{u:+.1f}"
     deck = decks.bench_deck(ROOT / "benches/mod_dc.sp", env["header"], env["netlist"], parents,
                             vin=u * VREF, tstop=f"{{{FIRST_COUNTED + COUNT}*period + 10n}}")
-    # the power reading of mod_dc spans cycles that this shorter run does not reach
-    deck = "\n".join(line for line in deck.splitlines()
-                     if not any(word in line for word in ("pavdd", "avdd_mw", "let t0", "let t1", "let pw")))
     decks.run(folder, "mod", deck)
     t, bs, out2, pc = read_columns(folder / "mod.txt", 4)
     bits = bitstream(t, bs, FIRST_COUNTED, COUNT, env["dvdd"])

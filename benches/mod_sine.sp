@@ -1,10 +1,9 @@
 mod_sine: modulator with a -6 dBFS coherent tone, bitstream for the spectrum
 .option num_threads=1
 .option klu
-* Gear integration and reltol 2e-4: a step of about 1 ns across the DFF clock edge flipped the
-* master latch, so Y missed a decision at ss_hot (trapezoidal at 3e-4, then Gear at 3e-4)
-.option reltol=2e-4
-.option method=gear
+* trapezoidal at the default reltol with trtol 2: at the default trtol of 7 the solver took
+* steps of 0.1 ns through the StrongARM regeneration and lost decisions on inputs of 4 to 41 mV
+.option trtol=2
 .param period = 488.28125n
 .param amplitude = 0.15
 .param ftone = 1000
@@ -43,25 +42,22 @@ rclk clk_s clk 50
 vrstn rstn_s 0 pwl(0 0 {trelease} 0 {trelease + 1n} {dvdd})
 rrstn rstn_s rstn 50
 
-* time-step breakpoints across the comparator strobe, 13 to 25 ns into P1
-* The step control can cross the StrongARM regeneration in one step and lose the input's sign,
-* even for inputs of 300 mV, so every strobe over the corners falls on a dense run of breakpoints.
-vbrk0 brk0 0 pulse(0 1 13n 0.2n 0.2n 1n {period})
+* time-step breakpoints on the two regenerative events of each cycle
+* With steps of a nanosecond the solver can cross the StrongARM regeneration or the DFF's clock
+* edge in one step and land on the wrong latch state. The pulses are placed on this corner's
+* own strobe and DFF clock edge, which the control block measures first.
+vbrk0 brk0 0 pulse(0 1 17n 0.25n 0.25n 0.25n {period})
 rbrk0 brk0 0 1meg
-vbrk1 brk1 0 pulse(0 1 14.5n 0.2n 0.2n 1n {period})
+vbrk1 brk1 0 pulse(0 1 18n 0.25n 0.25n 0.25n {period})
 rbrk1 brk1 0 1meg
-vbrk2 brk2 0 pulse(0 1 16n 0.2n 0.2n 1n {period})
+vbrk2 brk2 0 pulse(0 1 19n 0.25n 0.25n 0.25n {period})
 rbrk2 brk2 0 1meg
-vbrk3 brk3 0 pulse(0 1 17.5n 0.2n 0.2n 1n {period})
+vbrk3 brk3 0 pulse(0 1 20n 0.25n 0.25n 0.25n {period})
 rbrk3 brk3 0 1meg
-vbrk4 brk4 0 pulse(0 1 19n 0.2n 0.2n 1n {period})
+vbrk4 brk4 0 pulse(0 1 28n 0.25n 0.25n 0.25n {period})
 rbrk4 brk4 0 1meg
-vbrk5 brk5 0 pulse(0 1 20.5n 0.2n 0.2n 1n {period})
+vbrk5 brk5 0 pulse(0 1 29n 0.25n 0.25n 0.25n {period})
 rbrk5 brk5 0 1meg
-vbrk6 brk6 0 pulse(0 1 22n 0.2n 0.2n 1n {period})
-rbrk6 brk6 0 1meg
-vbrk7 brk7 0 pulse(0 1 23.5n 0.2n 0.2n 1n {period})
-rbrk7 brk7 0 1meg
 
 xdut inp inn vrefp vrefn vcm ibias clk rstn bs avdd 0 dvdd 0 spidr
 
@@ -70,11 +66,44 @@ cbs bs 0 20f
 xloadn bsb bs 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xloadp bsb bs dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.save v(bs) v(xdut.out2p) v(xdut.out2n) v(xdut.pc)
+.save v(bs) v(dvdd) v(xdut.out2p) v(xdut.out2n) v(xdut.pc) v(xdut.xquant.ffck)
 .tran 20n {tstop}
 
 .control
+* strobe and dff clock edge of this corner, from the first two cycles at a fine step
+tran 20n 0.6u 0 0.2n
+let period = 488.28125n
+let half = v(dvdd)[0]/2
+meas tran tpc when v(xdut.pc)=$&half rise=2
+meas tran tck when v(xdut.xquant.ffck)=$&half rise=2
+let strobe = tpc - period
+let clock = tck - period
+let strobe_ns = strobe*1e9
+let dff_clock_ns = clock*1e9
+echo "strobe_ns = $&strobe_ns"
+echo "dff_clock_ns = $&dff_clock_ns"
+
+* breakpoints every 0.25 ns from 0.75 ns before the strobe to 3 ns after it, and across the clock edge
+let t0 = strobe - 0.75n
+let t1 = strobe + 0.25n
+let t2 = strobe + 1.25n
+let t3 = strobe + 2.25n
+let t4 = clock - 0.75n
+let t5 = clock + 0.25n
+alter @vbrk0[pulse] = [ 0 1 $&t0 0.25n 0.25n 0.25n 488.28125n ]
+alter @vbrk1[pulse] = [ 0 1 $&t1 0.25n 0.25n 0.25n 488.28125n ]
+alter @vbrk2[pulse] = [ 0 1 $&t2 0.25n 0.25n 0.25n 488.28125n ]
+alter @vbrk3[pulse] = [ 0 1 $&t3 0.25n 0.25n 0.25n 488.28125n ]
+alter @vbrk4[pulse] = [ 0 1 $&t4 0.25n 0.25n 0.25n 488.28125n ]
+alter @vbrk5[pulse] = [ 0 1 $&t5 0.25n 0.25n 0.25n 488.28125n ]
+
 run
+let period = 488.28125n
+let cycles = floor(time[length(time) - 1]/period)
+let points_per_cycle = length(time)/cycles
+echo "points_per_cycle = $&points_per_cycle"
+
+* bitstream, comparator input and strobe
 set wr_singlescale
 wrdata mod.txt v(bs) v(xdut.out2p)-v(xdut.out2n) v(xdut.pc)
 .endc

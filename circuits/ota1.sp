@@ -11,7 +11,7 @@ xm2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 p
 
 * folding sinks
 * They set the 1/f noise of the amplifier, so they are long. At the vbn of the l=1 reference
-* an l=4 device carries about 1.3 times the current per square. w/l = 18.6 is 8% above 75 uA at
+* an l=4 device carries about 1.7 times the current per square. w/l = 18.6 is 8% above 75 uA at
 * tt, which centres the vctrl that the cmfb needs about vbn over the corners.
 xm3 foldp vbn avss avss sky130_fd_pr__nfet_01v8 w=74.4 l=4 ad=21.58 as=21.58 pd=149.38 ps=149.38 $ 81 uA at tt
 xm4 foldn vbn avss avss sky130_fd_pr__nfet_01v8 w=74.4 l=4 ad=21.58 as=21.58 pd=149.38 ps=149.38 $ matches xm3

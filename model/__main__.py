@@ -7,7 +7,7 @@ import numpy as np
 
 from model import comparator, decks
 from model.characterise import characterise
-from model.loop import OSR, input_noise_sigma, run
+from model.loop import OSR, input_noise_sigma, trace
 from model.params import corner_params, plan_ota_noise
 from spidr.ideal import coherent_sine
 from spidr.measure import sndr
@@ -18,10 +18,11 @@ TONE_BIN = 31
 AMPLITUDE = 10 ** (-6 / 20)
 
 
-def tone_sndr(params):
+def tone_run(params):
+    """SNDR of the -6 dBFS tone, and the first integrator's differential output (V) over the whole run."""
     u = coherent_sine(COUNT + SETTLE, TONE_BIN * (COUNT + SETTLE) / COUNT, AMPLITUDE)
-    bits = run(u, params)[SETTLE:]
-    return sndr(bits, TONE_BIN, COUNT // (2 * OSR))
+    bits, state1 = trace(u, params)
+    return sndr(bits[SETTLE:], TONE_BIN, COUNT // (2 * OSR)), state1 * params.vref
 
 
 def main():
@@ -37,13 +38,17 @@ def main():
     ideal_noise = corner_params(measured, offset, env["temp"], noise=False, ripple=False)
 
     stage1 = params.stage1
-    caps = measured["caps"]
+    sndr_db, state1 = tone_run(params)
+    low, high = float(np.min(state1)), float(np.max(state1))
     figures = {
-        "sndr_db": tone_sndr(params),
-        "sndr_no_ripple_db": tone_sndr(quiet),
-        "sndr_no_noise_db": tone_sndr(ideal_noise),
+        "sndr_db": sndr_db,
+        "sndr_no_ripple_db": tone_run(quiet)[0],
+        "sndr_no_noise_db": tone_run(ideal_noise)[0],
         "a1_zero_db": 20 * np.log10(stage1.gain_at(0.0)),
         "a1_min_db": 20 * np.log10(min(stage1.gain)),
+        "a1_min_in_range_db": 20 * np.log10(stage1.least_gain(low, high)),
+        "state1_min_v": low,
+        "state1_max_v": high,
         "a2_zero_db": 20 * np.log10(params.stage2.gain_at(0.0)),
         "pole1": stage1.pole_and_gain(stage1.gain_at(0.0))[0],
         "tau1_ns": stage1.tau * 1e9,

@@ -33,6 +33,13 @@ class Stage:
             return self.gain[0]
         return float(np.interp(vout, self.gain_vout, self.gain))
 
+    def least_gain(self, low, high):
+        """Least OTA gain over the differential outputs low to high (V)."""
+        if not (np.isfinite(low) and np.isfinite(high)) or low > high:
+            raise ValueError("output range must be finite and ordered")
+        inside = [a for v, a in zip(self.gain_vout, self.gain) if low < v < high]
+        return float(min([self.gain_at(low), self.gain_at(high)] + inside))
+
     def pole_and_gain(self, a):
         """Integrator pole and input gain from charge conservation with OTA gain a."""
         ratio = self.cs / self.cint * (1.0 + self.ratio_error)
@@ -107,6 +114,11 @@ def input_noise_sigma(params):
 
 def run(u, params):
     """Bitstream (+1/-1) for the input u (full scale) of each cycle, from reset."""
+    return trace(u, params)[0]
+
+
+def trace(u, params):
+    """Bitstream and first integrator's state (full scale) after each cycle, from reset."""
     u = np.asarray(u, dtype=float)
     if u.ndim != 1 or u.size == 0 or not np.all(np.isfinite(u)):
         raise ValueError("input must be a non-empty finite sequence")
@@ -125,10 +137,12 @@ def run(u, params):
     v1 = 0.0
     v2 = 0.0
     y = np.empty(u.size)
+    state1 = np.empty(u.size)
     for n in range(u.size):
         decision = 1.0 if v2 + offset > 0.0 else -1.0
         y[n] = decision
         v2_next = params.stage2.update(v2, v1 - decision, params.t_phase, params.vref)
         v1 = params.stage1.update(v1, vin[n] - decision, params.t_phase, params.vref)
         v2 = v2_next
-    return y
+        state1[n] = v1
+    return y, state1

@@ -129,8 +129,13 @@ def periodic_hann(count):
 def sndr(record, signal_bin, band_bins, signal_width=1):
     """SNDR in dB of a coherently sampled record.
 
-    The signal is bins signal_bin +- signal_width (Hann main lobe), DC is bin 0.
-    Every other bin from 1 to band_bins is noise and distortion.
+    The spectrum is taken of the record as it is, without removing its mean.
+    The signal is bins signal_bin +- signal_width (Hann main lobe), and the noise
+    and distortion are bins 2 to band_bins less the signal bins. Bins 0 and 1 hold
+    the record's DC and its Hann leakage and are counted as neither.
+
+    A tone at bin 2 takes bin 1 into the signal, DC leakage included, so a record
+    with a DC level needs its tone at bin 3 or above.
     """
     x = as_finite(record, "record")
     count = x.size
@@ -140,11 +145,9 @@ def sndr(record, signal_bin, band_bins, signal_width=1):
         raise ValueError("band must lie between DC and half the rate")
     if not signal_width < signal_bin <= band_bins - signal_width:
         raise ValueError("signal bin must lie inside the band, clear of DC")
-    window = periodic_hann(count)
-    spectrum = np.abs(np.fft.rfft((x - np.mean(x)) * window)) ** 2
+    spectrum = np.abs(np.fft.rfft(x * periodic_hann(count))) ** 2
     signal_bins = np.arange(signal_bin - signal_width, signal_bin + signal_width + 1)
-    band = np.arange(1, band_bins + 1)
-    noise_bins = np.setdiff1d(band, signal_bins)
+    noise_bins = np.setdiff1d(np.arange(2, band_bins + 1), signal_bins)
     if noise_bins.size < 3:
         raise ValueError("too few noise bins in band")
     signal_power = np.sum(spectrum[signal_bins])

@@ -200,9 +200,47 @@ def test_sndr_counts_harmonics():
 
 
 def test_sndr_ignores_dc():
-    sigma = _sigma_for(60.0, 0.5)
-    record = _noisy_sine(0.5, sigma)
-    assert sndr(record + 0.3, 2, 16) == pytest.approx(sndr(record, 2, 16), abs=0.01)
+    # tone at bin 4, so that bin 1 with the DC leakage is outside the signal
+    sigma = _sigma_for(60.0, 0.5, noise_bins=12)
+    record = _noisy_sine(0.5, sigma, cycles=4)
+    assert sndr(record + 0.3, 4, 16) == pytest.approx(sndr(record, 4, 16), abs=1e-6)
+    assert sndr(record + 0.3, 4, 16) == pytest.approx(60.0, abs=1.5)
+
+
+@pytest.mark.parametrize("level, spur, expected", [(0.5, 0.5e-3, 60.0), (0.5e-3, 0.5, -60.0),
+                                                   (0.5, 1e-3, 20 * np.log10(500)), (0.25, 0.5e-3, 20 * np.log10(500))])
+def test_sndr_of_two_tones_on_dc(level, spur, expected):
+    # the periodic Hann window puts a coherent tone of amplitude a into three bins of
+    # amplitudes a/4, a/8, a/8 (times the count) and DC into bins 0 and 1 alone, so a
+    # tone at bin 5 over one at bin 11 reads exactly the ratio of their amplitudes
+    record = 0.3 + coherent_sine(4096, 5, level, phase=0.4) + coherent_sine(4096, 11, spur, phase=1.3)
+    assert sndr(record, 5, 16) == pytest.approx(expected, abs=1e-6)
+
+
+def _bin_powers(record, last):
+    # hann as sin^2 and each bin as its own sum, apart from periodic_hann and rfft
+    count = record.size
+    n = np.arange(count)
+    windowed = record * np.sin(np.pi * n / count) ** 2
+    return np.array([abs(np.sum(windowed * np.exp(-2j * np.pi * k * n / count))) ** 2 for k in range(last + 1)])
+
+
+def test_sndr_of_ideal_loop_on_a_dc_offset():
+    count, tone_bin, band, settle = 2 ** 14, 13, 64, 64
+    u = 0.2 + coherent_sine(count + settle, tone_bin * (count + settle) / count, 10 ** (-6 / 20))
+    bits = mod2(u)[settle:]
+    assert np.mean(bits) == pytest.approx(0.2, abs=1e-3)
+
+    power = _bin_powers(bits, band)
+    signal = np.sum(power[tone_bin - 1:tone_bin + 2])
+    expected = 10 * np.log10(signal / (np.sum(power[2:]) - signal))
+    assert 80.0 < expected < 86.0
+    assert sndr(bits, tone_bin, band) == pytest.approx(expected, abs=0.01)
+
+    # mean removed and bin 1 counted as noise, as the spectrum was once read: about 3.5 dB low here
+    centred = _bin_powers(bits - np.mean(bits), band)
+    signal = np.sum(centred[tone_bin - 1:tone_bin + 2])
+    assert expected - 10 * np.log10(signal / (np.sum(centred[1:]) - signal)) > 2.0
 
 
 def test_sndr_of_ideal_second_order_loop():
@@ -233,7 +271,8 @@ def test_sndr_of_first_order_loop_is_lower():
     assert sndr(np.array(bits[64:]), 2, 16) < 70.0
 
 
-@pytest.mark.parametrize("record", [[], np.zeros(32), np.full(4096, np.nan)])
+@pytest.mark.parametrize("record", [[], np.zeros(32), np.full(4096, np.nan), np.r_[np.ones(4095), np.inf],
+                                    np.ones((64, 64))])
 def test_sndr_rejects_missing_or_garbled(record):
     with pytest.raises(ValueError):
         sndr(record, 2, 16)

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from model.comparator import switching_point
-from model.loop import BOLTZMANN, FS, OSR, Params, Stage, Supply, input_noise_sigma, run
+from model.__main__ import AMPLITUDE, COUNT as RUN_COUNT, SETTLE, TONE_BIN, tone_run
+from model.loop import BOLTZMANN, FS, OSR, Params, Stage, Supply, input_noise_sigma, run, trace
 from model.params import plan_ota_noise, ratio_error
 from spidr.ideal import coherent_sine, mod2
 from spidr.measure import periodic_hann, sndr
@@ -33,6 +34,68 @@ def test_finite_gain_changes_the_bitstream():
     stage = Stage(2e-12, 4e-12, gain=(30.0,))
     params = Params(stage1=stage)
     assert not np.array_equal(run(tone(-6), params), mod2(tone(-6)))
+
+
+# first integrator's state
+
+def ideal_first_state(u):
+    x1, x2, states = 0.0, 0.0, []
+    for value in u:
+        decision = 1.0 if x2 > 0.0 else -1.0
+        x2 += 0.5 * (x1 - decision)
+        x1 += 0.5 * (value - decision)
+        states.append(x1)
+    return np.array(states)
+
+
+def test_trace_gives_the_bitstream_and_first_state():
+    u = tone(-6)
+    bits, state1 = trace(u, Params())
+    assert np.array_equal(bits, run(u, Params()))
+    assert np.allclose(state1, ideal_first_state(u), rtol=0.0, atol=1e-12)
+    # about 1.35 full scale at -6 dBFS
+    assert 1.3 < np.max(np.abs(state1)) < 1.4
+
+
+def test_tone_run_reads_the_state_in_volts():
+    u = coherent_sine(RUN_COUNT + SETTLE, TONE_BIN * (RUN_COUNT + SETTLE) / RUN_COUNT, AMPLITUDE)
+    expected = ideal_first_state(u)
+    for vref in (0.6, 0.9):
+        sndr_db, state1 = tone_run(Params(vref=vref))
+        assert np.allclose(state1, vref * expected, rtol=0.0, atol=1e-12)
+    assert sndr_db == sndr(mod2(u)[SETTLE:], TONE_BIN, RUN_COUNT // (2 * OSR))
+
+
+DIP_VOUT = (-1.0, -0.6, 0.0, 0.6, 1.0)
+DIP_HIGH = (1000.0, 1000.0, 1000.0, 200.0, 1000.0)
+DIP_LOW = DIP_HIGH[::-1]
+
+
+@pytest.mark.parametrize("gain, low, high, expected", [
+    (DIP_HIGH, -0.5, 0.7, 200.0),
+    (DIP_HIGH, -0.7, 0.5, 1000.0 - 800.0 * 0.5 / 0.6),
+    (DIP_LOW, -0.7, 0.5, 200.0),
+    (DIP_LOW, -0.5, 0.7, 1000.0 - 800.0 * 0.5 / 0.6),
+    (DIP_HIGH, 0.65, 0.7, 200.0 + 800.0 * 0.05 / 0.4),
+    (DIP_LOW, 0.0, 0.0, 1000.0),
+])
+def test_least_gain_in_range(gain, low, high, expected):
+    stage = Stage(2e-12, 4e-12, gain_vout=DIP_VOUT, gain=gain)
+    assert stage.least_gain(low, high) == pytest.approx(expected, rel=1e-12)
+
+
+def test_least_gain_of_falling_ends():
+    # 34.6 dB at the ends of +-1 V and 70 dB at zero, so -0.82 V reads 20 log10(3162.3 - 0.82 (3162.3 - 53.7))
+    stage = Stage(2e-12, 4e-12, gain_vout=(-1.0, 0.0, 1.0), gain=(53.7, 3162.3, 53.7))
+    assert 20 * np.log10(stage.least_gain(-0.82, 0.81)) == pytest.approx(55.75, abs=0.01)
+    assert stage.least_gain(-0.81, 0.82) == pytest.approx(stage.least_gain(-0.82, 0.81), rel=1e-12)
+
+
+@pytest.mark.parametrize("low, high", [(0.5, -0.5), (np.nan, 0.5), (-0.5, np.inf)])
+def test_least_gain_rejects_bad_range(low, high):
+    stage = Stage(2e-12, 4e-12, gain_vout=DIP_VOUT, gain=DIP_HIGH)
+    with pytest.raises(ValueError):
+        stage.least_gain(low, high)
 
 
 # integrator pole
@@ -174,3 +237,5 @@ def test_switching_point_rejects_chatter_and_bad_input():
 def test_bad_input_fails(u):
     with pytest.raises(ValueError):
         run(u, Params())
+    with pytest.raises(ValueError):
+        trace(u, Params())

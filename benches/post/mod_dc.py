@@ -8,7 +8,7 @@ from spidr.measure import weighted_mean  # noqa: E402
 from spidr.records import bitstream, corner_dvdd, modulator_record, strobe_errors  # noqa: E402
 
 FIRST_DECISION = 5
-FIRST_COUNTED = 69
+FIRST_COUNTED = 20
 COUNT = 200
 TARGET = 0.25
 
