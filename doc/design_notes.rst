@@ -910,3 +910,275 @@ CI run of commit d115c90
    cores took 2270 s and ended in SIGNOFF PASS; ``signoff/spidr.toml`` on 5
    cores took 4521 s (spec stage 3727 s, fault stage 794 s) and ended in
    SIGNOFF OPEN on ``sndr_transistor`` and the load-slip fault.
+
+Merged extraction of int1
+-------------------------
+
+int1 is signed off on the project's own netlist, ``build/layout/int1_merged.spice``.
+``make layout`` extracts the drawn cell with Magic as signoff does
+(``signoff extract layout/extract.toml int1``), and ``layout/merge.py`` then
+writes each group of parallel fingers as one device with the summed width,
+``nf`` at the finger count and summed junction areas and perimeters. Devices
+with every terminal on one net (the shorted dummies) are dropped. The 172
+MOSFETs of Magic's netlist become 45. Magic's own ``ext2spice merge`` was not
+used, because it writes ``M=``, which shares one mismatch draw among the
+copies.
+
+Both netlists were run side by side with ``signoff sim`` on commit b3a36bc
+(merged against Magic's extraction of the same GDS):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - ``ota1_ac.gain_db``
+     - 68.927 / 68.926
+     - 70.069 / 70.075
+     - 68.200 / 68.217
+     - 67.312 / 67.299
+   * - ``int1_step.settle_ns``
+     - 95.9 / 95.9
+     - 94.5 / 94.7
+     - 115.3 / 115.5
+     - 92.8 / 92.7
+   * - ``model.sndr_db``
+     - 80.18 / 80.37
+     - 81.53 / 80.89
+     - 79.20 / 80.57
+     - 80.26 / 80.28
+   * - ``model.sndr_no_noise_db``
+     - 82.53 / 84.66
+     - 82.98 / 82.34
+     - 85.29 / 84.99
+     - 85.05 / 85.60
+   * - ``model.ota_noise_uv``
+     - 15.67 / 15.67
+     - 13.81 / 13.81
+     - 16.07 / 16.07
+     - 17.32 / 17.32
+   * - ``model.psrr_100k_db``
+     - 63.89 / 65.60
+     - 63.03 / 63.05
+     - 65.63 / 65.62
+     - 64.66 / 64.66
+   * - ``model.psrr_fs_db``
+     - 52.74 / 56.26
+     - 49.63 / 49.57
+     - 56.07 / 56.06
+     - 60.07 / 60.05
+
+``ota1_psrr`` with its 30 samples at tt read a worst of 66.10 dB on the
+merged netlist against 67.89 dB on Magic's (65.89 against 67.68 dB with a
+second seed), and 55.80 against 56.68 dB at 2.051 MHz. The phase margins and
+headroom of ``ota1_ac`` come from the schematic copies and did not move. The
+merged netlist ran ``int1_step`` 1.5 times, ``ota1_psrr`` 3 times and the
+model's block simulations 1.4 times faster.
+
+The moves have three causes:
+
+Width terms of the kit at ss and ff
+   The kit's subcircuits scale the corner's threshold shift with ``w``, so a
+   merged device takes the factor of its total width where each finger took
+   that of its own. At tt the shift is zero and the operating points agree
+   to 1e-8 V. At ss the input pair's threshold moves by 2.24 mV and the
+   other groups by 0.16 to 0.45 mV, which moves the gain by at most
+   0.017 dB and the settling by 0.2 ns. The same factor makes the merged
+   NMOS groups' mismatch sigma 1.1% low. The merge is kept with this
+   difference. Writing one finger with ``m`` and ``mult`` at the count
+   would remove it, but puts ``m`` back on the kit's subcircuit.
+
+Sign choice of the model's supply term at tt
+   The model picks the sign of each group's stated imbalance at 1 kHz, where
+   the CMFB sinks' share is 2e-2 of the supply gain, and the pick followed
+   the operating point's convergence error (it also changed when only the
+   merged netlist's line order was reversed). Solved at reltol 1e-7, both
+   netlists pick the same signs and read 63.86 / 52.70 dB at tt, so the
+   merged figure is the right one and Magic's 56.3 dB at 2.051 MHz came from
+   the other sign. The pick is still ill-conditioned and stays as found.
+
+Sensitivity of one record
+   The model's SNDR of one 2^16-cycle record moves between 79.99 and
+   81.33 dB at tt when the virtual-ground parasitic is scaled by 0.05%, so
+   the SNDR differences above lie inside that spread. The worst of 30
+   ``ota1_psrr`` samples differs by 1.8 dB with both seeds, about 1.3 sigma
+   of a worst-of-30, which 60 samples cannot settle.
+
+Cost of the transistor modulator
+--------------------------------
+
+``mod_dc`` ran at Gear and reltol 2e-4 with eight breakpoint pulses over 13
+to 25 ns, about 670 time points a cycle and 13 to 30 minutes a corner under
+CI's load. Loading the models and the operating point of the whole modulator
+with the merged int1 takes 1.2 s, so almost all of the time is time points,
+at about 3 ms each. Every attempt below is a whole ``mod_dc`` (269 cycles,
+259 decisions counted) with the merged int1 through ``signoff sim``, with
+four to eight simulations sharing the machine. Wrong decisions are counted
+against OUT2 at the strobe where abs(OUT2) exceeds 1 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (trapezoidal, reltol 1e-3 unless stated)
+     - Points a cycle
+     - Time (s)
+     - Wrong decisions (tt, ss_cold, ss_hot, ff_hot)
+   * - seven 1 ns pulses, four from 0.5 ns before the strobe and three
+       about the DFF clock edge, placed from a coarse first run
+     - 283 (tt)
+     - 239 (tt)
+     - 0, not run, not run, 1
+   * - five 0.25 ns pulses, three from the strobe and two about the DFF
+       clock, placed from a coarse first run
+     - 235 to 246
+     - 206 to 220
+     - 2, 0, 13, 1
+   * - breakpoints every 0.25 ns from 0.75 ns before the strobe to 3 ns
+       after it and across the DFF clock, placed from a first run at a
+       0.2 ns step
+     - 253 to 260
+     - 214 to 217
+     - 1, 0, 3, not run
+   * - breakpoints every 0.5 ns over 8 ns about each event
+     - 286 to 297
+     - 239 to 270
+     - 3, 0, 1, 1
+   * - the same at reltol 2e-4 and trtol 35
+     - 286 to 297
+     - 238 to 256
+     - 3, 0, 0, 0
+   * - the same at reltol 3e-4 and trtol 23
+     - 287 to 295
+     - 237 to 253
+     - 1, not run, not run, 0
+   * - breakpoints every 0.25 ns over 8 ns about each event
+     - 429 to 436
+     - 298 to 308
+     - 2, not run, 0, 0
+   * - Gear with breakpoints every 0.5 ns over 8 ns
+     - 395 to 406
+     - 343 to 362
+     - 0, not run, 0, 2
+   * - trtol 2 with breakpoints every 0.5 ns over 8 ns (kept)
+     - 437 to 456
+     - 363 to 389 (tt, ss_hot); 342 and 308 at 220 cycles (ss_cold, ff_hot)
+     - 0, 0, 0, 0
+
+The first attempts showed two causes. The strobe and the DFF clock come from
+slow delay stages, and at reltol 1e-3 the solver crossed their ramps in steps
+of up to 3 ns, so the edges wandered by up to 15% of their delay from cycle to
+cycle (the strobe at ss_hot between 23.7 and 26.3 ns, the DFF clock between
+37 and 41 ns). Breakpoints placed only at the nominal edge then missed the
+event in some cycles, which gave the 13 errors at ss_hot. Breakpoints over
+8 ns about each edge hold the edges within 0.5 ns. The remaining errors were
+on inputs of 1 to 41 mV, and a 43-cycle copy with the StrongARM's nodes saved
+showed the cause at tt: inside the breakpoint window the solver still took
+steps of 0.1 ns through the latch regeneration, whose time constant is a few
+tens of picoseconds there, and the latch nodes flipped within one step. A
+tighter Newton tolerance alone (reltol 2e-4 at the same truncation error
+tolerance) did not remove them; a truncation error tolerance 3.5 times tighter
+(trtol 2) did. With trtol 2, ``mod_dc`` also read no wrong decision at the
+crossings that broke decisions before (sf at 1.7 V and -40 C, and ss with
+resistors and capacitors low), 458 and 438 points a cycle.
+
+Each event's time is measured by the deck itself: a first transient of two
+cycles at a 0.2 ns step finds the strobe and the DFF clock edge of the corner,
+and ``alter`` then places the breakpoint pulses before the counted run. The
+strobe read 18.3, 22.4, 26.0 and 15.7 ns and the DFF clock 28.7, 34.5, 41.0
+and 25.1 ns at tt, ss_cold, ss_hot and ff_hot.
+
+Smaller levers:
+
+Fewer settling cycles
+   Counting from cycle 20 instead of 69 gives the same weighted mean within
+   the loop's limit-cycle phase (0.0099 to 0.0297% FS against 0.0099 to
+   0.0495% FS over the four corners and one crossing, from the same runs), so
+   ``mod_dc`` now runs 220 cycles, as ``agree`` already did. This saves 18%.
+
+agree's three points in one transient
+   Not taken. Set-up and operating point cost 1.2 s of each run, so one
+   transient would save about 2 s a corner.
+
+Lighter clock generator
+   Not tried.
+
+``mod_dc`` with the kept settings takes 5.1 to 6.2 minutes a corner with six
+simulations sharing the machine, against the 5-minute target, so the target
+is not met and stands in ``signoff/pending`` as ``mod_dc_time``. At about 440
+points a cycle, ``mod_sine`` (4165 cycles) needs about 90 minutes on one
+core, twice the 45-minute target, so it stays out of ``signoff run``.
+
+Noise slip (planted fault)
+--------------------------
+
+The model-moving fault ``ota1_sinks`` draws OTA1's folding and CMFB sinks at
+L = 1 um, the first drawn amplifier's length, in ``layout/int1.tcl`` and
+``circuits/ota1.sp`` alike. The sink row becomes eight two-finger units
+(dummy, CMFB P, VBN P, VBN N, VBN N, VBN P, CMFB N, dummy), and the fault's
+build remakes the GDS and the merged netlist. DRC, LVS and extraction pass on
+the patched copy.
+
+The first widths, 24 and 7.5 um a side from a current ratio of 1.3 per
+square, left the sinks short of current: VCTRL sat 60 to 78 mV above VBN and
+the model refused the circuit at all four corners (output common mode 0.98
+to 1.00 V). The first drawn amplifier's L = 1 um sinks carried 2.5 uA/um,
+against 4.35 uA a square in the 74.4/4 um sinks, a ratio of about 1.7, so the
+comment in ``circuits/ota1.sp`` and the figure of 1.3 in the first amplifier's
+note were wrong. At 30 and 10 um a side, the first amplifier's own widths,
+the output common mode is 0.898 to 0.905 V and the model reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR without / with the slip (dB)
+     - OTA1 noise (uV)
+     - Rejection at 2.051 MHz (dB)
+   * - tt
+     - 80.18 / 74.77
+     - 15.67 / 37.78
+     - 52.74 / 43.10
+   * - ss_cold
+     - 81.53 / 75.43
+     - 13.81 / 33.75
+     - 49.63 / 41.50
+   * - ss_hot
+     - 79.20 / 74.93
+     - 16.07 / 38.22
+     - 56.07 / 43.90
+   * - ff_hot
+     - 80.26 / 73.71
+     - 17.32 / 40.77
+     - 60.07 / 44.12
+
+These are ``signoff sim`` runs of the ``model`` bench on the merged netlist
+of commit b3a36bc, with and without the patch.
+
+CI run of commit ab19091
+   ``CI=true bash .ci/run`` on a fresh clone with an empty HOME exited 0
+   after 34 min 51 s (2091 s) of wall time on 8 cores and 173.6 core-minutes
+   of CPU time (``/usr/bin/time`` around the script), while one ``mod_sine``
+   run outside CI shared the machine on one core. Stages: set-up and pytest
+   26 s, layout and merged extraction 6 s, ``signoff/int1.toml`` 144 s
+   (SIGNOFF PASS), ``signoff/spidr.toml`` 1911 s (spec stage 1594 s, fault
+   stage 316 s, SIGNOFF OPEN on ``sndr_transistor`` and the listed load
+   slip). Each ``mod_dc`` took 8.2 to 9.8 minutes, each ``agree`` corner 22
+   to 25 minutes (three transistor runs one after another), each ``model``
+   corner 1.8 to 2.4 minutes and each ``int1_step`` 3 to 3.4 minutes. No
+   wrong decision was counted in any ``mod_dc`` or ``agree`` run.
+   ``int1_settle`` read 95.9, 94.5, 115.3 and 92.8 ns in both configurations.
+   The noise slip read 73.9 to 75.4 dB and was caught. The CPU time is below
+   the budget of 200 core-minutes; on 2 cores the same work is estimated at
+   about 90 minutes, half the CPU time plus the last ``agree`` corner's tail,
+   against the 100-minute budget. ``mod_dc`` misses its 5-minute target
+   under this load.
+
+   The model now prints the least OTA1 gain inside integrator 1's state range
+   at -6 dBFS (about -0.82 to +0.82 V differential): 62.5, 65.9, 50.7 and
+   58.2 dB at tt, ss_cold, ss_hot and ff_hot, against 68.9, 70.1, 68.2 and
+   67.3 dB at zero output. With the SNDR read on the record as it is, the
+   model reads 80.2, 81.5, 80.0 and 80.3 dB, and 85.1, 85.9, 85.3 and 85.0 dB
+   with its noise off.

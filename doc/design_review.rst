@@ -4,7 +4,8 @@ Design review
 The plan of the modulator was reviewed before design work by reading and hand
 calculation, and two findings were checked with one DC run each on the kit's
 models. A second review of the plan and the specification added finding R11,
-and a review of the first landing added R12 to R21.
+a review of the first landing added R12 to R21, and a review of the second
+and third landings added R22 to R28.
 The table keeps each finding with its failing case, its severity, the fix taken
 and the test or run that covers it. "Run" means that the test or bench exists
 and runs in CI; "not built yet" means that the part it needs is still on the
@@ -201,8 +202,8 @@ open list in ``signoff/pending``.
      - The configurations ran one after another, so int1's checks ran
        ahead of the modulator benches.
      - CI aim missed
-     - ``.ci/run`` starts both configurations at once with the cores split
-       by ``signoff run -j``.
+     - ``.ci/run`` started both configurations at once with the cores split
+       by ``signoff run -j``. R27 replaced this order.
      - Recorded times of each configuration
      - Run
    * - R20
@@ -224,6 +225,76 @@ open list in ``signoff/pending``.
        corners, and at ss_cold the model refuses an output common mode 51 mV
        off, which counts as an error. Listed miss in ``signoff/pending``
        (design notes)
+
+   * - R22
+     - The SNDR code removed the record's mean before the Hann window and
+       counted bin 1 as noise, so ideal-loop records with a nonzero mean
+       read up to 3.7 dB low.
+     - Figures read low
+     - The spectrum is taken of the record as it is, the signal is the
+       tone's bin and its two neighbours, and the noise is bins 2 to the
+       band edge.
+     - pytest on an ideal-loop record on a DC offset and on two tones on a
+       DC level, with known answers; ``model`` re-read in CI
+     - Run
+   * - R23
+     - CI cost 347 to 374 core-minutes, so a 2-core machine could not land
+       it. int1's configuration repeated spidr's int1 rows, the transistor
+       modulator ran at Gear and reltol 2e-4, and Magic's extraction of int1
+       carried one MOSFET a finger.
+     - No landing on a 2-core machine
+     - int1's configuration holds ``int1_step`` and the open-Cint1 fault
+       alone. int1 is signed off on its own extraction with parallel fingers
+       merged (172 MOSFETs into 45). The modulator decks use the trapezoidal
+       rule at reltol 1e-3 and trtol 2 with breakpoints placed on each
+       corner's own strobe and DFF clock edge. ``mod_dc`` counts from cycle
+       20.
+     - Merged and Magic figures side by side at four corners, recorded CI
+       times (design notes)
+     - Run
+   * - R24
+     - ``sndr_transistor`` left ``signoff run``, and ``make modulator``
+       took about 4 hours.
+     - A met row left CI
+     - ``make modulator`` runs ``mod_dc`` and the model at tt. ``make
+       spectrum`` runs ``mod_sine``. It returns to ``signoff run`` once it
+       takes 45 minutes or less on one core.
+     - ``make spectrum`` figure, decision errors and time (design notes)
+     - Not built yet: ``mod_sine`` takes about 90 minutes, so the row stays
+       in ``signoff/pending``
+   * - R25
+     - The load slip no longer takes the model below 78 dB, so no planted
+       circuit fault moved a model figure.
+     - The required model-moving fault caught nothing
+     - Noise slip: OTA1's folding and CMFB sinks drawn at L = 1 um, 30 and
+       10 um a side, in the layout script and the schematic. Its build
+       remakes the GDS and the merged netlist.
+     - The fault ``ota1_sinks`` with ``fails = "spec:sndr"``
+     - Run
+   * - R26
+     - OTA1's gain falls at the ends of its output range, and no figure
+       showed the gain where the loop works.
+     - Margin hidden at ss_hot
+     - The model prints the least OTA1 gain inside integrator 1's state
+       range at -6 dBFS (``a1_min_in_range_db``) with the range itself.
+     - ``model`` in CI, pytest of the range reading
+     - Run (the datasheet curve waits for the datasheet work)
+   * - R27
+     - Both configurations started at once, so on 2 cores the modulator's
+       configuration got one core for nearly all the work.
+     - No landing on a 2-core machine
+     - ``.ci/run`` runs int1's configuration first and then the
+       modulator's, each with every core.
+     - Recorded stage times
+     - Run
+   * - R28
+     - int1_settle stands in both locks, and the two configurations could
+       judge different netlists of int1.
+     - One figure, two verdicts
+     - The ``layout`` and ``extracted`` keys name the same files in both
+       configurations.
+     - Both configurations' ``int1_settle`` figures in the CI run
+     - Run
 
 A symmetric Hann window costs about 4 dB on a 4096-point record, so the
 spectrum code uses the periodic window. This is a note from the budget

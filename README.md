@@ -32,30 +32,34 @@ a mid-rail level is an lvt transmission gate, and the switches at VCMI are NMOS.
 
 The first integrator (int1) is drawn by `layout/int1.tcl` and passes KLayout
 and Magic DRC with no error and an LVS match (42,747 um2). Its picture is
-`doc/img/int1_layout.png`. The figures below come from `CI=true bash .ci/run`
-on a fresh clone of commit bd07152 (2026-12-23), whose two configurations ran
-every bench with the extracted int1 (capacitance only) and the other blocks as
+`doc/img/int1_layout.png`. Both configurations simulate int1 on its merged
+netlist: Magic's extraction (capacitance only) with each group of parallel
+fingers written as one device of the summed width, which the design notes hold
+against Magic's own netlist at every corner. The figures below come from
+`CI=true bash .ci/run` on a fresh clone of commit ab19091 (2026-12-24), whose
+configurations ran every bench with that int1 and the other blocks as
 schematics with junction areas and estimated wire loads. `signoff/int1.toml`
-ended in SIGNOFF PASS and `signoff/spidr.toml` met every row but the
-transistor SNDR row, which stands open, and failed only on a planted fault
-(below). Rows of `ota1_psrr` run at tt only, over 30 mismatch
-samples. The phase margins are read on loops rebuilt from the leaf cells on
-the schematic, because the loops cannot be broken inside the extracted int1.
-Model figures are estimates: the model's parameters come from block
-simulations of the extracted int1 and the schematic leaves at each corner.
+ended in SIGNOFF PASS, and `signoff/spidr.toml` in SIGNOFF OPEN, with every row
+met but the transistor SNDR row, which is not run (below), and with the listed
+miss of one planted fault. Rows of `ota1_psrr` run at tt only, over 30
+mismatch samples. The phase margins are read on loops rebuilt from the leaf
+cells on the schematic, because the loops cannot be broken inside the drawn
+int1. Model figures are estimates: the model's parameters come from block
+simulations of the drawn int1 and the schematic leaves at each corner.
 
 | Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 80.4 | 80.9 | 80.6 | 80.3 | `model` |
-| SNDR with the model's noise off (dB) | | model | 84.7 | 82.3 | 85.0 | 85.6 | `model` |
-| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | extracted int1 and model | 0.0396 | 0.0396 | 0.0000 | 0.0396 | `agree` |
-| OTA1 DC gain (dB) | at least 60 | extracted | 68.9 | 70.1 | 68.2 | 67.3 | `ota1_ac` |
-| Integrator 1 settling to 0.1% (ns) | at most 220 | extracted | 95.9 | 94.7 | 115.5 | 92.7 | `int1_step` |
-| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted | 67.9 | | | | `ota1_psrr` |
-| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted | 62.4 | | | | `ota1_psrr` |
-| DC input +0.25 FS, weighted-mean error (% FS) | at most 1 | extracted int1 | 0.0099 | 0.0297 | 0.0099 | 0.0297 | `mod_dc` |
-| Wrong decisions in `mod_dc` | 0 (project row) | extracted int1 | 0 | 0 | 0 | 0 | `mod_dc` |
-| Analog supply power (mW) | at most 1.5, tt | extracted int1 | 0.594 | | | | `mod_dc` |
+| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 80.2 | 81.5 | 80.0 | 80.3 | `model` |
+| SNDR with the model's noise off (dB) | | model | 85.1 | 85.9 | 85.3 | 85.0 | `model` |
+| Least OTA1 gain over integrator 1's range at -6 dBFS (dB) | | model | 62.5 | 65.9 | 50.7 | 58.2 | `model` |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | merged int1 and model | 0.0396 | 0.0396 | 0.0000 | 0.0396 | `agree` |
+| OTA1 DC gain (dB) | at least 60 | merged int1 | 68.9 | 70.1 | 68.2 | 67.3 | `ota1_ac` |
+| Integrator 1 settling to 0.1% (ns) | at most 220 | merged int1 | 95.9 | 94.5 | 115.3 | 92.8 | `int1_step` |
+| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | merged int1 | 66.1 | | | | `ota1_psrr` |
+| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | merged int1 | 60.1 | | | | `ota1_psrr` |
+| DC input +0.25 FS, weighted-mean error (% FS) | at most 1 | merged int1 | 0.0099 | 0.0099 | 0.0099 | 0.0099 | `mod_dc` |
+| Wrong decisions in `mod_dc` | 0 (project row) | merged int1 | 0 | 0 | 0 | 0 | `mod_dc` |
+| Analog supply power (mW) | at most 1.5, tt | merged int1 | 0.594 | | | | `mod_dc` |
 | Integrator 1 phase margin (deg) | at least 60 | schematic copies | 83.8 | 86.4 | 85.2 | 82.7 | `ota1_ac` |
 | CMFB 1 phase margin (deg) | at least 45 | schematic copies | 83.8 | 86.6 | 85.0 | 83.0 | `ota1_ac` |
 | Integrator 2 phase margin (deg) | at least 60 | schematic | 76.3 | 77.3 | 77.3 | 75.9 | `ota2_ac` |
@@ -79,22 +83,24 @@ drawn amplifier read 71 dB, held back by the 1/f noise of its NMOS folding
 sinks and by a noise factor near 13, because its input pair ran in strong
 inversion. The pair is now 80/0.5 um a side, the folding and CMFB sinks are
 4 um long, and a 1 pF differential load limits the noise bandwidth (design
-notes). The transistor SNDR row (`mod_sine`) is not run by CI, because with
-the extracted int1 and the solver settings that keep the decisions right it
-takes about 2 h; `make modulator` runs it. Its last figure, 84.5 dB, was
-measured in the CI run of 0271c5e on the schematic int1 of the first OTA1 with
-the earlier strobe.
-That CI run took 72 min 42 s of wall time on 8 cores and 347 min of CPU time:
-`signoff/spidr.toml` on 5 cores took 4335 s, of which 887 s were the fault
-stage, and `signoff/int1.toml` on 3 cores took 2148 s. It ended in SIGNOFF
-FAIL on one planted fault, the OTA1 load slip, which the redesigned OTA1 no
-longer turns into an SNDR miss; that fault is now a listed miss in
-`signoff/pending`. The rerun of commit d115c90, which lists it there, exited 0
-with `signoff/spidr.toml` at SIGNOFF OPEN and `signoff/int1.toml` at SIGNOFF
-PASS, in 75 min 47 s of wall time and 366 min of CPU time. Both runs miss the
-30-minute aim and the budget of about
-200 CPU minutes, so on a 2-core machine it would pass CI's 120-minute limit;
-the design notes give the cause.
+notes). OTA1's gain at ss_hot falls to 50.7 dB at the edge of the range that
+integrator 1's state covers at -6 dBFS; the model carries that gain curve.
+
+The transistor SNDR row (`mod_sine`) is not run by CI, because with the
+solver settings that keep every decision right it takes about 90 minutes on
+one core, twice its 45-minute target; `make spectrum` runs it, and the design
+notes give its figure on the current circuit.
+
+The CI run of ab19091 took 34 min 51 s of wall time on 8 cores and 174 min of
+CPU time (173.6 core-minutes, from `/usr/bin/time`), while one `mod_sine` run
+outside CI shared the machine. `make setup` and `make test` took 26 s, `make
+layout` 6 s, `signoff/int1.toml` 144 s and `signoff/spidr.toml` 1911 s (spec
+stage 1594 s, fault stage 316 s). Each `mod_dc` run took 8.2 to 9.8 minutes
+and each `agree` corner 22 to 25 minutes. On a 2-core machine the same work
+is estimated at about 90 minutes, from the CPU time. The planted noise slip
+took the model to 73.9 to 75.4 dB at every corner and was caught; the DAC swap
+and the 21-bit decimator were caught; the open Cint1 unit failed LVS in
+`signoff/int1.toml`.
 Every other open item is listed with its reason in `signoff/pending`, which
 CI prints.
 
@@ -124,21 +130,24 @@ Makefile installs the Python packages (numpy, scipy, pytest, matplotlib) into
 `build/venv`. On a fresh machine:
 
 ```
-make modulator    # the modulator at typical: bitstream mean, power, then SNDR
+make modulator    # the modulator at typical: bitstream mean, power, then the model's SNDR
 make test         # the measurement code against signals with known answers
 ```
 
 `make layout` draws the first integrator into `build/layout/int1.gds` with
-Magic, and every target that simulates builds it first. `make modulator` runs
-`mod_dc` (about 5 to 8 minutes) and `mod_sine` (4165 clock cycles, an
-estimated 2 hours on one core with the extracted first integrator, see the
-design notes). `make bench BENCH=ota1_ac` runs one bench at typical, `make
+Magic and writes its merged netlist, `build/layout/int1_merged.spice` (Magic's
+extraction with each group of parallel fingers as one device), on which both
+configurations sign int1 off. Every target that simulates builds it first.
+`make modulator` runs `mod_dc` and the model at typical (about 6 minutes on
+two cores). `make spectrum` runs `mod_sine`, 4165 clock cycles with the merged
+int1, and prints its SNDR, decision errors and run time (about 90 minutes on
+one core). `make bench BENCH=ota1_ac` runs one bench at typical, `make
 crossings` runs each block's shortest bench at the crossed corners, `make
 psrr300` runs the supply rejection bench with 300 mismatch samples, `make
-plots` draws the datasheet's curves from the model bench's run folder, and `make
-signoff` runs the sign-off of the modulator. CI runs `.ci/run`, which signs
-off both configurations, `signoff/spidr.toml` and `signoff/int1.toml`, at
-once.
+plots` draws the datasheet's curves from the model bench's run folder, and
+`make signoff` runs the sign-off of the modulator. CI runs `.ci/run`, which
+signs off `signoff/int1.toml` and then `signoff/spidr.toml`, each with every
+core, and prints the time of each stage.
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the open list in `signoff/pending`.

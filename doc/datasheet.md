@@ -84,8 +84,11 @@ the noise terms come from `.noise` and kT/C. It meets the specification's
 mostly OTA1's thermal noise sampled at the end of P2 and the 1/f noise of
 OTA1's NMOS folding sinks, which are 4 um long for that reason, and a 1 pF
 differential load on OTA1's outputs sets the amplifier's noise bandwidth. The
-84 dB stretch row is not reached; with its noise terms off the model reads
-82.3 to 85.6 dB, the quantization limit of this loop. The transistor SNDR
+84 dB stretch row is not reached. With its noise terms off the model read
+82.3 to 85.6 dB in the run of the table, whose SNDR code removed the record's
+mean and counted bin 1 as noise; read on the record as it is, with the noise
+from bin 2, the CI run of ab19091 gives 85.0 to 85.9 dB at the four corners,
+the quantization limit of this loop. The transistor SNDR
 figure belongs to the first OTA1 and has not been measured again on the
 redesigned one. See the design notes.
 
