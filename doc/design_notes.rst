@@ -1182,3 +1182,14 @@ CI run of commit ab19091
    67.3 dB at zero output. With the SNDR read on the record as it is, the
    model reads 80.2, 81.5, 80.0 and 80.3 dB, and 85.1, 85.9, 85.3 and 85.0 dB
    with its noise off.
+
+CI run of commit b61d7e2
+   The same run after the finger merge gained its pytest and ``.ci/run``
+   its CPU-time line exited 0 after 32 min 49 s of wall time on 8 cores and
+   166.7 core-minutes, again beside the one ``mod_sine`` run. Stages: set-up
+   and pytest 30 s, layout 7 s, ``signoff/int1.toml`` 145 s (SIGNOFF PASS),
+   ``signoff/spidr.toml`` 1786 s (spec stage 1446 s, fault stage 340 s,
+   SIGNOFF OPEN on the same two items). ``mod_dc`` took 7.1 to 7.7 minutes a
+   corner and ``agree`` 20 to 22 minutes. Every figure equalled the run of
+   ab19091, and no run counted a wrong decision. The 2-core estimate is
+   about 85 minutes.

@@ -91,16 +91,17 @@ solver settings that keep every decision right it takes about 90 minutes on
 one core, twice its 45-minute target; `make spectrum` runs it, and the design
 notes give its figure on the current circuit.
 
-The CI run of ab19091 took 34 min 51 s of wall time on 8 cores and 174 min of
-CPU time (173.6 core-minutes, from `/usr/bin/time`), while one `mod_sine` run
-outside CI shared the machine. `make setup` and `make test` took 26 s, `make
-layout` 6 s, `signoff/int1.toml` 144 s and `signoff/spidr.toml` 1911 s (spec
-stage 1594 s, fault stage 316 s). Each `mod_dc` run took 8.2 to 9.8 minutes
-and each `agree` corner 22 to 25 minutes. On a 2-core machine the same work
-is estimated at about 90 minutes, from the CPU time. The planted noise slip
-took the model to 73.9 to 75.4 dB at every corner and was caught; the DAC swap
-and the 21-bit decimator were caught; the open Cint1 unit failed LVS in
-`signoff/int1.toml`.
+The last CI run, of commit b61d7e2 (`CI=true bash .ci/run` on a fresh clone
+with an empty HOME), exited 0 after 32 min 49 s of wall time on 8 cores and
+166.7 core-minutes of CPU time, while one `mod_sine` run outside CI shared the
+machine. `make setup` and `make test` took 30 s, `make layout` 7 s,
+`signoff/int1.toml` 145 s and `signoff/spidr.toml` 1786 s (spec stage 1446 s,
+fault stage 340 s). Each `mod_dc` run took 7.1 to 7.7 minutes and each
+`agree` corner 20 to 22 minutes. On a 2-core machine the same work is
+estimated at about 85 minutes, from the CPU time. Its figures equal those of
+the run of ab19091 in the table. The planted noise slip took the model to 73.9
+to 75.4 dB at every corner and was caught; the DAC swap and the 21-bit
+decimator were caught; the open Cint1 unit failed LVS in `signoff/int1.toml`.
 Every other open item is listed with its reason in `signoff/pending`, which
 CI prints.
 
@@ -157,7 +158,7 @@ means that everything that failed is on the open list in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, hand-written SPICE, `spidr.sp` the top level |
-| `layout/` | Magic script that draws int1, and the script that renders its picture |
+| `layout/` | Magic script that draws int1, the finger merge of its extracted netlist with the configuration that extracts it, and the script that renders its picture |
 | `benches/` | ngspice testbenches and their post-processing scripts |
 | `spidr/` | measurement code: weighted mean, settling time, SNDR, ideal loop |
 | `model/` | the behavioural model: loop equations, block simulations at a corner, comparator offset, reference sinc3 |
