@@ -1193,3 +1193,15 @@ CI run of commit b61d7e2
    corner and ``agree`` 20 to 22 minutes. Every figure equalled the run of
    ab19091, and no run counted a wrong decision. The 2-core estimate is
    about 85 minutes.
+
+Spectrum of the current circuit
+   ``make spectrum``'s bench (``signoff sim benches/modulator.toml mod_sine
+   --corner tt``) ran once on commit ab19091, with the merged int1 and the
+   kept solver settings, beside the CI runs of ab19091 and b61d7e2. It read
+   84.95 dB SNDR against 81.35 dB for the ideal loop on the same stimulus,
+   with no wrong decision in 4160 and 408 time points a cycle, in 101
+   minutes of CPU time (106 minutes of wall time). The strobe read 18.2 ns
+   and the DFF clock 28.6 ns. This is the first transistor figure of the
+   redesigned OTA1. ``sndr_transistor`` is met by it, but the bench takes
+   about twice its 45-minute target, so it is not back in ``signoff run``
+   and the row stays in ``signoff/pending``.

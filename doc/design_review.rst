@@ -260,7 +260,7 @@ open list in ``signoff/pending``.
        spectrum`` runs ``mod_sine``. It returns to ``signoff run`` once it
        takes 45 minutes or less on one core.
      - ``make spectrum`` figure, decision errors and time (design notes)
-     - Not built yet: ``mod_sine`` takes about 90 minutes, so the row stays
+     - Not built yet: ``mod_sine`` takes about 100 minutes, so the row stays
        in ``signoff/pending``
    * - R25
      - The load slip no longer takes the model below 78 dB, so no planted

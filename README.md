@@ -87,9 +87,11 @@ notes). OTA1's gain at ss_hot falls to 50.7 dB at the edge of the range that
 integrator 1's state covers at -6 dBFS; the model carries that gain curve.
 
 The transistor SNDR row (`mod_sine`) is not run by CI, because with the
-solver settings that keep every decision right it takes about 90 minutes on
-one core, twice its 45-minute target; `make spectrum` runs it, and the design
-notes give its figure on the current circuit.
+solver settings that keep every decision right it takes about 100 minutes on
+one core, twice its 45-minute target. `make spectrum` on commit ab19091 (the
+merged int1, tt) read 84.95 dB against 81.35 dB for the ideal loop on the
+same stimulus, with no wrong decision in 4160, in 101 minutes of CPU time
+(106 minutes of wall time with a CI run sharing the machine).
 
 The last CI run, of commit b61d7e2 (`CI=true bash .ci/run` on a fresh clone
 with an empty HOME), exited 0 after 32 min 49 s of wall time on 8 cores and
@@ -141,8 +143,8 @@ extraction with each group of parallel fingers as one device), on which both
 configurations sign int1 off. Every target that simulates builds it first.
 `make modulator` runs `mod_dc` and the model at typical (about 6 minutes on
 two cores). `make spectrum` runs `mod_sine`, 4165 clock cycles with the merged
-int1, and prints its SNDR, decision errors and run time (about 90 minutes on
-one core). `make bench BENCH=ota1_ac` runs one bench at typical, `make
+int1, and prints its SNDR, decision errors and run time (about 100 minutes
+on one core). `make bench BENCH=ota1_ac` runs one bench at typical, `make
 crossings` runs each block's shortest bench at the crossed corners, `make
 psrr300` runs the supply rejection bench with 300 mismatch samples, `make
 plots` draws the datasheet's curves from the model bench's run folder, and
