@@ -1,6 +1,8 @@
-int1_step: first integrator settling to a full-scale step, normal and stretched P2
+int1_step: first integrator settling to a full-scale step, P2 of the step stretched
 .option num_threads=1
 .option reltol=1e-4
+* KLU: 164 s against 202 s at tt on the earlier two-copy bench, with the same settling figure
+.option klu
 .param period = 488.28125n
 .param cycles = 8
 .param tcut = {cycles*period + 0.75*period}
@@ -25,7 +27,9 @@ vvcm vcm_s 0 0.9
 * the clock runs in reset until the cmfb has settled, and reset ends in the P2 before the step
 vrstn rstn_s 0 pwl(0 0 {cycles*period - period/4} 0 {cycles*period - period/4 + 1n} {dvdd})
 
-* normal clock, and a copy held low from the middle of the step's P2, which stretches it
+* the clock held low from the middle of the step's P2, which stretches it to 2 us;
+* up to that P2's normal end the circuit runs as on the normal clock, and the post
+* reads the phase length from the P2 before the step
 vclk clk_s 0 pulse(0 {dvdd} 0 1n 1n {period/2 - 1n} {period})
 bclks clks_s 0 v = v(clk_s) * u({tcut} - time)
 
@@ -52,18 +56,17 @@ xquant out2p out2n pc rstn q qb bs dvdd 0 quant
 cbs bs 0 20f
 .ends stepbench
 
-xnormal inp_s inn_s vrefp_s vrefn_s vcm_s clk_s rstn_s y yb avdd dvdd stepbench
 xstretch inp_s inn_s vrefp_s vrefn_s vcm_s clks_s rstn_s y yb avdd dvdd stepbench
 
 * cmfb control nodes start near their settled level
-.ic v(xnormal.xint1.vctrl)=0.69 v(xnormal.xint2.vctrl)=0.69 v(xstretch.xint1.vctrl)=0.69 v(xstretch.xint2.vctrl)=0.69
+.ic v(xstretch.xint1.vctrl)=0.69 v(xstretch.xint2.vctrl)=0.69
 
-.save v(xnormal.out1p) v(xnormal.out1n) v(xnormal.p2) v(xstretch.out1p) v(xstretch.out1n)
+.save v(xstretch.out1p) v(xstretch.out1n) v(xstretch.p2)
 .tran 1n {cycles*period + period/2 + 2.1u}
 
 .control
 run
 set wr_singlescale
-wrdata step.txt v(xnormal.p2) v(xnormal.out1p)-v(xnormal.out1n) v(xstretch.out1p)-v(xstretch.out1n)
+wrdata step.txt v(xstretch.p2) v(xstretch.out1p)-v(xstretch.out1n)
 .endc
 .end

@@ -1105,6 +1105,20 @@ agree's three points in one transient
 Lighter clock generator
    Not tried.
 
+``int1_step`` on one copy
+   The bench ran two copies of the whole modulator, one on the normal clock
+   and one whose step P2 is held for 2 us, at reltol 1e-4 without KLU, and
+   took 194 to 223 s a corner in the CI run of 8859ddc, eight runs a CI in
+   both configurations. The two copies' differential outputs agree within
+   1.2 nV up to the clock edge that ends the step's P2 (tt record of that
+   run), so the normal copy only gave the phase length. The bench now runs
+   the stretched copy alone with KLU and reads the phase length from the P2
+   before the step, as the model's own step fixture does. With ``signoff
+   sim`` on the merged int1 it took 47, 47, 43 and 42 s at tt, ss_cold,
+   ss_hot and ff_hot, one run a core on an otherwise idle machine, and read
+   95.9, 94.5, 115.3 and 92.8 ns, the CI figures. KLU alone on the two
+   copies took 164 s at tt, and Gear with KLU 172 s, with the same figure.
+
 ``mod_dc`` with the kept settings takes 5.1 to 6.2 minutes a corner with six
 simulations sharing the machine, against the 5-minute target, so the target
 is not met and stands in ``signoff/pending`` as ``mod_dc_time``. At about 440
@@ -1205,3 +1219,19 @@ Spectrum of the current circuit
    redesigned OTA1. ``sndr_transistor`` is met by it, but the bench takes
    about twice its 45-minute target, so it is not back in ``signoff run``
    and the row stays in ``signoff/pending``.
+
+CI run of commit 8859ddc
+   ``CI=true bash .ci/run`` on a fresh clone with an empty HOME and nothing
+   else running exited 0 after 36 min 45 s (2205 s) of wall time on 8 cores
+   and 198.8 core-minutes as the script prints it. Stages: set-up and pytest
+   38 s, layout 10 s, ``signoff/int1.toml`` 241 s (SIGNOFF PASS),
+   ``signoff/spidr.toml`` 1913 s (spec stage 1540 s, fault stage 372 s,
+   SIGNOFF OPEN on ``sndr_transistor`` and the listed load slip). ``mod_dc``
+   took 7.1 to 7.8 minutes a corner, ``agree`` 21.6 to 23.4, ``model`` 2.2
+   to 2.6 and ``int1_step`` 3.0 to 3.7 (eight runs). The code is that of
+   b61d7e2, and every figure equalled its run, but the same work cost 32
+   core-minutes more on this machine. The sum of the run folders' times was
+   196.6 minutes; placing the same runs in the same order on two workers
+   gives about 99 minutes for the three signoff stages, so with set-up the
+   2-core estimate sat at the 100-minute budget. That led to the one-copy
+   ``int1_step`` above.

@@ -93,7 +93,8 @@ open list in ``signoff/pending``.
      - Could pass a failing circuit
      - The final value comes from the same step with P2 stretched to 2 us.
      - Known-answer tests: 20 ns reads 138 ns, 40 ns reads 276 ns and fails,
-       a missing edge fails; ``int1_step`` runs both clocks
+       a missing edge fails; ``int1_step`` stretches the step's P2 and reads
+       the phase length from the P2 before it
      - Run
    * - R8
      - At up to 1 s a cycle, 4096 cycles of ``mod_sine`` could run for

@@ -1,8 +1,10 @@
 """Settling time of the first integrator to 0.1% of a full-scale step.
 
-The final value is taken from the copy whose P2 lasts 2 us. The normal-clock
-waveform is read up to the end of its P2, and the stretched one after it, so a
-circuit that has not settled by the end of the phase reads longer than the phase.
+The step's P2 is stretched to 2 us, and the final value is read at its end.
+Up to the normal end of that phase the circuit runs as on the normal clock;
+the phase length is read from the P2 before the step, and the settling on the
+stretched record, so a circuit that has not settled by the end of the phase
+reads longer than the phase.
 """
 
 import sys
@@ -19,32 +21,33 @@ STEP_CYCLE = 8
 
 def main():
     dvdd = corner_dvdd()
-    t, p2, normal, stretched = run_record("step.txt", 4)
+    t, p2, record = run_record("step.txt", 3)
 
     # the integrating phase after the first sampling phase
-    # The phase ends where P2 starts to fall, because the P2 switches kick the outputs
+    # A phase ends where P2 starts to fall, because the P2 switches kick the outputs
     # through their overlap capacitance before the gate reaches mid-rail.
     rises = crossings(t, p2, dvdd / 2, True)
     falls = crossings(t, p2, 0.9 * dvdd, False)
-    rises = rises[rises > STEP_CYCLE * PERIOD]
-    if rises.size == 0:
+    after = rises[rises > STEP_CYCLE * PERIOD]
+    if after.size == 0:
         raise SystemExit("no P2 edge after the first sampling phase")
-    t_step = rises[0]
-    falls = falls[falls > t_step]
-    if falls.size == 0:
-        raise SystemExit("the normal-clock P2 never ends")
-    t_end = falls[0]
-
-    before = np.interp(t_step, t, normal)
-    final = stretched[-1]
-    step = final - before
+    t_step = after[0]
+    before_step = rises[rises < t_step]
+    if before_step.size == 0 or falls[falls > before_step[-1]].size == 0:
+        raise SystemExit("no complete P2 before the step to read the phase length")
+    phase = falls[falls > before_step[-1]][0] - before_step[-1]
+    if falls[falls > t_step].size:
+        raise SystemExit("the stretched P2 ended inside the record")
     if t[-1] < t_step + 1.9e-6:
         raise SystemExit("stretched record shorter than its 2 us phase")
-    record = np.where(t <= t_end, normal, stretched)
+
+    before = np.interp(t_step, t, record)
+    final = record[-1]
+    step = final - before
     settle = settling_time(t, record, t_step, final, step)
 
     print(f"step_mv = {1e3 * step:.2f}")
-    print(f"phase_ns = {1e9 * (t_end - t_step):.1f}")
+    print(f"phase_ns = {1e9 * phase:.1f}")
     print(f"settle_ns = {1e9 * settle:.1f}")
 
 
