@@ -1235,3 +1235,19 @@ CI run of commit 8859ddc
    gives about 99 minutes for the three signoff stages, so with set-up the
    2-core estimate sat at the 100-minute budget. That led to the one-copy
    ``int1_step`` above.
+
+CI run of commit 711a16a
+   The same run with the one-copy ``int1_step``, on a fresh clone with an
+   empty HOME and nothing else running, exited 0 after 35 min 26 s (2126 s)
+   of wall time on 8 cores and 180.2 core-minutes. Stages: set-up and pytest
+   46 s, layout 10 s, ``signoff/int1.toml`` 76 s (SIGNOFF PASS),
+   ``signoff/spidr.toml`` 1992 s (spec stage 1573 s, fault stage 417 s,
+   SIGNOFF OPEN on the same two items). ``int1_step`` took 33 to 59 s a
+   corner and read the same 95.9, 94.5, 115.3 and 92.8 ns in both
+   configurations; ``mod_dc`` took 7.5 to 8.8 minutes, ``agree`` 21.3 to
+   23.8 and ``model`` 2.3 to 2.6, and every other figure equalled the run of
+   8859ddc, with no wrong decision. The run folders' times sum to 177.6
+   minutes; the same runs in the same order on two workers take 1.8, 76.2
+   and 11.8 minutes for int1's configuration and the spec and fault stages,
+   so with set-up, layout and the fault builds the 2-core estimate is about
+   92 minutes, against the budget of 100.

@@ -93,15 +93,15 @@ merged int1, tt) read 84.95 dB against 81.35 dB for the ideal loop on the
 same stimulus, with no wrong decision in 4160, in 101 minutes of CPU time
 (106 minutes of wall time with a CI run sharing the machine).
 
-The last CI run, of commit b61d7e2 (`CI=true bash .ci/run` on a fresh clone
-with an empty HOME), exited 0 after 32 min 49 s of wall time on 8 cores and
-166.7 core-minutes of CPU time, while one `mod_sine` run outside CI shared the
-machine. `make setup` and `make test` took 30 s, `make layout` 7 s,
-`signoff/int1.toml` 145 s and `signoff/spidr.toml` 1786 s (spec stage 1446 s,
-fault stage 340 s). Each `mod_dc` run took 7.1 to 7.7 minutes and each
-`agree` corner 20 to 22 minutes. On a 2-core machine the same work is
-estimated at about 85 minutes, from the CPU time. Its figures equal those of
-the run of ab19091 in the table. The planted noise slip took the model to 73.9
+The last CI run, of commit 711a16a (`CI=true bash .ci/run` on a fresh clone
+with an empty HOME), exited 0 after 35 min 26 s of wall time on 8 cores and
+180.2 core-minutes of CPU time, with nothing else running. `make setup` and
+`make test` took 46 s, `make layout` 10 s, `signoff/int1.toml` 76 s and
+`signoff/spidr.toml` 1992 s (spec stage 1573 s, fault stage 417 s). Each
+`mod_dc` run took 7.5 to 8.8 minutes and each `agree` corner 21 to 24
+minutes. On a 2-core machine the same runs are estimated at about 92 minutes,
+from the run folders' times (design notes). Its figures equal those of the
+run of ab19091 in the table. The planted noise slip took the model to 73.9
 to 75.4 dB at every corner and was caught; the DAC swap and the 21-bit
 decimator were caught; the open Cint1 unit failed LVS in `signoff/int1.toml`.
 Every other open item is listed with its reason in `signoff/pending`, which
