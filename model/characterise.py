@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from spidr.measure import as_finite, crossings, settling_time  # noqa: E402
+from spidr.measure import as_finite, settling_time, stretched_phase  # noqa: E402
 
 CIRCUITS = ROOT / "circuits"
 FS = 2.048e6
@@ -1015,18 +1015,10 @@ def step(corner, bias_lines, cycles=12, stretch=1.2e-6, max_step=1e-9):
     keep = np.concatenate(([True], np.diff(t) > 0))
     t, p2, vd, cm = t[keep], p2[keep], vd[keep], cm[keep]
 
-    rises = crossings(t, p2, corner.dvdd / 2, True)
-    falls = crossings(t, p2, corner.dvdd / 2, False)
-    start = rises[rises > cycles * PERIOD]
-    if start.size == 0:
-        raise CharacterisationError("int1_step: no P2 after the sampling phase of the step")
-    t_step = float(start[0])
-    earlier = [(r, f) for r in rises[rises < t_step] for f in falls[falls > r][:1]]
-    if not earlier:
-        raise CharacterisationError("int1_step: no complete P2 before the step to read the phase length")
-    phase = float(earlier[-1][1] - earlier[-1][0])
-    if falls[falls > t_step].size:
-        raise CharacterisationError("int1_step: the stretched P2 ended inside the record")
+    try:
+        t_step, phase = stretched_phase(t, p2, cycles * PERIOD, corner.dvdd / 2, corner.dvdd / 2)
+    except ValueError as error:
+        raise CharacterisationError(f"int1_step: {error}") from None
     if t[-1] < t_step + stretch * 0.9:
         raise CharacterisationError("int1_step: record shorter than the stretched phase")
     if abs(cm[-1] - VCM) > 0.05:

@@ -62,6 +62,28 @@ def crossings(t, v, level, rising):
     return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
+def stretched_phase(t, p2, t_after, rise_level, fall_level):
+    """Start of the stretched P2 and the length of the normal P2 before it.
+
+    The stretched phase is the first P2 rise after t_after, and it must not end inside
+    the record. The phase length runs from the last P2 rise before it to the first
+    fall after that rise.
+    """
+    rises = crossings(t, p2, rise_level, True)
+    falls = crossings(t, p2, fall_level, False)
+    after = rises[rises > t_after]
+    if after.size == 0:
+        raise ValueError("no P2 after the sampling phase of the step")
+    t_step = float(after[0])
+    earlier = rises[rises < t_step]
+    ends = falls[falls > earlier[-1]] if earlier.size else falls[:0]
+    if ends.size == 0:
+        raise ValueError("no complete P2 before the step to read the phase length")
+    if falls[falls > t_step].size:
+        raise ValueError("the stretched P2 ended inside the record")
+    return t_step, float(ends[0] - earlier[-1])
+
+
 def decision_errors(out2, bits, threshold=1e-3):
     """Decisions (0/1) that disagree with the sign of the comparator input while |out2| > threshold."""
     out2 = as_finite(out2, "comparator input")

@@ -10,6 +10,7 @@ from spidr.measure import (
     sample_logic,
     settling_time,
     sndr,
+    stretched_phase,
     triangular_weights,
     weighted_mean,
 )
@@ -161,6 +162,38 @@ def test_settling_rejects_garbled_record():
         settling_time(t[:-1], v, 100e-9, final, 0.6)
     with pytest.raises(ValueError):
         settling_time(t, v, 100e-9, final, 0.0)
+
+
+def _p2(widths, stretched_from=None, stop=5e-6):
+    """P2 of 1.8 V high from (k + 0.5) periods for the given widths, then held high."""
+    t = np.arange(0.0, stop, 0.1e-9)
+    p2 = np.zeros_like(t)
+    for k, width in enumerate(widths):
+        rise = (k + 0.5) * PERIOD
+        p2[(t >= rise) & (t < rise + width)] = 1.8
+    if stretched_from is not None:
+        p2[t >= (stretched_from + 0.5) * PERIOD] = 1.8
+    return t, p2
+
+
+def test_stretched_phase_reads_the_phase_before_the_step():
+    # the phase before the step is 200 ns, the ones before it 230 ns: the last one counts
+    t, p2 = _p2([230e-9, 230e-9, 200e-9], stretched_from=3)
+    t_step, phase = stretched_phase(t, p2, 3 * PERIOD, 0.9, 0.9)
+    assert t_step == pytest.approx(3.5 * PERIOD, abs=0.1e-9)
+    assert phase == pytest.approx(200e-9, abs=0.2e-9)
+
+
+def test_stretched_phase_fails_without_the_stretch_or_the_phase_before():
+    t, p2 = _p2([230e-9, 230e-9, 200e-9, 230e-9])
+    with pytest.raises(ValueError, match="ended inside the record"):
+        stretched_phase(t, p2, 3 * PERIOD, 0.9, 0.9)
+    t, p2 = _p2([], stretched_from=3)
+    with pytest.raises(ValueError, match="no complete P2 before the step"):
+        stretched_phase(t, p2, 3 * PERIOD, 0.9, 0.9)
+    t, p2 = _p2([230e-9, 230e-9])
+    with pytest.raises(ValueError, match="no P2 after the sampling phase"):
+        stretched_phase(t, p2, 3 * PERIOD, 0.9, 0.9)
 
 
 # spectrum

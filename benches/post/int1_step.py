@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from spidr.measure import crossings, settling_time  # noqa: E402
+from spidr.measure import settling_time, stretched_phase  # noqa: E402
 from spidr.records import PERIOD, corner_dvdd, run_record  # noqa: E402
 
 STEP_CYCLE = 8
@@ -26,18 +26,10 @@ def main():
     # the integrating phase after the first sampling phase
     # A phase ends where P2 starts to fall, because the P2 switches kick the outputs
     # through their overlap capacitance before the gate reaches mid-rail.
-    rises = crossings(t, p2, dvdd / 2, True)
-    falls = crossings(t, p2, 0.9 * dvdd, False)
-    after = rises[rises > STEP_CYCLE * PERIOD]
-    if after.size == 0:
-        raise SystemExit("no P2 edge after the first sampling phase")
-    t_step = after[0]
-    before_step = rises[rises < t_step]
-    if before_step.size == 0 or falls[falls > before_step[-1]].size == 0:
-        raise SystemExit("no complete P2 before the step to read the phase length")
-    phase = falls[falls > before_step[-1]][0] - before_step[-1]
-    if falls[falls > t_step].size:
-        raise SystemExit("the stretched P2 ended inside the record")
+    try:
+        t_step, phase = stretched_phase(t, p2, STEP_CYCLE * PERIOD, dvdd / 2, 0.9 * dvdd)
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
     if t[-1] < t_step + 1.9e-6:
         raise SystemExit("stretched record shorter than its 2 us phase")
 
