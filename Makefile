@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CONFIG := signoff/spidr.toml
 JOBS ?= 4
 
-.PHONY: setup test layout modulator spectrum bench crossings psrr300 plots signoff clean
+.PHONY: setup test layout modulator spectrum schematic bench crossings psrr300 datasheet signoff clean
 
 setup: $(VENV)/.installed
 
@@ -32,10 +32,18 @@ build/layout/int1_merged.spice: build/layout/int1.gds layout/merge.py layout/ext
 doc/img/int1_layout.png: build/layout/int1.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
-# datasheet curves from the model bench's run folder at typical (after make signoff or CI)
-MODEL_RUN ?= build/signoff/spidr/spec/model/tt
-plots: setup
-	$(BIN)/python doc/plots.py $(MODEL_RUN)
+# int1's rows on its schematic, for the datasheet beside the extracted figures of make signoff
+schematic: setup layout
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) agree mod_dc model int1_step ota1_ac \
+		--corner tt,ss_cold,ss_hot,ff_hot --schematic --out build/schematic
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) ota1_psrr --corner tt --samples 30 \
+		--schematic --out build/schematic_psrr
+
+# the datasheet's tables and curves, from the run folders that doc/runs.toml names
+# (after make signoff, make schematic and make spectrum)
+datasheet: setup
+	$(BIN)/python doc/table.py doc/datasheet.md doc/runs.toml
+	$(BIN)/python doc/plots.py doc/runs.toml
 
 # the modulator at typical: bitstream mean, power and decision errors, then the model's SNDR
 modulator: setup layout

@@ -1,11 +1,19 @@
-"""Curves of the datasheet, made from the run folders of the model bench and of mod_sine.
+"""Curves of the datasheet (doc/img/*.png), drawn from the run folders that doc/runs.toml names.
 
-usage: python3 doc/plots.py MODEL_RUN_FOLDER [MOD_SINE_RUN_FOLDER]
-MODEL_RUN_FOLDER holds measured.json (build/signoff/spidr/spec/model/CORNER after a run).
+usage: python3 doc/plots.py doc/runs.toml
+
+[extracted] folders[0]  spec folder of a run of signoff/spidr.toml: the model bench's measured.json
+                        at each corner, from the extracted int1
+[schematic] folders[0]  spec folder of `make schematic`: the same from int1's schematic
+[spectrum] folder       mod_sine's run folder from `make spectrum`: levels.txt
+
+Every curve of the model takes its parameters from measured.json, as the model bench does. The
+figures that the datasheet quotes from these curves are printed.
 """
 
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -18,117 +26,187 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.loop import FS, OSR, run  # noqa: E402
 from model.params import corner_params  # noqa: E402
-from spidr.ideal import coherent_sine, mod2  # noqa: E402
+from model.sinc3 import RATIO, decimate  # noqa: E402
+from model.tone import COUNT, SETTLE, TONE_BIN, tone, tone_run  # noqa: E402
+from spidr.ideal import mod2  # noqa: E402
 from spidr.measure import periodic_hann, sndr  # noqa: E402
-from model.sinc3 import decimate  # noqa: E402
 
 OUT = ROOT / "doc" / "img"
-COUNT = 2 ** 16
-SETTLE = 256
-TONE_BIN = 31
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+BAND_BINS = COUNT // (2 * OSR)
+
+# mod_sine's stimulus (benches/post/mod_sine.py): 0.5 FS at bin 2 of 4096 counted cycles,
+# sampled at the end of each sampling phase, cycles 4 to 68 run and left out
+SINE_FIRST_RUN = 4
+SINE_FIRST_COUNTED = 69
+SINE_COUNT = 4096
+SINE_BIN = 2
+SINE_AMPLITUDE = 0.5
 
 
-def spectrum_db(bits):
-    window = periodic_hann(bits.size)
-    spectrum = np.abs(np.fft.rfft(bits * window)) / (np.sum(window) / 2)
+def load(folder, corner):
+    path = Path(folder) / "model" / corner / "measured.json"
+    measured = json.loads(path.read_text())
+    return measured, corner_params(measured, measured["comparator"]["offset_v"], measured["temp_c"])
+
+
+def spectrum_db(record):
+    window = periodic_hann(record.size)
+    spectrum = np.abs(np.fft.rfft(record * window)) / (np.sum(window) / 2)
     return 20 * np.log10(np.maximum(spectrum, 1e-12))
-
-
-def tone(level_db, count=COUNT + SETTLE):
-    return coherent_sine(count, TONE_BIN * count / COUNT, 10 ** (level_db / 20))
 
 
 def save(figure, name):
     figure.tight_layout()
-    figure.savefig(OUT / name, dpi=90)
+    figure.savefig(OUT / name, dpi=80)
     plt.close(figure)
 
 
-def main():
-    if len(sys.argv) not in (2, 3):
-        raise SystemExit(__doc__)
-    folder = Path(sys.argv[1])
-    measured = json.loads((folder / "measured.json").read_text())
-    offset = measured["comparator"]["offset_v"]
-    params = corner_params(measured, offset, measured["temp_c"])
-    label = f"model, {folder.name}"
+def spectrum_plot(params, levels_path):
+    levels = np.loadtxt(levels_path)
+    if levels.size != SINE_COUNT or not np.all(np.isin(levels, (-1, 1))):
+        raise ValueError(f"{levels_path}: expected {SINE_COUNT} levels of +1 and -1")
+    cycles = np.arange(SINE_FIRST_RUN, SINE_FIRST_COUNTED + SINE_COUNT)
+    u = SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_BIN / SINE_COUNT * (cycles + 0.5))
+    model = run(u, params)[SINE_FIRST_COUNTED - SINE_FIRST_RUN:]
+    band = SINE_COUNT // (2 * OSR)
+    sndr_t = sndr(levels, SINE_BIN, band)
+    sndr_m = sndr(model, SINE_BIN, band)
 
-    # bitstream spectrum
-    bits = run(tone(-6), params)[SETTLE:]
-    freq = np.arange(COUNT // 2 + 1) * FS / COUNT
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    if len(sys.argv) == 3:
-        record = np.loadtxt(Path(sys.argv[2]) / "levels.txt")
-        f_t = np.arange(record.size // 2 + 1) * FS / record.size
-        axis.semilogx(f_t[1:], spectrum_db(record)[1:], lw=0.6, label="transistors, tt")
-    axis.semilogx(freq[1:], spectrum_db(bits)[1:], lw=0.6, label=label)
-    axis.axvline(FS / (2 * OSR), color="gray", ls="--", lw=0.8)
-    axis.set(xlabel="frequency (Hz)", ylabel="dBFS", ylim=(-160, 5), title="bitstream, -6 dBFS tone")
-    axis.legend(fontsize=8)
+    long_run = run(tone(), params)[SETTLE:]
+    sndr_long = sndr(long_run, TONE_BIN, BAND_BINS)
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6))
+    f_short = np.arange(SINE_COUNT // 2 + 1) * FS / SINE_COUNT
+    top.semilogx(f_short[1:], spectrum_db(levels)[1:], lw=0.7, label=f"transistors, SNDR {sndr_t:.1f} dB")
+    top.semilogx(f_short[1:], spectrum_db(model)[1:], lw=0.7, label=f"model, SNDR {sndr_m:.1f} dB")
+    top.set(ylabel="dBFS", ylim=(-140, 5), title="-6 dBFS at 1 kHz, 4096 cycles, tt (extracted int1)")
+    f_long = np.arange(COUNT // 2 + 1) * FS / COUNT
+    bottom.semilogx(f_long[1:], spectrum_db(long_run)[1:], lw=0.5, color="C1",
+                    label=f"model, SNDR {sndr_long:.1f} dB")
+    bottom.set(xlabel="frequency (Hz)", ylabel="dBFS", ylim=(-160, 5),
+               title="-6 dBFS at 969 Hz, 65536 cycles, tt (the row's record)")
+    for axis in (top, bottom):
+        axis.axvline(FS / (2 * OSR), color="gray", ls="--", lw=0.8)
+        axis.legend(fontsize=8, loc="lower right")
     save(figure, "spectrum.png")
+    print(f"spectrum: transistors {sndr_t:.2f} dB, model on the same tone {sndr_m:.2f} dB, "
+          f"model on the row's record {sndr_long:.2f} dB")
 
-    # sndr against input level
-    levels = np.arange(-80, 1, 5)
-    model_sndr = [sndr(run(tone(level), params)[SETTLE:], TONE_BIN, COUNT // (2 * OSR)) for level in levels]
-    ideal_sndr = [sndr(mod2(tone(level))[SETTLE:], TONE_BIN, COUNT // (2 * OSR)) for level in levels]
+
+def level_plot(params):
+    levels = np.array([-80, -70, -60, -50, -40, -30, -20, -15, -10, -6, -3, -2, -1, 0])
+    model_db = [tone_run(params, level)[0] for level in levels]
+    ideal_db = [sndr(mod2(tone(level))[SETTLE:], TONE_BIN, BAND_BINS) for level in levels]
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    axis.plot(levels, ideal_sndr, "o-", ms=3, label="ideal loop")
-    axis.plot(levels, model_sndr, "s-", ms=3, label=label)
+    axis.plot(levels, ideal_db, "o-", ms=3, label="ideal loop")
+    axis.plot(levels, model_db, "s-", ms=3, label="model, tt")
     axis.axhline(78, color="gray", ls="--", lw=0.8)
-    axis.set(xlabel="input level (dBFS)", ylabel="SNDR in 8 kHz (dB)", title="SNDR against input level")
+    axis.set(xlabel="input level (dBFS)", ylabel="SNDR in 8 kHz (dB)",
+             title="SNDR against input level, 65536 cycles")
     axis.legend(fontsize=8)
     save(figure, "sndr_level.png")
+    peak = int(np.argmax(model_db))
+    print("level: " + ", ".join(f"{level} dBFS {m:.2f} dB (ideal {i:.2f})"
+                                for level, m, i in zip(levels, model_db, ideal_db)))
+    print(f"level: model peak {model_db[peak]:.2f} dB at {levels[peak]} dBFS")
 
-    # sndr against the supply ripple
+
+def ripple_plot(spec):
     scales = np.array([0.0, 0.5, 1.0, 2.0, 5.0, 10.0])
-    ripple_sndr = []
-    for scale in scales:
-        swept = corner_params(measured, offset, measured["temp_c"])
-        swept.supply.tone_peak *= scale
-        swept.supply.noise_rms *= scale
-        ripple_sndr.append(sndr(run(tone(-6), swept)[SETTLE:], TONE_BIN, COUNT // (2 * OSR)))
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    axis.plot(2 * scales, ripple_sndr, "o-", ms=3)
-    axis.set(xlabel="supply tone at fs + 3 kHz (mV peak), with half as much rms noise",
-             ylabel="SNDR (dB)", title=f"SNDR against supply ripple ({label})")
+    for corner in CORNERS:
+        measured, params = load(spec, corner)
+        tone_peak, noise_rms = params.supply.tone_peak, params.supply.noise_rms
+        curve = []
+        for scale in scales:
+            params.supply.tone_peak = tone_peak * scale
+            params.supply.noise_rms = noise_rms * scale
+            curve.append(tone_run(params)[0])
+        axis.plot(1e3 * tone_peak * scales, curve, "o-", ms=3, label=corner)
+        print(f"ripple {corner}: " + ", ".join(f"{1e3 * tone_peak * s:g} mV {v:.2f} dB"
+                                               for s, v in zip(scales, curve)))
+    axis.axhline(78, color="gray", ls="--", lw=0.8)
+    axis.axvline(2.0, color="gray", ls=":", lw=0.8)
+    axis.set(xlabel="AVDD tone at fs + 3 kHz (mV peak), with half as much broadband noise (mV rms)",
+             ylabel="SNDR (dB)", title="model SNDR against supply ripple, -6 dBFS")
+    axis.legend(fontsize=8)
     save(figure, "sndr_ripple.png")
 
-    # supply rejection and gain curve
-    curve = measured["int1_psrr_db"]
+
+def psrr_plot(spec, schematic):
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    axis.semilogx(curve["freq"], curve["db"])
+    for corner in CORNERS:
+        curve = load(spec, corner)[0]["int1_psrr_db"]
+        axis.semilogx(curve["freq"], curve["db"], lw=1.0, label=f"extracted, {corner}")
+    curve = load(schematic, "tt")[0]["int1_psrr_db"]
+    axis.semilogx(curve["freq"], curve["db"], "k--", lw=0.8, label="schematic, tt")
     axis.axhline(50, color="gray", ls="--", lw=0.8)
+    axis.axvline(load(spec, "tt")[1].supply.tone_hz, color="gray", ls=":", lw=0.8)
     axis.set(xlabel="frequency (Hz)", ylabel="rejection (dB)",
-             title=f"int1 supply rejection, 3-sigma imbalance, extracted, {folder.name}")
+             title="int1 differential supply rejection, 3-sigma imbalance")
+    axis.legend(fontsize=7)
     save(figure, "psrr.png")
 
-    gain = measured["int1_gain"]
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    axis.plot(gain["vout"], 20 * np.log10(gain["gain"]))
+
+def gain_plot(spec, schematic):
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    for index, corner in enumerate(CORNERS):
+        measured, params = load(spec, corner)
+        gain = measured["int1_gain"]
+        state = tone_run(params)[1]
+        low, high = float(np.min(state)), float(np.max(state))
+        color = f"C{index}"
+        axis.plot(gain["vout"], 20 * np.log10(gain["gain"]), color=color, lw=1.0, label=f"extracted, {corner}")
+        axis.plot([low, high], [40 - 2 * index] * 2, color=color, lw=3, solid_capstyle="butt")
+        print(f"gain {corner}: int1 state {low:.3f} to {high:.3f} V at -6 dBFS, "
+              f"least gain inside {20 * np.log10(params.stage1.least_gain(low, high)):.2f} dB")
+    gain = load(schematic, "tt")[0]["int1_gain"]
+    axis.plot(gain["vout"], 20 * np.log10(gain["gain"]), "k--", lw=0.8, label="schematic, tt")
     axis.axhline(60, color="gray", ls="--", lw=0.8)
-    axis.set(xlabel="differential output (V)", ylabel="gain (dB)",
-             title=f"OTA1 DC gain on int1, extracted, {folder.name}")
+    axis.set(xlabel="differential output (V)", ylabel="OTA1 DC gain (dB)",
+             title="OTA1 gain on int1; bars: int1's state at -6 dBFS (model)")
+    axis.legend(fontsize=7, loc="center")
     save(figure, "gain_output.png")
 
-    # decimated codes against the bitstream
-    longer = tone(-6, COUNT * 4 + SETTLE)
-    stream = run(longer, params)[SETTLE:]
+
+def decimated_plot(params):
+    count = 4 * COUNT
+    stream = run(tone(count=count), params)[SETTLE:]
     codes = np.array(decimate((stream > 0).astype(int)), dtype=float) / 32768
-    codes = codes[3:3 + 2 ** int(np.log2(codes.size - 3))]
-    bin_code = int(round(TONE_BIN * FS / COUNT * codes.size / (FS / 128)))
-    bits_db = sndr(stream[:COUNT], TONE_BIN, COUNT // (2 * OSR))
-    codes_db = sndr(codes, bin_code, codes.size // 2 - 1)
-    f_code = np.arange(codes.size // 2 + 1) * FS / 128 / codes.size
+    codes = codes[3:3 + 2 ** int(np.log2(codes.size - 3))]   # the first three codes fill the filter
+    code_bin = int(round(TONE_BIN * codes.size * RATIO / COUNT))
+    bits_db = sndr(stream, TONE_BIN * count // COUNT, BAND_BINS * count // COUNT)
+    codes_db = sndr(codes, code_bin, codes.size // 2 - 1)
+    f_code = np.arange(codes.size // 2 + 1) * FS / RATIO / codes.size
+    response = (np.sinc(f_code * RATIO / FS) / np.sinc(f_code / FS)) ** 3
+    droop = 20 * np.log10(abs(np.interp(8e3, f_code, response)))
     figure, axis = plt.subplots(figsize=(6, 3.6))
     axis.plot(f_code[1:], spectrum_db(codes)[1:], lw=0.6,
               label=f"codes, SNDR {codes_db:.1f} dB to 8 kHz (bitstream {bits_db:.1f} dB)")
-    response = (np.sinc(f_code * 128 / FS) / np.sinc(f_code / FS)) ** 3
-    axis.plot(f_code[1:], 20 * np.log10(np.abs(response[1:])), lw=1.0, label="sinc3 response")
-    axis.set(xlabel="frequency (Hz)", ylabel="dBFS", ylim=(-160, 5), title=f"decimated codes ({label})")
+    axis.plot(f_code[1:], 20 * np.log10(np.abs(response[1:])), lw=1.0,
+              label=f"sinc3 response, {droop:.1f} dB at 8 kHz")
+    axis.set(xlabel="frequency (Hz)", ylabel="dBFS", ylim=(-160, 5),
+             title="decimated codes, -6 dBFS, model at tt")
     axis.legend(fontsize=8)
     save(figure, "decimated.png")
-    print(f"bitstream {bits_db:.2f} dB, codes {codes_db:.2f} dB, "
-          f"droop at 8 kHz {20 * np.log10(abs(response[np.argmin(abs(f_code - 8e3))])):.2f} dB")
+    print(f"decimated: bitstream {bits_db:.2f} dB, codes {codes_db:.2f} dB, droop at 8 kHz {droop:.2f} dB")
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit(__doc__)
+    sources = tomllib.loads(Path(sys.argv[1]).read_text())
+    spec = ROOT / sources["extracted"]["folders"][0]
+    schematic = ROOT / sources["schematic"]["folders"][0]
+    spectrum = ROOT / sources["spectrum"]["folder"]
+    params = load(spec, "tt")[1]
+    spectrum_plot(params, spectrum / "levels.txt")
+    level_plot(params)
+    ripple_plot(spec)
+    psrr_plot(spec, schematic)
+    gain_plot(spec, schematic)
+    decimated_plot(params)
 
 
 if __name__ == "__main__":

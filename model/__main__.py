@@ -7,22 +7,9 @@ import numpy as np
 
 from model import comparator, decks
 from model.characterise import characterise
-from model.loop import OSR, input_noise_sigma, trace
+from model.loop import OSR, input_noise_sigma
 from model.params import corner_params, plan_ota_noise
-from spidr.ideal import coherent_sine
-from spidr.measure import sndr
-
-COUNT = 2 ** 16
-SETTLE = 256
-TONE_BIN = 31
-AMPLITUDE = 10 ** (-6 / 20)
-
-
-def tone_run(params):
-    """SNDR of the -6 dBFS tone, and the first integrator's differential output (V) over the whole run."""
-    u = coherent_sine(COUNT + SETTLE, TONE_BIN * (COUNT + SETTLE) / COUNT, AMPLITUDE)
-    bits, state1 = trace(u, params)
-    return sndr(bits[SETTLE:], TONE_BIN, COUNT // (2 * OSR)), state1 * params.vref
+from model.tone import tone_run
 
 
 def main():

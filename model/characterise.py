@@ -317,6 +317,50 @@ def subckt_body(text, name):
     return lines[0].split(), [line for line in lines[1:] if line.strip() and not line.startswith("*")]
 
 
+def subckt_names(text):
+    return {m.lower() for m in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def flatten_cell(text, name):
+    """The netlist with the cell's instances of subcircuits from the same text written in its body.
+
+    The schematic int1 holds ota1 and cmfb1 as instances xota and xcmfb; Magic's extraction holds
+    their devices flat, with inner nets named xota_foldp and so on. Written flat in the same way,
+    the schematic gives the model the device groups it reads from the extracted int1. A netlist
+    whose cell is already flat comes back unchanged.
+    """
+    defined = subckt_names(text)
+    ports, lines = subckt_body(text, name)
+    flat, changed = [], False
+    for line in lines:
+        words = line.split("$")[0].split()
+        positional = [w for w in words if "=" not in w]
+        child = positional[-1].lower() if words and words[0][0] in "xX" else ""
+        if child not in defined:
+            flat.append(line)
+            continue
+        changed = True
+        child_ports, child_lines = subckt_body(text, child)
+        actual = positional[1:-1]
+        if len(actual) != len(child_ports):
+            raise CharacterisationError(f"{name}: {words[0]} has {len(actual)} nodes, {child} has "
+                                        f"{len(child_ports)} ports")
+        nets = dict(zip((p.lower() for p in child_ports), actual))
+        for child_line in child_lines:
+            parts = child_line.split("$")[0].split()
+            nodes = [i for i, w in enumerate(parts) if i > 0 and "=" not in w][:-1]
+            if parts[0][0] not in "xX" or not nodes or parts[nodes[-1] + 1].lower() in defined:
+                raise CharacterisationError(f"{child}: cannot write {parts[0]} flat")
+            for i in nodes:
+                parts[i] = nets.get(parts[i].lower(), parts[i] if parts[i] == "0" else f"{words[0]}_{parts[i]}")
+            parts[0] = f"{words[0]}_{parts[0]}"
+            flat.append(" ".join(parts))
+    if not changed:
+        return text
+    body = "\n".join([f".subckt {name} " + " ".join(ports), *flat, f".ends {name}"])
+    return re.sub(rf"(?ms)^\.subckt\s+{re.escape(name)}\s.*?^\.ends[^\n]*", lambda _: body, text, count=1)
+
+
 def parent_text(name):
     """A parent cell from circuits/, without the .include lines of its leaves."""
     text = (CIRCUITS / f"{name}.sp").read_text()
@@ -511,6 +555,11 @@ class Corner:
         self.vdd = _header_value(text, r"^\s*\.param\s+vdd\s*=\s*(\S+)")
         self.dvdd = _header_value(text, r"^\s*\.param\s+dvdd\s*=\s*(\S+)")
         self.netlist_text = self.netlist.read_text()
+        flat = flatten_cell(self.netlist_text, "int1")
+        if flat != self.netlist_text:
+            self.netlist = self.workdir / "netlist_int1_flat.spice"
+            self.netlist.write_text(flat)
+            self.netlist_text = flat
         _, self.int1_lines = subckt_body(self.netlist_text, "int1")
         self.int1_devices = mos_devices(self.int1_lines)
 

@@ -9,6 +9,7 @@ from model.characterise import (
     amplifier_share,
     check_op,
     finite_difference_gain,
+    flatten_cell,
     flicker_corner,
     gain_curve,
     imbalance_groups,
@@ -470,3 +471,46 @@ def test_spice_numbers(text, value):
 def test_spice_number_garbled():
     with pytest.raises(ValueError):
         _spice_number("1.2.3")
+
+
+# the schematic int1 written flat, as Magic's extraction holds it
+
+HIERARCHY = """* two levels
+.subckt amp inp inn outp outn avdd avss
+xm1 foldn inp tail avdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5
+xm2 foldp inn tail avdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5
+xc1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends amp
+.subckt top a b c d
++ avdd avss
+xota b a c d avdd avss amp
+xm9 c a avss avss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends top
+"""
+
+
+def test_flatten_writes_the_child_in_the_parent():
+    flat = flatten_cell(HIERARCHY, "top")
+    body = flat[flat.index(".subckt top"):]
+    assert "xota_xm1 xota_foldn b xota_tail avdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5" in body
+    assert "xota_xm2 xota_foldp a xota_tail avdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5" in body
+    assert "xota_xc1 c 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10" in body
+    assert "xm9 c a avss avss" in body and " amp\n" not in body
+    assert flat.startswith(HIERARCHY[:HIERARCHY.index(".subckt top")])
+
+
+def test_flatten_leaves_a_flat_cell_alone():
+    flat = flatten_cell(HIERARCHY, "top")
+    assert flatten_cell(flat, "top") == flat
+
+
+def test_flatten_refuses_a_wrong_node_count():
+    with pytest.raises(CharacterisationError):
+        flatten_cell(HIERARCHY.replace("xota b a c d avdd avss amp", "xota b a c d avdd amp"), "top")
+
+
+def test_flatten_refuses_two_levels():
+    nested = HIERARCHY.replace("xc1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10", "xin outp 0 inner") + (
+        ".subckt inner a b\nxr a b sky130_fd_pr__res_generic_po w=1 l=1\n.ends inner\n")
+    with pytest.raises(CharacterisationError):
+        flatten_cell(nested, "top")

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.comparator import switching_point
-from model.__main__ import AMPLITUDE, COUNT as RUN_COUNT, SETTLE, TONE_BIN, tone_run
+from model.tone import COUNT as RUN_COUNT, LEVEL_DB, SETTLE, TONE_BIN, tone_run
 from model.loop import BOLTZMANN, FS, OSR, Params, Stage, Supply, input_noise_sigma, run, trace
 from model.params import plan_ota_noise, ratio_error
 from spidr.ideal import coherent_sine, mod2
@@ -58,7 +58,7 @@ def test_trace_gives_the_bitstream_and_first_state():
 
 
 def test_tone_run_reads_the_state_in_volts():
-    u = coherent_sine(RUN_COUNT + SETTLE, TONE_BIN * (RUN_COUNT + SETTLE) / RUN_COUNT, AMPLITUDE)
+    u = coherent_sine(RUN_COUNT + SETTLE, TONE_BIN * (RUN_COUNT + SETTLE) / RUN_COUNT, 10 ** (LEVEL_DB / 20))
     expected = ideal_first_state(u)
     for vref in (0.6, 0.9):
         sndr_db, state1 = tone_run(Params(vref=vref))

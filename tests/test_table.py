@@ -1,0 +1,94 @@
+"""The datasheet's table maker against small run folders with known answers."""
+
+import pytest
+
+from doc import table
+
+PSRR = {"name": "ota1_psrr", "min": 50, "unit": "dB", "samples": 3}
+SETTLE = {"name": "int1_settle", "max": 220, "unit": "ns"}
+
+
+def write_values(folder, lines):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return folder
+
+
+def test_worst_sample_is_the_least_for_a_lower_limit():
+    found = {"tt sample 1": 66.1, "tt sample 2": 72.4, "tt sample 3": 69.0}
+    assert table.cells(PSRR, found) == ["66.1", "", "", ""]
+    reordered = {"tt sample 1": 72.4, "tt sample 2": 66.1, "tt sample 3": 69.0}
+    assert table.cells(PSRR, reordered) == ["66.1", "", "", ""]
+
+
+def test_worst_sample_is_the_greatest_for_an_upper_limit():
+    row = {"name": "x", "max": 1.0, "unit": "dB", "samples": 2}
+    assert table.cells(row, {"tt sample 1": 0.2, "tt sample 2": 0.4})[0] == "0.4"
+    assert table.cells(row, {"tt sample 1": 0.4, "tt sample 2": 0.2})[0] == "0.4"
+
+
+def test_missing_sample_fails():
+    with pytest.raises(SystemExit):
+        table.cells(PSRR, {"tt sample 1": 66.1, "tt sample 2": 72.4})
+
+
+def test_corners_in_order():
+    found = {"ff_hot": 92.8, "tt": 95.9, "ss_hot": 115.3, "ss_cold": 94.5}
+    assert table.cells(SETTLE, found) == ["95.9", "94.5", "115.3", "92.8"]
+
+
+def test_a_row_at_typical_shows_typical_alone():
+    row = {"name": "power", "max": 1.5, "unit": "mW", "corners": ["tt"]}
+    assert table.cells(row, {"tt": 0.576, "ss_cold": 0.54}) == ["0.576", "", "", ""]
+    with pytest.raises(SystemExit):
+        table.cells(row, {"ss_cold": 0.54})
+
+
+def test_missing_corner_fails():
+    with pytest.raises(SystemExit):
+        table.cells(SETTLE, {"tt": 95.9, "ss_cold": 94.5, "ss_hot": 115.3})
+
+
+def test_read_values(tmp_path):
+    folder = write_values(tmp_path / "a", ["int1_settle,tt,95.9,ns,layout", "int1_settle,ss_hot,115.3,ns,layout"])
+    assert table.read_values([folder]) == {"int1_settle": {"tt": 95.9, "ss_hot": 115.3}}
+
+
+def test_garbled_value_fails(tmp_path):
+    folder = write_values(tmp_path / "a", ["int1_settle,tt,fast,ns,layout"])
+    with pytest.raises(SystemExit):
+        table.read_values([folder])
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        table.read_values([tmp_path / "none"])
+    with pytest.raises(SystemExit):
+        table.read_values([write_values(tmp_path / "empty", [])])
+
+
+def test_printed_figures(tmp_path):
+    log = tmp_path / "post.log"
+    log.write_text("noise\nsndr_db = 84.95\ndecision_errors = 0\n")
+    assert table.read_printed(log) == {"sndr_db": 84.95, "decision_errors": 0.0}
+    log.write_text("nothing here\n")
+    with pytest.raises(SystemExit):
+        table.read_printed(log)
+
+
+def test_limits():
+    assert table.limit_text({"name": "nonoverlap", "min": 3, "max": 10}) == "at least 3, at most 10"
+    assert table.limit_text({"name": "power", "max": 1.5, "corners": ["tt"]}) == "at most 1.5, tt"
+    assert table.limit_text({"name": "sndr_stretch", "min": 84, "stretch": True}) == "at least 84 (stretch)"
+
+
+def test_every_row_has_a_label():
+    names = [name for name, _ in table.rows_in_order()]
+    assert "sndr" in names and "sinc3_hold" in names and len(names) == len(set(names))
+
+
+def test_markers(tmp_path):
+    text = f"head\n{table.BEGIN}\nold\n{table.END}\ntail\n"
+    assert table.replace_between(text, table.BEGIN, table.END, "new") == f"head\n{table.BEGIN}\nnew\n{table.END}\ntail\n"
+    with pytest.raises(SystemExit):
+        table.replace_between("head\ntail\n", table.BEGIN, table.END, "new")
