@@ -1251,3 +1251,78 @@ CI run of commit 711a16a
    and 11.8 minutes for int1's configuration and the spec and fault stages,
    so with set-up, layout and the fault builds the 2-core estimate is about
    92 minutes, against the budget of 100.
+
+CI run of commit 9a5a2f0
+   The run after ``int1_step``'s post and the model's step fixture came to
+   share one reader of the stretched phase, on a fresh clone with an empty
+   HOME and nothing else running, exited 0 after 30 min 54 s of wall time on
+   8 cores and 156.2 core-minutes. Stages: set-up and pytest 38 s, layout
+   8 s, ``signoff/int1.toml`` 53 s (SIGNOFF PASS), ``signoff/spidr.toml``
+   1753 s (spec stage 1390 s, fault stage 362 s, SIGNOFF OPEN on the same
+   two items). ``mod_dc`` took 6.2 to 7.3 minutes a corner and ``agree``
+   19.1 to 21.2, and every figure equalled the run of 711a16a. The same work
+   cost 24 core-minutes less than in that run, so this machine's speed moves
+   by 15 to 20% from run to run. The run folders give about 80 minutes on 2
+   cores. This run is run A of the datasheet.
+
+Datasheet and the schematic int1
+--------------------------------
+
+The datasheet's tables are written by ``doc/table.py`` and its curves by
+``doc/plots.py`` (``make datasheet``), from the run folders that
+``doc/runs.toml`` names with the runs that made them: A, the CI run of
+9a5a2f0 above (int1 extracted); B, ``make schematic`` on d880594 (int1's
+rows on its schematic); C, ``make spectrum`` on 9a5a2f0. The table holds
+every row of both configuration files, and fails on a row without a label,
+a missing corner, a missing sample or an unreadable value. The circuits and
+benches of 9a5a2f0 and d880594 are the same; d880594 adds the tables, the
+curves and the model's flat schematic below.
+
+The model on the schematic int1
+   The model's characterisation finds OTA1's device groups (input pair,
+   loads, folding and CMFB sinks) by the nets of Magic's flat extraction,
+   ``xota_foldp`` and so on, so it refused the schematic, where OTA1 and
+   CMFB1 are subcircuit instances: "too few ota1 devices on its xota_*
+   nets". It now writes the schematic int1 flat in the same way before it
+   reads it (``flatten_cell``); an extracted int1 comes back unchanged, so
+   run A's figures do not move. pytest covers the flat form, an unchanged
+   flat cell, a wrong node count and a second level of hierarchy.
+
+The model's common-mode window at ss_cold
+   On the schematic at ss_cold the model stopped in its step fixture:
+   "output common mode at 0.830 V". The fixture resets the loop for 12
+   cycles, and int1's output common mode falls from about 1.55 V at
+   start-up through 0.9 V and is still falling when the step's record ends
+   (0.834 V at 6.0 us, 0.830 V at 7.3 us). In run A the same fixture read
+   0.862 V at ss_cold, 12 mV inside its 50 mV window, and 0.903, 0.907 and
+   0.934 V at tt, ss_hot and ff_hot; on the schematic 0.878, 0.884 and
+   0.901 V. ``agree`` at ss_cold stopped on the same check, and so did the
+   planted load slip's model run at ss_cold in run A (0.850 V), which the
+   listed miss of ``ota1_load`` in ``signoff/pending`` puts down to the
+   slip itself; that run's other three corners still read above 78 dB, so
+   the miss stands either way. The
+   ``int1_step`` bench resets for 8 cycles and does not read the common
+   mode. The slow decay over many cycles fits a switched-capacitor CMFB,
+   which corrects a fraction of its error each cycle, started far from its
+   settled point; neither deck starts from a settled common mode. Not fixed in this landing, because a change to the fixture
+   moves every model figure of run A; the fix (a longer reset or an initial
+   condition at the settled common mode, in both decks) is left open, and
+   the refused corners are printed in the datasheet.
+
+Spectrum of 9a5a2f0 (run C)
+   ``make spectrum`` on a clone of 9a5a2f0, beside ``make schematic`` and
+   the datasheet work, read 84.95 dB against 81.35 dB for the ideal loop,
+   no wrong decision in 4160 and 408 time points a cycle, in 111 minutes of
+   wall time (6672 s, one core): the figures of the run on ab19091, whose
+   circuits are the same. The model, with its noise terms, reads 77.2 dB on
+   the same tone and 4096-cycle record and 80.2 dB on the row's 65,536
+   cycles; a 16-bin band makes one short record's figure move by a few dB.
+
+Drawn against schematic
+   From runs A and B: settling 95.9 / 90.2, 94.5 / 90.7, 115.3 / 108.4 and
+   92.8 / 85.8 ns (extracted / schematic, tt, ss_cold, ss_hot, ff_hot); OTA1
+   gain within 0.3 dB; power at tt 0.594 / 0.576 mW; the worst of 30 DC
+   supply rejections 66.1 / 73.2 dB and at 1 MHz 60.1 / 62.7 dB. The fall
+   in DC rejection has not been traced to a net. The model's
+   virtual-ground parasitic is 268 fF extracted and 162 fF on the schematic
+   at tt, and its SNDR 80.2 / 80.9 dB.

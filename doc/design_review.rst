@@ -56,8 +56,9 @@ open list in ``signoff/pending``.
      - ``ota1_psrr`` figure; the model with ripple on and off and a pytest
        on a known injected tone
      - Run: ``ota1_psrr``, ``model.sndr_db`` and ``sndr_no_ripple_db``, and
-       the injected-tone pytest. The model takes its rejection from the
-       imbalance of R16, not from samples
+       the injected-tone pytest, and the datasheet's SNDR against ripple at
+       the four corners. The model takes its rejection from the imbalance of
+       R16, not from samples
    * - R4
      - Supply rejection at the worst of 30 samples sits about 10.6 dB below
        the median, so a 60 dB median gives about 49 dB.
@@ -186,8 +187,8 @@ open list in ``signoff/pending``.
        where a folded cascode at 1.7 V loses gain.
      - The model's corners could read high
      - Gain as a function of output from a DC sweep of int1.
-     - The sweep in the model's command
-     - Run (``model`` bench at every corner)
+     - The sweep in the model's command, and its curve in the datasheet
+     - Run (``model`` bench at every corner; the datasheet's gain curve)
    * - R18
      - One well for the input pair and its tail either forward-biases the
        tail sources or raises the pair's threshold, and LVS fails on the
@@ -278,8 +279,10 @@ open list in ``signoff/pending``.
      - Margin hidden at ss_hot
      - The model prints the least OTA1 gain inside integrator 1's state
        range at -6 dBFS (``a1_min_in_range_db``) with the range itself.
-     - ``model`` in CI, pytest of the range reading
-     - Run (the datasheet curve waits for the datasheet work)
+     - ``model`` in CI, pytest of the range reading, and the datasheet's
+       gain curve at the four corners with the range marked
+       (``doc/plots.py``)
+     - Run
    * - R27
      - Both configurations started at once, so on 2 cores the modulator's
        configuration got one core for nearly all the work.

@@ -128,7 +128,7 @@ def ripple_plot(spec):
                                                for s, v in zip(scales, curve)))
     axis.axhline(78, color="gray", ls="--", lw=0.8)
     axis.axvline(2.0, color="gray", ls=":", lw=0.8)
-    axis.set(xlabel="AVDD tone at fs + 3 kHz (mV peak), with half as much broadband noise (mV rms)",
+    axis.set(xlabel="AVDD tone at fs + 3 kHz (mV peak); broadband noise half of it (mV rms)",
              ylabel="SNDR (dB)", title="model SNDR against supply ripple, -6 dBFS")
     axis.legend(fontsize=8)
     save(figure, "sndr_ripple.png")

@@ -132,16 +132,45 @@ def read_values(folders):
     return values
 
 
-def read_printed(path):
-    """{name: value} of the 'name = value' lines that a bench prints."""
+def printed_lines(path):
+    """{name: value} of the 'name = value' lines that a bench prints, none if it printed none."""
     printed = {}
     for line in Path(path).read_text().splitlines():
         match = re.fullmatch(r"([a-z0-9_]+) = (\S+)", line.strip())
         if match:
-            printed[match[1]] = float(match[2])
+            try:
+                printed[match[1]] = float(match[2])
+            except ValueError:
+                raise SystemExit(f"{path}: unreadable figure {line.strip()!r}")
+    return printed
+
+
+def read_printed(path):
+    """printed_lines of a bench that must have printed figures."""
+    printed = printed_lines(path)
     if not printed:
         raise SystemExit(f"{path}: no figures")
     return printed
+
+
+def printed_by_corner(source, row):
+    """{corner: figure} of a command bench's row, read from what it printed at each corner, for a
+    run whose values.csv lacks the row because a corner gave no value. Such a corner must carry a
+    reason in the source's not_measured table, keyed BENCH:CORNER, and is left out."""
+    bench, figure = row["figure"].split(".", 1)
+    reasons = source.get("not_measured", {})
+    found = {}
+    for corner in row.get("corners", CORNERS):
+        printed = {}
+        for folder in source["folders"]:
+            log = Path(folder) / bench / corner / "command.log"
+            if log.exists():
+                printed.update(printed_lines(log))
+        if figure in printed:
+            found[corner] = printed[figure]
+        elif f"{bench}:{corner}" not in reasons:
+            raise SystemExit(f"{row['name']}: no {figure} at {corner}, and no reason under not_measured")
+    return found
 
 
 def limit_text(row):
@@ -172,8 +201,8 @@ def number(value, unit):
     return f"{value:.4g}"
 
 
-def cells(row, found):
-    """The four corner cells of one source's line."""
+def cells(row, found, refused=()):
+    """The four corner cells of one source's line; a corner in refused reads 'refused'."""
     unit = row.get("unit", "")
     samples = {where: v for where, v in found.items() if " sample " in where}
     if samples:
@@ -183,10 +212,11 @@ def cells(row, found):
             raise SystemExit(f"{row['name']}: expected {row['samples']} samples at tt, found {len(samples)}")
         return [number(worst, unit), "", "", ""]
     corners = row.get("corners", CORNERS)
-    missing = [c for c in corners if c not in found]
+    missing = [c for c in corners if c not in found and c not in refused]
     if missing:
         raise SystemExit(f"{row['name']}: no figure at {', '.join(missing)}")
-    return [number(found[c], unit) if c in corners else "" for c in CORNERS]
+    return [number(found[c], unit) if c in found and c in corners else "refused" if c in refused else ""
+            for c in CORNERS]
 
 
 def performance(sources):
@@ -225,13 +255,19 @@ def performance(sources):
             netlists = ("schematic", None)
         lines.append(f"| {label} | {limit} | {netlists[0]} | " + " | ".join(cells(row, extracted[name])) + " | A |")
         if netlists[1] is not None:
-            if name not in schematic:
-                raise SystemExit(f"{name}: not in the schematic run")
-            lines.append(f"| | | {netlists[1]} | " + " | ".join(cells(row, schematic[name])) + " | B |")
+            if name in schematic:
+                found, refused = schematic[name], ()
+            else:
+                found = printed_by_corner(sources["schematic"], row)
+                refused = [c for c in row.get("corners", CORNERS) if c not in found]
+            lines.append(f"| | | {netlists[1]} | " + " | ".join(cells(row, found, refused)) + " | B |")
     lines.append("")
     for key, letter in (("extracted", "A"), ("schematic", "B"), ("spectrum", "C")):
         lines.append(f"{letter}: {sources[key]['run']}.")
         lines.append("")
+        for where, reason in sources[key].get("not_measured", {}).items():
+            lines.append(f"{letter}, refused, {where.replace(':', ' at ')}: {reason}.")
+            lines.append("")
     return "\n".join(lines).rstrip("\n")
 
 

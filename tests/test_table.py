@@ -92,3 +92,18 @@ def test_markers(tmp_path):
     assert table.replace_between(text, table.BEGIN, table.END, "new") == f"head\n{table.BEGIN}\nnew\n{table.END}\ntail\n"
     with pytest.raises(SystemExit):
         table.replace_between("head\ntail\n", table.BEGIN, table.END, "new")
+
+
+def test_a_refused_corner_needs_its_reason(tmp_path):
+    row = {"name": "sndr", "figure": "model.sndr_db", "min": 78, "unit": "dB"}
+    for corner, text in (("tt", "sndr_db = 80.8893\n"), ("ss_cold", "Traceback\nError: refused\n"),
+                         ("ss_hot", "sndr_db = 80.307\n"), ("ff_hot", "sndr_db = 79.9007\n")):
+        (tmp_path / "model" / corner).mkdir(parents=True)
+        (tmp_path / "model" / corner / "command.log").write_text(text)
+    source = {"folders": [tmp_path]}
+    with pytest.raises(SystemExit):
+        table.printed_by_corner(source, row)
+    source["not_measured"] = {"model:ss_cold": "output common mode off"}
+    found = table.printed_by_corner(source, row)
+    assert found == {"tt": 80.8893, "ss_hot": 80.307, "ff_hot": 79.9007}
+    assert table.cells(row, found, ["ss_cold"]) == ["80.9", "refused", "80.3", "79.9"]

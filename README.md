@@ -36,7 +36,7 @@ and Magic DRC with no error and an LVS match (42,747 um2). Its picture is
 netlist: Magic's extraction (capacitance only) with each group of parallel
 fingers written as one device of the summed width, which the design notes hold
 against Magic's own netlist at every corner. The figures below come from
-`CI=true bash .ci/run` on a fresh clone of commit ab19091 (2026-12-24), whose
+`CI=true bash .ci/run` on a fresh clone of commit 9a5a2f0 (2026-12-24), whose
 configurations ran every bench with that int1 and the other blocks as
 schematics with junction areas and estimated wire loads. `signoff/int1.toml`
 ended in SIGNOFF PASS, and `signoff/spidr.toml` in SIGNOFF OPEN, with every row
@@ -88,26 +88,28 @@ integrator 1's state covers at -6 dBFS; the model carries that gain curve.
 
 The transistor SNDR row (`mod_sine`) is not run by CI, because with the
 solver settings that keep every decision right it takes about 100 minutes on
-one core, twice its 45-minute target. `make spectrum` on commit ab19091 (the
+one core, twice its 45-minute target. `make spectrum` on commit 9a5a2f0 (the
 merged int1, tt) read 84.95 dB against 81.35 dB for the ideal loop on the
-same stimulus, with no wrong decision in 4160, in 101 minutes of CPU time
-(106 minutes of wall time with a CI run sharing the machine).
+same stimulus, with no wrong decision in 4160, in 111 minutes of wall time,
+the same figures as its run on ab19091 (101 minutes of CPU time). The
+datasheet plots its spectrum beside the model's.
 
-The last CI run, of commit 711a16a (`CI=true bash .ci/run` on a fresh clone
-with an empty HOME), exited 0 after 35 min 26 s of wall time on 8 cores and
-180.2 core-minutes of CPU time, with nothing else running. `make setup` and
-`make test` took 46 s, `make layout` 10 s, `signoff/int1.toml` 76 s and
-`signoff/spidr.toml` 1992 s (spec stage 1573 s, fault stage 417 s). Each
-`mod_dc` run took 7.5 to 8.8 minutes and each `agree` corner 21 to 24
-minutes. On a 2-core machine the same runs are estimated at about 92 minutes,
-from the run folders' times (design notes). Its figures equal those of the
-run of ab19091 in the table. The planted noise slip took the model to 73.9
-to 75.4 dB at every corner and was caught; the DAC swap and the 21-bit
-decimator were caught; the open Cint1 unit failed LVS in `signoff/int1.toml`.
-Every other open item is listed with its reason in `signoff/pending`, which
+The last CI run recorded here, of commit 9a5a2f0 (`CI=true bash .ci/run` on
+a fresh clone with an empty HOME), exited 0 after 30 min 54 s of wall time on
+8 cores and 156.2 core-minutes of CPU time, with nothing else running. `make
+setup` and `make test` took 38 s, `make layout` 8 s, `signoff/int1.toml` 53 s
+and `signoff/spidr.toml` 1753 s (spec stage 1390 s, fault stage 362 s). Each
+`mod_dc` run took 6.2 to 7.3 minutes and each `agree` corner 19 to 21
+minutes. On a 2-core machine the same runs are estimated at about 80 minutes,
+from the run folders' times (design notes); the machine's speed moves by 15
+to 20% from run to run. The planted noise slip took the model to 73.9 to 75.4
+dB at every corner and was caught; the DAC swap and the 21-bit decimator were
+caught; the open Cint1 unit failed LVS in `signoff/int1.toml`. Every other open item is listed with its reason in `signoff/pending`, which
 CI prints.
 
-The datasheet is `doc/datasheet.md`.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every
+corner (int1's rows on both its extracted and its schematic netlist), the
+model's parameters and the curves.
 
 ## Ports
 
@@ -147,8 +149,11 @@ int1, and prints its SNDR, decision errors and run time (about 100 minutes
 on one core). `make bench BENCH=ota1_ac` runs one bench at typical, `make
 crossings` runs each block's shortest bench at the crossed corners, `make
 psrr300` runs the supply rejection bench with 300 mismatch samples, `make
-plots` draws the datasheet's curves from the model bench's run folder, and
-`make signoff` runs the sign-off of the modulator. CI runs `.ci/run`, which
+schematic` runs int1's rows on its schematic for comparison with the drawn
+block, `make datasheet` writes the datasheet's tables and curves from the
+run folders that `doc/runs.toml` names (after `make signoff`, `make
+schematic` and `make spectrum`), and `make signoff` runs the sign-off of the
+modulator. CI runs `.ci/run`, which
 signs off `signoff/int1.toml` and then `signoff/spidr.toml`, each with every
 core, and prints the time of each stage.
 
@@ -168,4 +173,4 @@ means that everything that failed is on the open list in `signoff/pending`.
 | `flow/` | the OpenROAD flow settings of the decimator, run by `benches/sinc3_flow.py` |
 | `tests/` | pytest cases of the measurement code and planted faults |
 | `signoff/` | sign-off configuration, locked limits and the open list |
-| `doc/` | datasheet, design review table, design notes, and the pictures in `doc/img/` (the layout by `layout/png.py`, the curves by `doc/plots.py`) |
+| `doc/` | datasheet, design review table, design notes, and the pictures in `doc/img/` (the layout by `layout/png.py`, the curves by `doc/plots.py`); the datasheet's tables are written by `doc/table.py` from the runs named in `doc/runs.toml` |
