@@ -30,18 +30,14 @@ from model.sinc3 import RATIO, decimate  # noqa: E402
 from model.tone import COUNT, SETTLE, TONE_BIN, tone, tone_run  # noqa: E402
 from spidr.ideal import mod2  # noqa: E402
 from spidr.measure import periodic_hann, sndr  # noqa: E402
+from doc.table import read_printed  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import mod_sine  # noqa: E402  (mod_sine's stimulus, for the model beside the transistors)
 
 OUT = ROOT / "doc" / "img"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BAND_BINS = COUNT // (2 * OSR)
-
-# mod_sine's stimulus (benches/post/mod_sine.py): 0.5 FS at bin 2 of 4096 counted cycles,
-# sampled at the end of each sampling phase, cycles 4 to 68 run and left out
-SINE_FIRST_RUN = 4
-SINE_FIRST_COUNTED = 69
-SINE_COUNT = 4096
-SINE_BIN = 2
-SINE_AMPLITUDE = 0.5
 
 
 def load(folder, corner):
@@ -64,20 +60,17 @@ def save(figure, name):
 
 def spectrum_plot(params, levels_path):
     levels = np.loadtxt(levels_path)
-    if levels.size != SINE_COUNT or not np.all(np.isin(levels, (-1, 1))):
-        raise ValueError(f"{levels_path}: expected {SINE_COUNT} levels of +1 and -1")
-    cycles = np.arange(SINE_FIRST_RUN, SINE_FIRST_COUNTED + SINE_COUNT)
-    u = SINE_AMPLITUDE * np.sin(2 * np.pi * SINE_BIN / SINE_COUNT * (cycles + 0.5))
-    model = run(u, params)[SINE_FIRST_COUNTED - SINE_FIRST_RUN:]
-    band = SINE_COUNT // (2 * OSR)
-    sndr_t = sndr(levels, SINE_BIN, band)
-    sndr_m = sndr(model, SINE_BIN, band)
+    if levels.size != mod_sine.COUNT or not np.all(np.isin(levels, (-1, 1))):
+        raise ValueError(f"{levels_path}: expected {mod_sine.COUNT} levels of +1 and -1")
+    model = run(mod_sine.tone(), params)[mod_sine.FIRST_COUNTED - mod_sine.FIRST_RUN:]
+    sndr_t = sndr(levels, mod_sine.TONE_BIN, mod_sine.BAND_BIN)
+    sndr_m = sndr(model, mod_sine.TONE_BIN, mod_sine.BAND_BIN)
 
     long_run = run(tone(), params)[SETTLE:]
     sndr_long = sndr(long_run, TONE_BIN, BAND_BINS)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 6))
-    f_short = np.arange(SINE_COUNT // 2 + 1) * FS / SINE_COUNT
+    f_short = np.arange(mod_sine.COUNT // 2 + 1) * FS / mod_sine.COUNT
     top.semilogx(f_short[1:], spectrum_db(levels)[1:], lw=0.7, label=f"transistors, SNDR {sndr_t:.1f} dB")
     top.semilogx(f_short[1:], spectrum_db(model)[1:], lw=0.7, label=f"model, SNDR {sndr_m:.1f} dB")
     top.set(ylabel="dBFS", ylim=(-140, 5), title="-6 dBFS at 1 kHz, 4096 cycles, tt (extracted int1)")
@@ -137,12 +130,13 @@ def ripple_plot(spec):
 def psrr_plot(spec, schematic):
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
-        curve = load(spec, corner)[0]["int1_psrr_db"]
+        measured, params = load(spec, corner)
+        curve = measured["int1_psrr_db"]
         axis.semilogx(curve["freq"], curve["db"], lw=1.0, label=f"extracted, {corner}")
     curve = load(schematic, "tt")[0]["int1_psrr_db"]
     axis.semilogx(curve["freq"], curve["db"], "k--", lw=0.8, label="schematic, tt")
     axis.axhline(50, color="gray", ls="--", lw=0.8)
-    axis.axvline(load(spec, "tt")[1].supply.tone_hz, color="gray", ls=":", lw=0.8)
+    axis.axvline(params.supply.tone_hz, color="gray", ls=":", lw=0.8)
     axis.set(xlabel="frequency (Hz)", ylabel="rejection (dB)",
              title="int1 differential supply rejection, 3-sigma imbalance")
     axis.legend(fontsize=7)
@@ -152,15 +146,14 @@ def psrr_plot(spec, schematic):
 def gain_plot(spec, schematic):
     figure, axis = plt.subplots(figsize=(6, 3.8))
     for index, corner in enumerate(CORNERS):
-        measured, params = load(spec, corner)
-        gain = measured["int1_gain"]
-        state = tone_run(params)[1]
-        low, high = float(np.min(state)), float(np.max(state))
+        gain = load(spec, corner)[0]["int1_gain"]
+        printed = read_printed(Path(spec) / "model" / corner / "command.log")
+        low, high = printed["state1_min_v"], printed["state1_max_v"]
         color = f"C{index}"
         axis.plot(gain["vout"], 20 * np.log10(gain["gain"]), color=color, lw=1.0, label=f"extracted, {corner}")
         axis.plot([low, high], [40 - 2 * index] * 2, color=color, lw=3, solid_capstyle="butt")
         print(f"gain {corner}: int1 state {low:.3f} to {high:.3f} V at -6 dBFS, "
-              f"least gain inside {20 * np.log10(params.stage1.least_gain(low, high)):.2f} dB")
+              f"least gain inside {printed['a1_min_in_range_db']:.2f} dB")
     gain = load(schematic, "tt")[0]["int1_gain"]
     axis.plot(gain["vout"], 20 * np.log10(gain["gain"]), "k--", lw=0.8, label="schematic, tt")
     axis.axhline(60, color="gray", ls="--", lw=0.8)

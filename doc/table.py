@@ -238,7 +238,7 @@ def performance(sources):
             found = extracted[name]
             if len(found) != 1:
                 raise SystemExit(f"{name}: expected one figure, found {len(found)}")
-            value = number(next(iter(found.values())), row.get("unit", "ns" if "slack" in name else ""))
+            value = number(next(iter(found.values())), row.get("unit", ""))
             lines.append(f"| {label} | {limit} | {where} | {value}, no corner | | | | A |")
             continue
         if name in MODEL_ROWS:

@@ -20,16 +20,20 @@ BAND_BIN = 16
 AMPLITUDE = 0.5
 
 
+def tone():
+    """The tone (full scale) at the end of each sampling phase, from cycle FIRST_RUN to the last counted."""
+    every = np.arange(FIRST_RUN, FIRST_COUNTED + COUNT)
+    return AMPLITUDE * np.sin(2 * np.pi * TONE_BIN / COUNT * (every + 0.5))
+
+
 def main():
     dvdd = corner_dvdd()
     t, bs, out2, pc = modulator_record()
     levels = bits_to_levels(bitstream(t, bs, FIRST_COUNTED, COUNT, dvdd))
     errors = strobe_errors(t, bs, out2, pc, FIRST_DECISION, FIRST_COUNTED + COUNT - FIRST_DECISION, dvdd)
 
-    # the ideal loop sees the same tone at the end of each sampling phase
-    every = np.arange(FIRST_RUN, FIRST_COUNTED + COUNT)
-    tone = AMPLITUDE * np.sin(2 * np.pi * TONE_BIN / COUNT * (every + 0.5))
-    ideal = mod2(tone)[FIRST_COUNTED - FIRST_RUN:]
+    # the ideal loop sees the same tone
+    ideal = mod2(tone())[FIRST_COUNTED - FIRST_RUN:]
 
     # for the datasheet's spectrum (doc/plots.py)
     np.savetxt(Path(os.environ["SIGNOFF_DIR"]) / "levels.txt", levels, fmt="%d")
