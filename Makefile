@@ -34,7 +34,7 @@ doc/img/int1_layout.png: build/layout/int1.gds layout/png.py
 
 # int1's rows on its schematic, for the datasheet beside the extracted figures of make signoff
 schematic: setup layout
-	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) agree mod_dc model int1_step ota1_ac \
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) agree mod_dc powerup model int1_step ota1_ac \
 		--corner tt,ss_cold,ss_hot,ff_hot --schematic --out build/schematic
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) ota1_psrr --corner tt --samples 30 \
 		--schematic --out build/schematic_psrr

@@ -61,12 +61,16 @@ xstretch inp_s inn_s vrefp_s vrefn_s vcm_s clks_s rstn_s y yb avdd dvdd stepbenc
 * cmfb control nodes start near their settled level
 .ic v(xstretch.xint1.vctrl)=0.69 v(xstretch.xint2.vctrl)=0.69
 
-.save v(xstretch.out1p) v(xstretch.out1n) v(xstretch.p2)
+.save v(xstretch.out1p) v(xstretch.out1n) v(xstretch.p2) v(xstretch.xint1.vctrl)
 .tran 1n {cycles*period + period/2 + 2.1u}
 
 .control
 run
 set wr_singlescale
 wrdata step.txt v(xstretch.p2) v(xstretch.out1p)-v(xstretch.out1n)
+
+* the preset, as the first time point holds it
+let preset_vctrl_v = v(xstretch.xint1.vctrl)[0]
+echo "preset_vctrl_v = $&preset_vctrl_v"
 .endc
 .end

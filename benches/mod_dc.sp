@@ -71,7 +71,7 @@ cbs bs 0 20f
 xloadn bsb bs 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xloadp bsb bs dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-.save v(bs) v(avdd) v(dvdd) i(vavdd) v(xdut.out2p) v(xdut.out2n) v(xdut.pc) v(xdut.xquant.ffck)
+.save v(bs) v(avdd) v(dvdd) i(vavdd) v(xdut.out2p) v(xdut.out2n) v(xdut.pc) v(xdut.xquant.ffck) v(xdut.out1p) v(xdut.out1n) v(rstn)
 .tran 20n {tstop}
 
 .control
@@ -119,6 +119,18 @@ let pw = -v(avdd)*i(vavdd)
 meas tran pavdd avg pw from=$&t0 to=$&t1
 let avdd_mw = pavdd*1e3
 echo "avdd_mw = $&avdd_mw"
+
+* no node is preset: the run starts from the dc point with the supplies up and RSTN low
+let cm1 = (v(xdut.out1p) + v(xdut.out1n))/2 - 0.9
+let cm2 = (v(xdut.out2p) + v(xdut.out2n))/2 - 0.9
+let half = v(dvdd)[0]/2
+meas tran trelease when v(rstn)=$&half rise=1
+meas tran cm1_release find cm1 at=$&trelease
+meas tran cm2_release find cm2 at=$&trelease
+let cm1_release_mv = cm1_release*1e3
+let cm2_release_mv = cm2_release*1e3
+echo "cm1_release_mv = $&cm1_release_mv"
+echo "cm2_release_mv = $&cm2_release_mv"
 
 * bitstream, comparator input and strobe
 set wr_singlescale

@@ -1,14 +1,14 @@
 .subckt bias IBIAS VBP VCP VCN VBN VCMI AVDD AVSS
 
 * reference sink
-* 2.5 uA/um at L=1, takes the 10 uA of ibias
-xmn0 n0 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* l=4 like the amplifiers' folding sinks, so vbn sets their current over the corners; takes the 10 uA of ibias
+xmn0 n0 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=9.7 l=4 ad=2.813 as=2.813 pd=19.98 ps=19.98
 * cascode at 2.5 uA/um
 xmn0c IBIAS VCN n0 AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbp branch
 * 10 uA copy of ibias
-xmn1 n1 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1 n1 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=9.7 l=4 ad=2.813 as=2.813 pd=19.98 ps=19.98
 * cascode at 2.5 uA/um
 xmn1c vbpi VCN n1 AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.5 uA/um at L=1, 10 uA
@@ -18,23 +18,23 @@ xmp1c vbpi vcpi p1 AVDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.5
 
 * vcp branch
 * 5 uA copy of ibias
-xmn2 n2 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2 n2 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=4.85 l=4 ad=1.406 as=1.406 pd=10.28 ps=10.28
 * cascode at 2.5 uA/um
 xmn2c vcpi VCN n2 AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* triode, its drop puts the sources about 0.1 V above vsdsat
-xmp2 p2 vcpi AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* cascode replica at 0.5 uA/um
-xmp2c vcpi vcpi p2 AVDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* triode, its drop puts the loads about 60 mV above vsdsat, the rest of the headroom goes to the cascodes
+xmp2 p2 vcpi AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.65 l=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88
+* cascode replica at the amplifiers' 0.24 uA/um and l=1
+xmp2c vcpi vcpi p2 AVDD sky130_fd_pr__pfet_01v8 w=20.8 l=1 ad=6.032 as=6.032 pd=42.18 ps=42.18
 
 * vcn branch
 * 5 uA from vbp
 xmp3 p3 vbpi AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * cascode at 0.5 uA/um
 xmp3c VCN vcpi p3 AVDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* triode, its drop puts the sinks about 0.12 V above vdsat
-xmn3 n3 VCN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* cascode replica at 2.5 uA/um
-xmn3c VCN VCN n3 AVSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* triode, its drop puts the folding nodes about 90 mV above the sinks' vdsat at tt
+xmn3 n3 VCN AVSS AVSS sky130_fd_pr__nfet_01v8 w=0.55 l=1.3 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* cascode replica at 0.8 uA/um and l=1.5; the amplifiers' cascodes run at 2/3 of it
+xmn3c VCN VCN n3 AVSS sky130_fd_pr__nfet_01v8 w=6.25 l=1.5 ad=1.812 as=1.812 pd=13.08 ps=13.08
 
 * input pair replica
 * tail, about vsdsat + 0.1 V at 13 uA over the corners
@@ -42,7 +42,7 @@ xmp4 t4 AVSS AVDD AVDD sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.
 * input device at 2.5 uA/um, 13 uA
 xmp4i g4 g4 t4 AVDD sky130_fd_pr__pfet_01v8_lvt w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98
 * 10 uA copy of ibias
-xmn4 n4 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn4 n4 IBIAS AVSS AVSS sky130_fd_pr__nfet_01v8 w=9.7 l=4 ad=2.813 as=2.813 pd=19.98 ps=19.98
 * cascode at 2.5 uA/um
 xmn4c g4 VCN n4 AVSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

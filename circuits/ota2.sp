@@ -10,14 +10,15 @@ xm1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=
 xm2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches xm1
 
 * folding sinks
-xm3 foldp vbn avss avss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2.5 uA/um, 30 uA
-xm4 foldn vbn avss avss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches xm3
-xm5 foldp vctrl avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cmfb share, 10 uA at vctrl = vbn
-xm6 foldn vctrl avss avss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xm5
+* l=4 as the vbn reference, so the cmfb share stays near vctrl = vbn over the corners
+xm3 foldp vbn avss avss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 32 uA at tt
+xm4 foldn vbn avss avss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches xm3
+xm5 foldp vctrl avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cmfb share, 8 uA at vctrl = vbn
+xm6 foldn vctrl avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xm5
 
 * nmos cascodes
-xm7 outp vcn foldp avss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ vcn replica current per square, long for gain
-xm8 outn vcn foldn avss sky130_fd_pr__nfet_01v8 w=24 l=1.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches xm7
+xm7 outp vcn foldp avss sky130_fd_pr__nfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 2/3 of the vcn replica's current per um, as in ota1
+xm8 outn vcn foldn avss sky130_fd_pr__nfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches xm7
 
 * pmos cascodes
 xm9 outp vcp loadp avdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ vcp replica current per square, l=1 for gain

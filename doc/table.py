@@ -41,7 +41,13 @@ LABELS = {
     "dc_decisions": "Wrong decisions in the +0.25 FS DC run",
     "agree": "Model against transistors, worst of -0.5, 0, +0.5 FS (% FS)",
     "power": "Analog supply power (mW)",
+    "int1_cm_powerup": "int1 output common mode 10 cycles after reset, from VCM (mV)",
+    "int2_cm_powerup": "int2 output common mode 10 cycles after reset, from VCM (mV)",
+    "int1_cm_settled": "int1 output common mode settled, from VCM (mV)",
+    "int2_cm_settled": "int2 output common mode settled, from VCM (mV)",
     "ota1_gain": "OTA1 DC gain (dB)",
+    "ota1_gain_range": "OTA1 least gain over int1's range at -6 dBFS (dB)",
+    "ota2_gain_range": "OTA2 least gain over int2's range at -6 dBFS (dB)",
     "int1_settle": "Integrator 1 settling to 0.1% (ns)",
     "ota1_psrr": "OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB)",
     "ota1_psrr_1mhz": "OTA1 supply rejection at 1 MHz, worst of 30 (dB)",
@@ -67,8 +73,9 @@ LABELS = {
 
 # what each row is simulated on in a run of signoff/spidr.toml, and in the --schematic run
 INT1_ROWS = {"ota1_gain", "int1_settle", "ota1_psrr", "ota1_psrr_1mhz"}
-MODULATOR_ROWS = {"dc_mean", "dc_mean_typical", "dc_decisions", "power", "agree"}
-MODEL_ROWS = {"sndr", "sndr_stretch"}
+MODULATOR_ROWS = {"dc_mean", "dc_mean_typical", "dc_decisions", "power", "agree", "int1_cm_powerup",
+                  "int2_cm_powerup", "int1_cm_settled", "int2_cm_settled"}
+MODEL_ROWS = {"sndr", "sndr_stretch", "ota1_gain_range", "ota2_gain_range"}
 COPY_ROWS = {"ota1_pm", "ota1_cm_pm"}
 LOGIC_ROWS = {"sinc3_bench", "sinc3_reset", "sinc3_route", "sinc3_setup", "sinc3_hold"}
 
@@ -82,6 +89,10 @@ MODEL_FIGURES = {
     "state1_min_v": "int1 state at -6 dBFS, least (V)",
     "state1_max_v": "int1 state at -6 dBFS, greatest (V)",
     "a2_zero_db": "OTA2 gain at zero output (dB)",
+    "a2_min_in_range_db": "OTA2 least gain over int2's state at -6 dBFS (dB)",
+    "state2_min_v": "int2 state at -6 dBFS, least (V)",
+    "state2_max_v": "int2 state at -6 dBFS, greatest (V)",
+    "step_cm_v": "int1 output common mode at the end of the step fixture (V)",
     "pole1": "int1 pole",
     "tau1_ns": "int1 settling time constant (ns)",
     "slew1_v_per_us": "int1 slew rate, differential (V/us)",

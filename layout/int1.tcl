@@ -36,13 +36,13 @@ proc draw_ota {} {
         }
         ncas {
             device sky130_fd_pr__nfet_01v8 l 1.5 gate top y 13.4 gap 0.4
-            kinds {d a b b a a b b a d}
+            kinds {d a b b a a b b a a b b a d}
             w {d 7.5 a 7.5 b 7.5}
             nets {d {avss avss avss} a {foldp outp vcn} b {foldn outn vcn}}
             buses {foldp {14.0 15.0} foldn {15.8 16.8} outp {17.6 18.6} outn {19.4 20.4}}
         }
         pair {
-            device sky130_fd_pr__pfet_01v8_lvt l 0.5 gate top y 23.2 gap 0
+            device sky130_fd_pr__pfet_01v8_lvt l 1 gate top y 23.2 gap 0
             kinds {d a b b a a b b a a b b a a b b a d}
             w {d 5 a 5 b 5}
             nets {d {tail tail tail} a {tail foldn inp} b {tail foldp inn}}

@@ -25,8 +25,9 @@ def main():
     ideal_noise = corner_params(measured, offset, env["temp"], noise=False, ripple=False)
 
     stage1 = params.stage1
-    sndr_db, state1 = tone_run(params)
+    sndr_db, state1, state2 = tone_run(params)
     low, high = float(np.min(state1)), float(np.max(state1))
+    low2, high2 = float(np.min(state2)), float(np.max(state2))
     figures = {
         "sndr_db": sndr_db,
         "sndr_no_ripple_db": tone_run(quiet)[0],
@@ -37,8 +38,13 @@ def main():
         "state1_min_v": low,
         "state1_max_v": high,
         "a2_zero_db": 20 * np.log10(params.stage2.gain_at(0.0)),
+        "a2_min_in_range_db": 20 * np.log10(params.stage2.least_gain(low2, high2)),
+        "state2_min_v": low2,
+        "state2_max_v": high2,
         "pole1": stage1.pole_and_gain(stage1.gain_at(0.0))[0],
         "tau1_ns": stage1.tau * 1e9,
+        "step_preset_vctrl_v": measured["int1_step"]["preset_vctrl_v"],
+        "step_cm_v": measured["int1_step"]["cm_v"],
         "slew1_v_per_us": stage1.slew * 1e-6,
         "swing1_v": stage1.swing,
         "cs1_pf": stage1.cs * 1e12,

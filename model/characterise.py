@@ -1006,7 +1006,7 @@ def step(corner, bias_lines, cycles=12, stretch=1.2e-6, max_step=1e-9):
 
     The P2 waveform up to the normal end of the phase is the normal-clock one, and the long
     tail gives the final value and the exponential. The reset before the step lasts twelve
-    cycles, which the output common mode needs to settle from its start-up value within 50 mV.
+    cycles, and the cmfb control nodes start at vbn.
     """
     head = deck_head(corner, "int1_step: int1 settling to a full-scale step, P2 stretched",
                      parents=("int2", "quant"), options=("* transient only", ".option klu", ".option reltol=1e-4"))
@@ -1043,7 +1043,8 @@ def step(corner, bias_lines, cycles=12, stretch=1.2e-6, max_step=1e-9):
             "+ p1 p1b p1d p1db p2 p2b dp dpb dn dnb rst rstb avdd 0 int2",
             "xquant out2p out2n pc rstn q qb bs dvdd 0 quant",
             "cbs bs 0 20f",
-            ".ic v(xint1.vctrl)=0.69 v(xint2.vctrl)=0.69",
+            "* cmfb control nodes preset to vbn, where each settles at balance, and printed",
+            f".ic v(xint1.vctrl)={bias_lines['vbn']:.6g} v(xint2.vctrl)={bias_lines['vbn']:.6g}",
             "* The operating point fails gmin stepping at ss_cold without these, and its transient",
             "* fallback runs for many minutes.",
             ".nodeset " + " ".join(f"v({line})={value:.6g}" for line, value in bias_lines.items())
@@ -1084,7 +1085,8 @@ def step(corner, bias_lines, cycles=12, stretch=1.2e-6, max_step=1e-9):
     kick = float(np.min(np.sign(size) * (vd[inside] - before)))
     settle = settling_time(t, vd, t_step, final, size)
     return {"tau_s": tau, "slew_v_per_s": slew, "step_v": size, "phase_s": phase, "final_v": final,
-            "kick_v": min(kick, 0.0), "settle_s": settle}
+            "kick_v": min(kick, 0.0), "settle_s": settle, "preset_vctrl_v": bias_lines["vbn"],
+            "cm_v": float(cm[-1])}
 
 
 # capacitors

@@ -118,7 +118,7 @@ def run(u, params):
 
 
 def trace(u, params):
-    """Bitstream and first integrator's state (full scale) after each cycle, from reset."""
+    """Bitstream and both integrators' states (full scale) after each cycle, from reset."""
     u = np.asarray(u, dtype=float)
     if u.ndim != 1 or u.size == 0 or not np.all(np.isfinite(u)):
         raise ValueError("input must be a non-empty finite sequence")
@@ -138,6 +138,7 @@ def trace(u, params):
     v2 = 0.0
     y = np.empty(u.size)
     state1 = np.empty(u.size)
+    state2 = np.empty(u.size)
     for n in range(u.size):
         decision = 1.0 if v2 + offset > 0.0 else -1.0
         y[n] = decision
@@ -145,4 +146,5 @@ def trace(u, params):
         v1 = params.stage1.update(v1, vin[n] - decision, params.t_phase, params.vref)
         v2 = v2_next
         state1[n] = v1
-    return y, state1
+        state2[n] = v2
+    return y, state1, state2

@@ -19,6 +19,6 @@ def tone(level_db=LEVEL_DB, count=COUNT):
 
 
 def tone_run(params, level_db=LEVEL_DB):
-    """SNDR (dB) of the tone, and the first integrator's differential output (V) over the whole run."""
-    bits, state1 = trace(tone(level_db), params)
-    return sndr(bits[SETTLE:], TONE_BIN, COUNT // (2 * OSR)), state1 * params.vref
+    """SNDR (dB) of the tone, and both integrators' differential outputs (V) over the whole run."""
+    bits, state1, state2 = trace(tone(level_db), params)
+    return sndr(bits[SETTLE:], TONE_BIN, COUNT // (2 * OSR)), state1 * params.vref, state2 * params.vref

@@ -36,23 +36,30 @@ def test_finite_gain_changes_the_bitstream():
     assert not np.array_equal(run(tone(-6), params), mod2(tone(-6)))
 
 
-# first integrator's state
+# integrator states
 
-def ideal_first_state(u):
-    x1, x2, states = 0.0, 0.0, []
+def ideal_states(u):
+    x1, x2, first, second = 0.0, 0.0, [], []
     for value in u:
         decision = 1.0 if x2 > 0.0 else -1.0
         x2 += 0.5 * (x1 - decision)
         x1 += 0.5 * (value - decision)
-        states.append(x1)
-    return np.array(states)
+        first.append(x1)
+        second.append(x2)
+    return np.array(first), np.array(second)
 
 
-def test_trace_gives_the_bitstream_and_first_state():
+def ideal_first_state(u):
+    return ideal_states(u)[0]
+
+
+def test_trace_gives_the_bitstream_and_both_states():
     u = tone(-6)
-    bits, state1 = trace(u, Params())
+    bits, state1, state2 = trace(u, Params())
     assert np.array_equal(bits, run(u, Params()))
-    assert np.allclose(state1, ideal_first_state(u), rtol=0.0, atol=1e-12)
+    first, second = ideal_states(u)
+    assert np.allclose(state1, first, rtol=0.0, atol=1e-12)
+    assert np.allclose(state2, second, rtol=0.0, atol=1e-12)
     # about 1.35 full scale at -6 dBFS
     assert 1.3 < np.max(np.abs(state1)) < 1.4
 
@@ -61,7 +68,7 @@ def test_tone_run_reads_the_state_in_volts():
     u = coherent_sine(RUN_COUNT + SETTLE, TONE_BIN * (RUN_COUNT + SETTLE) / RUN_COUNT, 10 ** (LEVEL_DB / 20))
     expected = ideal_first_state(u)
     for vref in (0.6, 0.9):
-        sndr_db, state1 = tone_run(Params(vref=vref))
+        sndr_db, state1, state2 = tone_run(Params(vref=vref))
         assert np.allclose(state1, vref * expected, rtol=0.0, atol=1e-12)
     assert sndr_db == sndr(mod2(u)[SETTLE:], TONE_BIN, RUN_COUNT // (2 * OSR))
 
