@@ -1265,6 +1265,136 @@ CI run of commit 9a5a2f0
    by 15 to 20% from run to run. The run folders give about 80 minutes on 2
    cores. This run is run A of the datasheet.
 
+Loop-filter margins (R30, R31, R36, R38)
+----------------------------------------
+
+OTA1's least gain over integrator 1's range at -6 dBFS read 62.5, 65.9, 50.7
+and 58.2 dB at tt, ss_cold, ss_hot and ff_hot, and its output common mode
+settled 30 to 73 mV from VCM on the schematic. The figures below come from DC
+sweeps of the schematic integrator in the model's static fixture (bias lines
+from the bias block, output swept to +-0.82 V differential, the -6 dBFS
+range), except where a run is named. "Margin" is Vds - Vdsat of one device.
+
+Starting point
+   At ss_hot and -0.82 V the NMOS cascode kept 7 mV of margin and the folding
+   sink 153 mV, and at +0.82 V the PMOS cascode 54 mV and the load 90 mV. The
+   triode device that makes VCN put the folding nodes too high, and the
+   cascode's gm/gds fell from 161 at the quiescent point to 8. The SC-CMFB
+   holds the output common mode at VCM + (VCTRL - VBN), and VCTRL settled 1
+   to 73 mV below VBN because the L = 4 um sinks copied an L = 1 um
+   reference, whose current per square follows the corners differently.
+
+Attempt 1, bias alone: least gain 63.3, 66.5, 52.7, 59.4 dB
+   The VBN reference and its copies were drawn at L = 4 um, and each cascode
+   replica at the current per um and length of the cascodes it biases. VCTRL
+   then sat 14 to 17 mV below VBN at every corner, but the ss_hot cascodes
+   still kept only 25 mV (NMOS) and 37 mV (PMOS).
+
+Attempt 2, the split of each stack: least gain 64.2, 66.4, 59.0, 60.9 dB
+   VCN was lowered (triode device 0.42 to 0.55 um wide), VCP raised (1.2 to
+   1.7 um), the NMOS cascodes widened from 60 to 90 um so that they run at
+   2/3 of their replica's current per um, and the sinks narrowed to
+   69.4 um to centre VCTRL on VBN. Every device kept 50 mV or more but the
+   ss_cold loads (49 mV), and ss_hot stayed at 59.0 dB. The sink margin
+   spreads by 35 mV between ss_hot and ff_hot with the triode device, so
+   the NMOS stack has about 180 mV to share at ss_hot.
+
+Attempt 3, wider PMOS cascodes: 59.2 and 59.4 dB at ss_hot
+   With 240 and 300 um PMOS cascodes and their replica scaled, VCP follows
+   the smaller Vdsat, so the margin went to the loads, not to the cascodes.
+   Shortening the cascodes to L = 0.7 um read 58.9 dB. Not kept.
+
+Attempt 4, the input pair at L = 1 um: met
+   The pair at 80/0.5 um had gm/gds of 21, and its output conductance at the
+   folding node was about three times the sinks', so it set the NMOS side's
+   output resistance at every output. At 80/1 um its gm/gds is 71 and the
+   least gain read 66.9, 68.9, 61.6 and 63.4 dB with the attempt-2 bias. It
+   costs the pair's gm: Vdsat rose from 107 to 149 mV at tt, the model's
+   OTA1 noise from 15.7 to 18.0 uV at tt on the drawn int1, and its SNDR
+   fell by 0.1 to 1.0 dB. At 100 and 120 um the model at ff_hot read 18.9
+   and 18.5 uV against 19.4 uV at 80 um, but a wider pair needs a taller
+   pair row, which moves every row above it, and was not drawn. The SNDR
+   aim of 80 dB is missed by up to 0.7 dB (figures in the README).
+
+OTA2
+   Its sinks followed the L = 1 um reference. With the L = 4 um reference they
+   moved to 30/4 and 8/4 um, and the NMOS cascodes to 36 um as in OTA1. Every
+   device of its output stack keeps 52 mV or more at +-0.64 V (integrator 2's
+   range), the least gain there reads 67.5, 69.3, 66.1 and 64.9 dB, and VCTRL
+   sits 6 to 7 mV below VBN. ``model`` prints it as ``a2_min_in_range_db``.
+
+Drawn int1's common mode 20 mV above the schematic's
+   After attempt 4 the drawn int1 held VCTRL 18 to 23 mV above VBN, the
+   schematic 1 to 2 mV, and the model's step fixture read 0.931 to
+   0.936 V on the drawn int1. The kit selects its model bin by the width of
+   one finger, and the schematic wrote each device as one wide finger: with
+   the drawn finger counts as ``nf`` in ``circuits/ota1.sp`` the schematic
+   reads 21 to 24 mV as well, and the loads carry 5% more. The schematic now
+   carries each device's drawn ``nf`` (LVS still matches), and the sinks
+   went back to 74.4 um, which puts VCTRL 2 to 4 mV from VBN. The model's
+   step fixture on the drawn int1 then read 0.903 to 0.910 V.
+
+Noise slip left the model's window at ss_cold
+   With L = 1 um widths that carry exactly the L = 4 um sinks' current at tt
+   (27.6 and 9.2 um, 2.67 uA/um at the new VBN) the model's step fixture read
+   the slipped int1 at 0.940, 0.959, 0.929 and 0.924 V, so ss_cold was an
+   error. The static set point was within 1 to 19 mV, and the rest is the
+   charge that the CMFB switches leave on VCTRL, whose gate load is a tenth of
+   the L = 4 um share's. At 30 and 10 um a side (8% more current at tt) it
+   reads 0.898, 0.935, 0.880 and 0.875 V, and the patch keeps those widths.
+
+Ideal IBIAS at 0 V supplies
+   In the power-up bench an ideal 10 uA source drove IBIAS to about 90 V
+   while AVDD was at 0 V, and the transient stopped within the first
+   microsecond on a time step too small. The bench takes the 10 uA from a
+   source that runs out of voltage near AVDD, as ``bias_start`` does.
+
+Power-up and the minimum reset time
+   ``powerup`` ramps AVDD and DVDD from 0 V in 10 us with RSTN low and
+   nothing preset. On the schematic (``signoff sim --schematic``, cf0d439)
+   VBN settles within 1 mV 2.7 to 6.1 us after the ramp, VCMI 8.1 to
+   13.0 us, and both integrators' common mode 6.6 to 10.0 us, the slowest at
+   ss_cold. RSTN is released 20 us after the ramp, the minimum reset time
+   that the README states, and the common mode reads within 6 mV of VCM 10
+   and 50 cycles later at every corner. Inside a cycle it still moves by
+   -30 to +53 mV on int1 and -20 to +26 mV on int2. ``mod_dc`` and ``agree``
+   start from a DC point with the supplies up and RSTN low for 2 us; they
+   print each integrator's common mode at the release (``cm1_release_mv``,
+   718 mV at tt on the schematic, from which the 16 cycles before the count
+   settle it). ``int1_step`` presets VCTRL at 0.69 V and the model's step
+   fixture at VBN, and both print the preset.
+
+Faults on the final circuit (R36)
+   Every patch applies to the final files. The model on the drawn int1
+   (runs of cf0d439's files with ``signoff sim``, four corners):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - SNDR, none / noise slip / load slip (dB)
+        - OTA1 noise, none / noise slip (uV)
+        - Step fixture common mode, noise slip / load slip (V)
+      * - tt
+        - 80.16 / 73.26 / 80.23
+        - 17.98 / 46.91
+        - 0.898 / 0.892
+      * - ss_cold
+        - 80.57 / 74.47 / 80.91
+        - 15.42 / 40.95
+        - 0.935 / 0.893
+      * - ss_hot
+        - 79.35 / 72.99 / 80.10
+        - 18.23 / 46.81
+        - 0.880 / 0.888
+      * - ff_hot
+        - 79.28 / 72.35 / 79.46
+        - 20.16 / 51.62
+        - 0.875 / 0.891
+
+   The noise slip is caught at every corner. The load slip gives a figure at
+   every corner now and stays a listed miss.
+
 Datasheet and the schematic int1
 --------------------------------
 
@@ -1307,7 +1437,10 @@ The model's common-mode window at ss_cold
    settled point; neither deck starts from a settled common mode. Not fixed in this landing, because a change to the fixture
    moves every model figure of run A; the fix (a longer reset or an initial
    condition at the settled common mode, in both decks) is left open, and
-   the refused corners are printed in the datasheet.
+   the refused corners are printed in the datasheet. The loop-filter
+   margins work above fixed it: the control voltage now balances at VBN,
+   the fixture starts it there, and the schematic int1 at ss_cold reads
+   0.897 V (``signoff sim --schematic`` of the model on cf0d439's files).
 
 Spectrum of 9a5a2f0 (run C)
    ``make spectrum`` on a clone of 9a5a2f0, beside ``make schematic`` and

@@ -4,8 +4,10 @@ Design review
 The plan of the modulator was reviewed before design work by reading and hand
 calculation, and two findings were checked with one DC run each on the kit's
 models. A second review of the plan and the specification added finding R11,
-a review of the first landing added R12 to R21, and a review of the second
-and third landings added R22 to R28.
+a review of the first landing added R12 to R21, a review of the second
+and third landings added R22 to R28, and a review of the loop filter's
+margins added R29 to R38 (R33, R34, R35 and R37 belong to the blocks drawn
+next and are not in this table yet).
 The table keeps each finding with its failing case, its severity, the fix taken
 and the test or run that covers it. "Run" means that the test or bench exists
 and runs in CI; "not built yet" means that the part it needs is still on the
@@ -298,6 +300,73 @@ open list in ``signoff/pending``.
      - The ``layout`` and ``extracted`` keys name the same files in both
        configurations.
      - Both configurations' ``int1_settle`` figures in the CI run
+     - Run
+   * - R29
+     - ``mod_sine`` needs about 100 minutes of one core with the only solver
+       settings that keep every decision right, and three recorded attempts
+       found no faster setting.
+     - A locked row open for good
+     - The lock marks ``sndr_transistor`` out of reach. ``make spectrum``
+       runs on the final circuit of every landing that changes a block of
+       the loop, and its figure, run and commit stand in the README, the
+       datasheet and the pending row. CI's budget is 45 minutes on 8 cores
+       and 200 core-minutes, so the per-bench time targets left the open
+       list.
+     - ``make spectrum`` and the recorded CI times (design notes)
+     - Run outside CI; the row stays in ``signoff/pending``
+   * - R30
+     - OTA1's gain fell to 50.7 dB at ss_hot at the edge of integrator 1's
+       range while its row read the quiescent point.
+     - Distortion margin hidden
+     - VBN reference at L = 4 um, VCN lowered and VCP raised, NMOS cascodes
+       at 2/3 of their replica's current per um, OTA1's pair at L = 1 um,
+       the schematic with the drawn finger counts. OTA2's sinks at L = 4 um
+       and its cascodes widened in the same way.
+     - Project rows ``ota1_gain_range`` and ``ota2_gain_range`` (the
+       model's least gain over each integrator's range, at least 60 dB at
+       every corner); the margins of each device in the design notes
+     - Run
+   * - R31
+     - int1's output common mode settled 30 to 73 mV from VCM, because the
+       CMFB control voltage that balanced the sinks was not VBN, and the
+       model refused the schematic at ss_cold.
+     - Lost swing and a corner without a figure
+     - The sinks mirror an L = 4 um reference with the drawn finger
+       counts, so the control voltage sits within a few mV of VBN. The
+       model's fixture starts the control voltage at VBN.
+     - Project rows ``int1_cm_settled`` and ``int2_cm_settled`` (within
+       25 mV at every corner), the model at ss_cold on both views
+     - Run
+   * - R32
+     - signoff labels every row of ``signoff/spidr.toml`` "on the
+       schematic", int1's too, although the run folders hold the extracted
+       int1.
+     - The sign-off table hides which netlist judged int1
+     - The README and the datasheet name the netlist of each row. The label
+       is read again in each landing's CI run and as blocks are drawn.
+     - The labels of this landing's CI run (README)
+     - Run
+   * - R36
+     - The margins work changed the files that the planted patches edit and
+       moved VBN, so the noise slip could stop applying or turn into an
+       error.
+     - The model-moving fault lost
+     - Every patch rebased on the final files. The noise slip's L = 1 um
+       widths re-derived at the new VBN and checked at every corner before
+       they were written (design notes, loop-filter margins).
+     - The faults in CI, with each figure at every corner in the design
+       notes
+     - Run
+   * - R38
+     - The benches preset the CMFB control voltage or start from a DC point,
+       and nothing stated how long RSTN must stay low.
+     - A start-up fault passes CI
+     - ``powerup`` ramps both supplies from 0 V with RSTN low, nothing
+       preset, and releases RSTN after the 20 us that the README's port
+       table states. ``mod_dc``, ``agree``, ``int1_step`` and the model
+       print what they start from.
+     - Project rows ``int1_cm_powerup`` and ``int2_cm_powerup`` (within
+       25 mV ten cycles after the release, at every corner)
      - Run
 
 A symmetric Hann window costs about 4 dB on a 4096-point record, so the

@@ -120,7 +120,7 @@ model's parameters and the curves.
 | VCM | in | AVDD | 0.9 V common mode for the input and the CMFB |
 | IBIAS | in | AVDD | 10 uA reference current sunk by the IP |
 | CLK | in | DVDD | 2.048 MHz, 50% duty |
-| RSTN | in | DVDD | active low, clears both integrators and holds Y low |
+| RSTN | in | DVDD | active low, clears both integrators and holds Y low; must stay low, with CLK running, for at least 20 us after AVDD and DVDD reach their final value, while the bias and the CMFB settle |
 | BS | out | DVDD | bitstream, 1 for positive full scale |
 | AVDD, AVSS | supply | | 1.7 to 1.9 V, OTAs, CMFB and bias |
 | DVDD, DVSS | supply | | 1.7 to 1.9 V, clock generator, switch drivers and quantizer |

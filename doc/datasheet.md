@@ -28,7 +28,7 @@ of 24 capacitor units in a ring of 24 dummies.*
 | VCM | in | AVDD | 0.9 V common mode for the input and the CMFB |
 | IBIAS | in | AVDD | 10 uA reference current sunk by the IP |
 | CLK | in | DVDD | 2.048 MHz, 50% duty |
-| RSTN | in | DVDD | active low, clears both integrators and holds Y low |
+| RSTN | in | DVDD | active low, clears both integrators and holds Y low; must stay low, with CLK running, for at least 20 us after AVDD and DVDD reach their final value |
 | BS | out | DVDD | bitstream, 1 for positive full scale, valid from about 40 ns after CLK rises |
 | AVDD, AVSS | supply | | OTAs, CMFB and bias |
 | DVDD, DVSS | supply | | clock generator, switch drivers and quantizer |
@@ -54,6 +54,7 @@ falling CLK edge.
 | Input, differential | -0.6 | | 0.6 | V |
 | Input common mode | | 0.9 | | V |
 | IBIAS | | 10 | | uA |
+| Reset after the supplies are up, CLK running | 20 | | | us |
 
 ## Performance
 
