@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] cells.tcl]
+
 proc draw_ota {} {
     load int1_ota
 
@@ -6,24 +8,6 @@ proc draw_ota {} {
     set height 63.4
     set bottom -11.1
     set xc [expr {$width / 2.0}]
-
-    set rect {{layer x0 y0 x1 y1} {
-        box values ${x0}um ${y0}um ${x1}um ${y1}um
-        paint $layer
-    }}
-
-    # one unit is a two-finger device with the sources outside
-    set unit {{name device w l gate x y} {
-        set p [sky130::${device}_defaults]
-        dict set p w $w
-        dict set p l $l
-        dict set p nf 2
-        dict set p guard 0
-        dict set p topc [expr {$gate eq "top"}]
-        dict set p botc [expr {$gate eq "bottom"}]
-        box values ${x}um ${y}um ${x}um ${y}um
-        magic::gencell sky130::$device $name {*}$p
-    }}
 
     # rows: kinds, per-kind nets (outer mid gate), buses over the diffusion
     set rows {
@@ -65,47 +49,7 @@ proc draw_ota {} {
     }
 
     # devices and their strips
-    set strips [dict create]
-    foreach {row spec} $rows {
-        set device [dict get $spec device]
-        set l [dict get $spec l]
-        set gap [dict get $spec gap]
-        set pmos [string match *pfet* $device]
-        set kinds [dict get $spec kinds]
-        set pitch [expr {2 * $l + ($pmos ? 1.23 : 0.87) + $gap}]
-        set span [expr {[llength $kinds] * $pitch - $gap}]
-        set x0 [expr {$xc - $span / 2.0}]
-        dict set rows $row span [list $x0 [expr {$x0 + $span}]]
-        set offset [expr {$pmos ? 0.325 : 0.145}]
-        set index 0
-        foreach kind $kinds {
-            set w [dict get $spec w $kind]
-            if {[dict exists $spec top]} {
-                set y [expr {[dict get $spec top] - $w}]
-            } else {
-                set y [dict get $spec y]
-            }
-            set x [expr {$x0 + $index * $pitch}]
-            apply $unit ${row}_$index $device $w $l [dict get $spec gate] $x $y
-            set xs {}
-            foreach i {0 1 2} {lappend xs [expr {$x + $offset + $i * ($l + 0.29)}]}
-            if {$pmos} {
-                if {[dict get $spec gate] eq "top"} {
-                    set diff [list [expr {$y + 0.31}] [expr {$y + 0.31 + $w}]]
-                    set bar [list [expr {$y + $w + 0.515}] [expr {$y + $w + 0.745}]]
-                } else {
-                    set diff [list [expr {$y + 0.5}] [expr {$y + 0.5 + $w}]]
-                    set bar [list [expr {$y + 0.065}] [expr {$y + 0.295}]]
-                }
-            } else {
-                set diff [list [expr {$y + 0.13}] [expr {$y + 0.13 + $w}]]
-                set bar [list [expr {$y + $w + 0.29}] [expr {$y + $w + 0.52}]]
-            }
-            lassign [dict get $spec nets $kind] outer mid gatenet
-            dict lappend strips $row [list $kind $outer $mid $gatenet $xs $diff $bar]
-            incr index
-        }
-    }
+    set strips [row_units rows $xc]
 
     # source and drain buses
     # the nmos cascode row's output buses are as wide as the pmos cascode row to keep outp and outn equal
@@ -116,37 +60,22 @@ proc draw_ota {} {
             if {$net in {outp outn}} {
                 lassign [dict get $rows pcas span] left right
             }
-            apply $rect m2 [expr {$left - 0.5}] $b0 [expr {$right + 0.5}] $b1
+            rect m2 [expr {$left - 0.5}] $b0 [expr {$right + 0.5}] $b1
             foreach s [dict get $strips $row] {
                 lassign $s kind outer mid gatenet xs
                 foreach i {0 1 2} {
                     set net_here [expr {$i == 1 ? $mid : $outer}]
                     if {$net_here ne $net} continue
                     set xv [lindex $xs $i]
-                    apply $rect m1 [expr {$xv - 0.13}] [expr {$b0 + 0.04}] [expr {$xv + 0.13}] [expr {$b1 - 0.04}]
-                    apply $rect via1 [expr {$xv - 0.13}] [expr {$b0 + 0.1}] [expr {$xv + 0.13}] [expr {$b1 - 0.1}]
+                    rect m1 [expr {$xv - 0.13}] [expr {$b0 + 0.04}] [expr {$xv + 0.13}] [expr {$b1 - 0.04}]
+                    rect via1 [expr {$xv - 0.13}] [expr {$b0 + 0.1}] [expr {$xv + 0.13}] [expr {$b1 - 0.1}]
                 }
             }
         }
     }
 
     # gates joined per unit, dummies shorted
-    foreach {row spec} $rows {
-        foreach s [dict get $strips $row] {
-            lassign $s kind outer mid gatenet xs diff bar
-            lassign $xs s0 s1 s2
-            lassign $bar g0 g1
-            if {$kind eq "d"} {
-                if {[dict get $spec gate] eq "top"} {
-                    apply $rect m1 [expr {$s0 - 0.115}] [expr {[lindex $diff 1] - 0.3}] [expr {$s2 + 0.115}] $g1
-                } else {
-                    apply $rect m1 [expr {$s0 - 0.115}] $g0 [expr {$s2 + 0.115}] [expr {[lindex $diff 0] + 0.3}]
-                }
-            } else {
-                apply $rect m1 [expr {$s0 + 0.165}] $g0 [expr {$s2 - 0.165}] $g1
-            }
-        }
-    }
+    row_gates $rows $strips
 
     # common gate bars and their feeds to the left edge
     foreach {row net} {load vbp pcas vcp ncas vcn} {
@@ -154,15 +83,15 @@ proc draw_ota {} {
         set first [lindex $units 0 4 0]
         set last [lindex $units end 4 2]
         lassign [lindex $units 0 6] g0 g1
-        apply $rect m1 [expr {$first + 0.165}] $g0 [expr {$last - 0.165}] $g1
+        rect m1 [expr {$first + 0.165}] $g0 [expr {$last - 0.165}] $g1
         if {[dict get $rows $row gate] eq "top"} {
             set ym [expr {$g0 + 0.28}]
         } else {
             set ym [expr {$g1 - 0.28}]
         }
-        apply $rect m1 [expr {$first + 0.165}] [expr {$ym - 0.28}] [expr {$first + 0.735}] [expr {$ym + 0.28}]
-        apply $rect via1 [expr {$first + 0.285}] [expr {$ym - 0.13}] [expr {$first + 0.615}] [expr {$ym + 0.13}]
-        apply $rect m2 0 [expr {$ym - 0.3}] [expr {$first + 0.735}] [expr {$ym + 0.3}]
+        rect m1 [expr {$first + 0.165}] [expr {$ym - 0.28}] [expr {$first + 0.735}] [expr {$ym + 0.28}]
+        rect via1 [expr {$first + 0.285}] [expr {$ym - 0.13}] [expr {$first + 0.615}] [expr {$ym + 0.13}]
+        rect m2 0 [expr {$ym - 0.3}] [expr {$first + 0.735}] [expr {$ym + 0.3}]
         dict set pins $net [list 0 [expr {$ym - 0.3}] 1.0 [expr {$ym + 0.3}]]
     }
 
@@ -172,20 +101,20 @@ proc draw_ota {} {
         foreach {net range} $buses {
             lassign $range b0 b1
             if {$net eq "vbn"} {
-                apply $rect m2 0 $b0 [expr {$right + 0.5}] $b1
+                rect m2 0 $b0 [expr {$right + 0.5}] $b1
                 dict set pins $net [list 0 $b0 1.0 $b1]
             } else {
                 # inputs run left past the outp trunk too, so each crosses both output trunks
                 set start [expr {$row eq "pair" ? 1.0 : $left - 0.5}]
-                apply $rect m2 $start $b0 $width $b1
+                rect m2 $start $b0 $width $b1
                 dict set pins $net [list [expr {$width - 1.0}] $b0 $width $b1]
             }
             foreach s [dict get $strips $row] {
                 lassign $s kind outer mid gatenet xs diff bar
                 if {$gatenet ne $net} continue
                 set xm [lindex $xs 1]
-                apply $rect m1 [expr {$xm - 0.2}] [lindex $bar 0] [expr {$xm + 0.2}] $b1
-                apply $rect via1 [expr {$xm - 0.13}] [expr {$b0 + 0.1}] [expr {$xm + 0.13}] [expr {$b1 - 0.1}]
+                rect m1 [expr {$xm - 0.2}] [lindex $bar 0] [expr {$xm + 0.2}] $b1
+                rect via1 [expr {$xm - 0.13}] [expr {$b0 + 0.1}] [expr {$xm + 0.13}] [expr {$b1 - 0.1}]
             }
         }
     }
@@ -195,14 +124,14 @@ proc draw_ota {} {
         lassign $s kind outer mid gatenet xs diff
         foreach i {0 2} {
             set xv [lindex $xs $i]
-            apply $rect m1 [expr {$xv - 0.115}] [lindex $diff 1] [expr {$xv + 0.115}] [expr {$height - 1.0}]
+            rect m1 [expr {$xv - 0.115}] [lindex $diff 1] [expr {$xv + 0.115}] [expr {$height - 1.0}]
         }
     }
     foreach s [dict get $strips sink] {
         lassign $s kind outer mid gatenet xs diff
         foreach i {0 2} {
             set xv [lindex $xs $i]
-            apply $rect m1 [expr {$xv - 0.115}] [expr {$bottom + 1.0}] [expr {$xv + 0.115}] [lindex $diff 0]
+            rect m1 [expr {$xv - 0.115}] [expr {$bottom + 1.0}] [expr {$xv + 0.115}] [lindex $diff 0]
         }
     }
 
@@ -211,7 +140,7 @@ proc draw_ota {} {
         set low [lindex [dict get $strips pcas] $end]
         set high [lindex [dict get $strips load] $end]
         foreach xv [lindex $low 4] {
-            apply $rect m1 [expr {$xv - 0.115}] [lindex $low 5 1] [expr {$xv + 0.115}] [expr {[lindex $high 6 0] + 0.2}]
+            rect m1 [expr {$xv - 0.115}] [lindex $low 5 1] [expr {$xv + 0.115}] [expr {[lindex $high 6 0] + 0.2}]
         }
     }
 
@@ -228,34 +157,34 @@ proc draw_ota {} {
 
     # substrate tie between the nmos rows
     # without it the nmos cascodes are more than 15 um from a tap (LU.2)
-    apply $rect psd 0.5 12.8 [expr {$width - 0.5}] 13.0
-    apply $rect li 0.5 12.815 [expr {$width - 0.5}] 12.985
-    apply $rect psc 0.9 12.815 [expr {$width - 0.9}] 12.985
+    rect psd 0.5 12.8 [expr {$width - 0.5}] 13.0
+    rect li 0.5 12.815 [expr {$width - 0.5}] 12.985
+    rect psc 0.9 12.815 [expr {$width - 0.9}] 12.985
 
     # ring contacts: avdd well on the top rail, pair well on tail, substrate on the sides
-    apply $rect mcon [expr {$xc - $ringx + 0.4}] 61.815 [expr {$xc + $ringx - 0.4}] 61.985
-    apply $rect mcon 0.9 [expr {$bottom + 0.915}] [expr {$width - 0.9}] [expr {$bottom + 1.085}]
+    rect mcon [expr {$xc - $ringx + 0.4}] 61.815 [expr {$xc + $ringx - 0.4}] 61.985
+    rect mcon 0.9 [expr {$bottom + 0.915}] [expr {$width - 0.9}] [expr {$bottom + 1.085}]
     foreach side {-1 1} {
         set xr [expr {$xc + $side * $pairx}]
-        apply $rect m1 [expr {$xr - 0.17}] 23.0 [expr {$xr + 0.17}] 31.2
-        apply $rect mcon [expr {$xr - 0.085}] 23.1 [expr {$xr + 0.085}] 31.1
-        apply $rect via1 [expr {$xr - 0.13}] 24.0 [expr {$xr + 0.13}] 24.8
+        rect m1 [expr {$xr - 0.17}] 23.0 [expr {$xr + 0.17}] 31.2
+        rect mcon [expr {$xr - 0.085}] 23.1 [expr {$xr + 0.085}] 31.1
+        rect via1 [expr {$xr - 0.13}] 24.0 [expr {$xr + 0.13}] 24.8
         set xs [expr {$side < 0 ? 0.5 : $width - 0.5}]
-        apply $rect m1 [expr {$xs - 0.17}] [expr {$bottom + 1.0}] [expr {$xs + 0.17}] 32.0
-        apply $rect mcon [expr {$xs - 0.085}] [expr {$bottom + 1.4}] [expr {$xs + 0.085}] 31.6
+        rect m1 [expr {$xs - 0.17}] [expr {$bottom + 1.0}] [expr {$xs + 0.17}] 32.0
+        rect mcon [expr {$xs - 0.085}] [expr {$bottom + 1.4}] [expr {$xs + 0.085}] 31.6
     }
 
     # pair and nmos cascode dummies to their rings
     foreach {row target} [list pair $pairx ncas [expr {$xc - 0.5}]] {
         lassign [lindex [dict get $strips $row] 0] kind outer mid gatenet xs diff bar
-        apply $rect m1 [expr {$xc - $target}] [lindex $bar 0] [lindex $xs 0] [lindex $bar 1]
+        rect m1 [expr {$xc - $target}] [lindex $bar 0] [lindex $xs 0] [lindex $bar 1]
         lassign [lindex [dict get $strips $row] end] kind outer mid gatenet xs diff bar
-        apply $rect m1 [lindex $xs 2] [lindex $bar 0] [expr {$xc + $target}] [lindex $bar 1]
+        rect m1 [lindex $xs 2] [lindex $bar 0] [expr {$xc + $target}] [lindex $bar 1]
     }
 
     # rails
-    apply $rect m1 0 $bottom $width [expr {$bottom + 2.0}]
-    apply $rect m1 0 [expr {$height - 2.0}] $width $height
+    rect m1 0 $bottom $width [expr {$bottom + 2.0}]
+    rect m1 0 [expr {$height - 2.0}] $width $height
 
     # vertical trunks on met3
     set trunks [list \
@@ -270,25 +199,25 @@ proc draw_ota {} {
         foreach row $tiers {
             lassign [dict get $rows $row buses $net] b0 b1
             if {$row eq "pair" && $net eq "tail"} {
-                apply $rect m2 [expr {$xt - 0.6}] $b0 [expr {$xt + 0.6}] $b1
+                rect m2 [expr {$xt - 0.6}] $b0 [expr {$xt + 0.6}] $b1
             }
-            apply $rect via2 [expr {$xt - 0.25}] [expr {$b0 + 0.1}] [expr {$xt + 0.25}] [expr {$b1 - 0.1}]
+            rect via2 [expr {$xt - 0.25}] [expr {$b0 + 0.1}] [expr {$xt + 0.25}] [expr {$b1 - 0.1}]
             lappend ys $b0 $b1
         }
-        apply $rect m3 [expr {$xt - 0.4}] [tcl::mathfunc::min {*}$ys] [expr {$xt + 0.4}] [tcl::mathfunc::max {*}$ys]
+        rect m3 [expr {$xt - 0.4}] [tcl::mathfunc::min {*}$ys] [expr {$xt + 0.4}] [tcl::mathfunc::max {*}$ys]
     }
 
     # tail bus reaches the trunks
     # and the via of each pair-well contact
     lassign [dict get $rows pair buses tail] b0 b1
     set reach [expr {max(18.9, $pairx + 0.4)}]
-    apply $rect m2 [expr {$xc - $reach}] $b0 [expr {$xc + $reach}] $b1
+    rect m2 [expr {$xc - $reach}] $b0 [expr {$xc + $reach}] $b1
 
     # outputs to the right edge
     foreach {net row} {outp pcas outn ncas} {
         lassign [dict get $rows $row buses $net] b0 b1
         lassign [dict get $rows pcas span] left right
-        apply $rect m2 $right $b0 $width $b1
+        rect m2 $right $b0 $width $b1
         dict set pins $net [list [expr {$width - 1.0}] $b0 $width $b1]
     }
 
@@ -315,31 +244,6 @@ proc draw_sw {} {
 
     set top 27.5
     set width 92.4
-
-    set rect {{layer x0 y0 x1 y1} {
-        box [format %.3fum [expr {min($x0, $x1)}]] [format %.3fum [expr {min($y0, $y1)}]] \
-            [format %.3fum [expr {max($x0, $x1)}]] [format %.3fum [expr {max($y0, $y1)}]]
-        paint $layer
-    }}
-    set square {{layer x y half} {
-        box [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $half}]] \
-            [format %.3fum [expr {$x + $half}]] [format %.3fum [expr {$y + $half}]]
-        paint $layer
-    }}
-
-    # via with its metal pads, centred
-    set via {{kind x y} {
-        set pads {
-            via1 {m1 0.22 m2 0.25 via1 0.13}
-            via2 {m2 0.25 m3 0.25 via2 0.14}
-            via3 {m3 0.25 m4 0.3 via3 0.16}
-        }
-        foreach {layer half} [dict get $pads $kind] {
-            box [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $half}]] \
-                [format %.3fum [expr {$x + $half}]] [format %.3fum [expr {$y + $half}]]
-            paint $layer
-        }
-    }}
 
     # upper and lower names, type, w, l, centre, left and right terminals, ring tie
     # A terminal gives the lane its stub ends on, the stub height, how it lands and the
@@ -396,8 +300,8 @@ proc draw_sw {} {
             foreach sign {1 -1} {
                 set inner [expr {$yc + $sign * ($w / 2.0 + $pad)}]
                 set outer [expr {$inner + $sign * 0.26}]
-                apply $rect m1 [expr {$x - 0.16}] $inner [expr {$x + 0.16}] $outer
-                apply $rect via1 [expr {$x - 0.13}] $inner [expr {$x + 0.13}] $outer
+                rect m1 [expr {$x - 0.16}] $inner [expr {$x + 0.16}] $outer
+                rect via1 [expr {$x - 0.13}] $inner [expr {$x + 0.13}] $outer
             }
             set low [expr {$yc - $w / 2.0 - $pad - 0.31}]
             if {![dict exists $gate_bottom $x] || [dict get $gate_bottom $x] > $low} {
@@ -410,13 +314,13 @@ proc draw_sw {} {
                 if {$side < 0 && $other ne ""} { set lane $other }
                 set stub [expr {$side * $stub}]
                 set track [expr {$side * $track}]
-                apply $rect m1 $lane [expr {$stub - 0.15}] $strip [expr {$stub + 0.15}]
-                apply $via via1 $lane $stub
+                rect m1 $lane [expr {$stub - 0.15}] $strip [expr {$stub + 0.15}]
+                via via1 $lane $stub
                 if {$kind eq "jog"} {
-                    apply $rect m2 [expr {$lane - 0.25}] $stub [expr {$lane + 0.25}] $track
+                    rect m2 [expr {$lane - 0.25}] $stub [expr {$lane + 0.25}] $track
                 }
                 if {$kind ne "strap"} {
-                    apply $via via2 $lane $track
+                    via via2 $lane $track
                 }
             }
 
@@ -428,10 +332,10 @@ proc draw_sw {} {
                 set ties [list [expr {$side * $level}]]
                 if {$lower eq ""} { lappend ties [expr {-$level}] }
                 foreach level $ties {
-                    apply $rect li [expr {$ring - 0.085}] [expr {$level - 0.5}] [expr {$ring + 0.085}] [expr {$level + 0.5}]
-                    apply $square mcon $ring $level 0.085
-                    apply $rect m1 $inside [expr {$level - 0.15}] $lane [expr {$level + 0.15}]
-                    apply $via via1 $lane $level
+                    rect li [expr {$ring - 0.085}] [expr {$level - 0.5}] [expr {$ring + 0.085}] [expr {$level + 0.5}]
+                    square mcon $ring $level 0.085
+                    rect m1 $inside [expr {$level - 0.15}] $lane [expr {$level + 0.15}]
+                    via via1 $lane $level
                 }
                 if {$type eq "n"} {
                     set high [lindex $tie 1]
@@ -445,25 +349,25 @@ proc draw_sw {} {
 
     # avss straps from the bottom rail
     dict for {x high} $avss_top {
-        apply $rect m2 [expr {$x - 0.2}] [expr {0.7 - $top}] [expr {$x + 0.2}] $high
-        apply $via via1 $x [expr {1.0 - $top}]
+        rect m2 [expr {$x - 0.2}] [expr {0.7 - $top}] [expr {$x + 0.2}] $high
+        via via1 $x [expr {1.0 - $top}]
     }
 
     # clock straps
     dict for {x low} $gate_bottom {
-        apply $rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $top
+        rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $top
     }
 
     # bias and supply straps
     set straps {27.6 -3.45  28.6 -6.45  47.2 -5.45  75.6 -5.45  76.6 -5.45  84.8 -5.45  85.8 -5.45}
     foreach {x low} $straps {
-        apply $rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $top
+        rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $top
     }
-    apply $rect m2 67.15 4.95 67.65 $top
-    apply $rect m2 67.15 [expr {-$top}] 67.65 -4.95
+    rect m2 67.15 4.95 67.65 $top
+    rect m2 67.15 [expr {-$top}] 67.65 -4.95
     foreach {x low} {23.0 -5.45  32.2 -5.45  62.8 -3.25  71.0 -3.25  80.2 -3.25  89.4 -3.25} {
-        apply $rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] [expr {$top - 0.5}]
-        apply $via via1 $x [expr {$top - 1.0}]
+        rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] [expr {$top - 0.5}]
+        via via1 $x [expr {$top - 1.0}]
     }
 
     # horizontal tracks, upper half and mirror
@@ -472,13 +376,13 @@ proc draw_sw {} {
         9.2 50.55 $width   10.2 63.55 $width]
     foreach {y x0 x1} $tracks {
         foreach side {1 -1} {
-            apply $rect m3 $x0 [expr {$side * $y - 0.25}] $x1 [expr {$side * $y + 0.25}]
+            rect m3 $x0 [expr {$side * $y - 0.25}] $x1 [expr {$side * $y + 0.25}]
         }
     }
 
     # vctrl at the mid-line
-    apply $rect m3 0 -0.25 16.05 0.25
-    apply $rect m2 15.55 -3.2 16.05 3.2
+    rect m3 0 -0.25 16.05 0.25
+    rect m2 15.55 -3.2 16.05 3.2
 
     # sense and refresh capacitors
     set caps {xccp xccn 11 8.43 8.35  xcrp xcrn 7 38.43 10.65}
@@ -495,26 +399,26 @@ proc draw_sw {} {
     }
 
     # top plates: vctrl across the mid-line, rcp and rcn down to their tracks
-    apply $rect m4 3.0 -3.4 3.8 3.4
-    apply $via via3 3.4 0
+    rect m4 3.0 -3.4 3.8 3.4
+    via via3 3.4 0
     foreach side {1 -1} {
-        apply $rect m4 35.0 [expr {$side * 1.9}] 35.6 [expr {$side * 8.0}]
-        apply $via via3 35.3 [expr {$side * 2.2}]
+        rect m4 35.0 [expr {$side * 1.9}] 35.6 [expr {$side * 8.0}]
+        via via3 35.3 [expr {$side * 2.2}]
     }
 
     # links between straps of one net
     set links {23.0 17.6 49.0  23.9 25.8 52.6  24.8 45.4 56.2  23.0 75.6 85.8  23.9 76.6 84.8}
     foreach {y xa xb} $links {
-        apply $rect m3 [expr {$xa - 0.25}] [expr {$y - 0.25}] [expr {$xb + 0.25}] [expr {$y + 0.25}]
-        apply $via via2 $xa $y
-        apply $via via2 $xb $y
+        rect m3 [expr {$xa - 0.25}] [expr {$y - 0.25}] [expr {$xb + 0.25}] [expr {$y + 0.25}]
+        via via2 $xa $y
+        via via2 $xb $y
     }
 
     # rails and substrate tie
-    apply $rect psd 0.5 [expr {0.35 - $top}] [expr {$width - 0.5}] [expr {1.05 - $top}]
-    apply $rect psc 0.7 [expr {0.5 - $top}] [expr {$width - 0.7}] [expr {0.9 - $top}]
-    apply $rect li 0.6 [expr {0.4 - $top}] [expr {$width - 0.6}] [expr {1.9 - $top}]
-    apply $rect mcon 0.7 [expr {1.3 - $top}] [expr {$width - 0.7}] [expr {1.7 - $top}]
+    rect psd 0.5 [expr {0.35 - $top}] [expr {$width - 0.5}] [expr {1.05 - $top}]
+    rect psc 0.7 [expr {0.5 - $top}] [expr {$width - 0.7}] [expr {0.9 - $top}]
+    rect li 0.6 [expr {0.4 - $top}] [expr {$width - 0.6}] [expr {1.9 - $top}]
+    rect mcon 0.7 [expr {1.3 - $top}] [expr {$width - 0.7}] [expr {1.7 - $top}]
 
     # edge pins
     set pins {
@@ -524,8 +428,8 @@ proc draw_sw {} {
     }
     foreach {right y net} $pins {
         set x0 [expr {$right ? $width - 1.0 : 0}]
-        apply $via via2 [expr {$x0 + 0.5}] $y
-        apply $rect m2 $x0 [expr {$y - 0.3}] [expr {$x0 + 1.0}] [expr {$y + 0.3}]
+        via via2 [expr {$x0 + 0.5}] $y
+        rect m2 $x0 [expr {$y - 0.3}] [expr {$x0 + 1.0}] [expr {$y + 0.3}]
         label $net center m2
     }
     set labels {
@@ -534,14 +438,14 @@ proc draw_sw {} {
         27.6 vbn  28.6 vcm  47.2 vcmi  67.4 inp  75.6 vrefp  76.6 vrefn
     }
     foreach {x net} $labels {
-        apply $rect m2 [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $top
+        rect m2 [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $top
         label $net center m2
     }
-    apply $rect m2 67.15 [expr {-$top}] 67.65 [expr {1.0 - $top}]
+    rect m2 67.15 [expr {-$top}] 67.65 [expr {1.0 - $top}]
     label inn center m2
-    apply $rect m1 0 [expr {$top - 2.0}] $width $top
+    rect m1 0 [expr {$top - 2.0}] $width $top
     label avdd center m1
-    apply $rect m1 0 [expr {-$top}] $width [expr {2.0 - $top}]
+    rect m1 0 [expr {-$top}] $width [expr {2.0 - $top}]
     label avss center m1
 
     select top cell
@@ -556,11 +460,6 @@ proc draw_caps {} {
     set left 8.0
     set height 16.2
     set right [expr {$left + 7 * $pitch + 17.66 + 0.5}]
-    set rect {{layer x0 y0 x1 y1} {
-        box [format %.3fum [expr {min($x0, $x1)}]] [format %.3fum [expr {min($y0, $y1)}]] \
-            [format %.3fum [expr {max($x0, $x1)}]] [format %.3fum [expr {max($y0, $y1)}]]
-        paint $layer
-    }}
     set unit [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set unit w 15.8
     dict set unit l 15.8
@@ -599,17 +498,17 @@ proc draw_caps {} {
 
                 if {$dummy} {
                     # plates shorted and tied to avss
-                    apply $rect m4 [expr {$x0 + 15.5}] [expr {$y0 + 7.0}] [expr {$x0 + 17.5}] [expr {$y0 + 9.2}]
-                    apply $rect m3 [expr {$x0 + 16.2}] [expr {$y0 + 6.5}] [expr {$x0 + 17.0}] [expr {$y0 + 9.7}]
-                    apply $rect m2 [expr {$x0 + 16.2}] [expr {$y0 + 6.5}] [expr {$x0 + 17.0}] [expr {$y0 + 9.7}]
-                    apply $rect m1 [expr {$x0 + 16.2}] [expr {$y0 + 7.7}] [expr {$x0 + 17.0}] [expr {$y0 + 8.5}]
-                    apply $rect via2 [expr {$x0 + 16.3}] [expr {$y0 + 6.6}] [expr {$x0 + 16.9}] [expr {$y0 + 7.2}]
-                    apply $rect via2 [expr {$x0 + 16.3}] [expr {$y0 + 9.0}] [expr {$x0 + 16.9}] [expr {$y0 + 9.6}]
-                    apply $rect via1 [expr {$x0 + 16.3}] [expr {$y0 + 7.8}] [expr {$x0 + 16.9}] [expr {$y0 + 8.4}]
+                    rect m4 [expr {$x0 + 15.5}] [expr {$y0 + 7.0}] [expr {$x0 + 17.5}] [expr {$y0 + 9.2}]
+                    rect m3 [expr {$x0 + 16.2}] [expr {$y0 + 6.5}] [expr {$x0 + 17.0}] [expr {$y0 + 9.7}]
+                    rect m2 [expr {$x0 + 16.2}] [expr {$y0 + 6.5}] [expr {$x0 + 17.0}] [expr {$y0 + 9.7}]
+                    rect m1 [expr {$x0 + 16.2}] [expr {$y0 + 7.7}] [expr {$x0 + 17.0}] [expr {$y0 + 8.5}]
+                    rect via2 [expr {$x0 + 16.3}] [expr {$y0 + 6.6}] [expr {$x0 + 16.9}] [expr {$y0 + 7.2}]
+                    rect via2 [expr {$x0 + 16.3}] [expr {$y0 + 9.0}] [expr {$x0 + 16.9}] [expr {$y0 + 9.6}]
+                    rect via1 [expr {$x0 + 16.3}] [expr {$y0 + 7.8}] [expr {$x0 + 16.9}] [expr {$y0 + 8.4}]
                     if {$c == 0 || $c == 7} {
-                        apply $rect m1 [expr {$x0 + 16.2}] -61.0 [expr {$x0 + 17.0}] 61.0
+                        rect m1 [expr {$x0 + 16.2}] -61.0 [expr {$x0 + 17.0}] 61.0
                     } else {
-                        apply $rect m1 [expr {$x0 + 16.2}] [expr {$y0 + 8.1}] [expr {$x0 + 17.0}] [expr {$side * 61.0}]
+                        rect m1 [expr {$x0 + 16.2}] [expr {$y0 + 8.1}] [expr {$x0 + 17.0}] [expr {$side * 61.0}]
                     }
                     continue
                 }
@@ -617,27 +516,27 @@ proc draw_caps {} {
                 # stubs into the channels
                 set spans [lindex [dict get $stubs [lindex $pattern $r [expr {$c - 1}]]] $r]
                 lassign [lindex $spans 0] a b
-                apply $rect m4 [expr {$x0 + 3.0}] [expr {$side * $a}] [expr {$x0 + 5.0}] [expr {$side * $b}]
+                rect m4 [expr {$x0 + 3.0}] [expr {$side * $a}] [expr {$x0 + 5.0}] [expr {$side * $b}]
                 lassign [lindex $spans 1] a b
-                apply $rect m3 [expr {$x0 + 11.0}] [expr {$side * $a}] [expr {$x0 + 13.0}] [expr {$side * $b}]
+                rect m3 [expr {$x0 + 11.0}] [expr {$side * $a}] [expr {$x0 + 13.0}] [expr {$side * $b}]
             }
         }
 
         # channel buses
         foreach {net layer bottom start} $tracks {
-            apply $rect $layer $start [expr {$side * $bottom}] $bus_end [expr {$side * ($bottom + 1.0)}]
+            rect $layer $start [expr {$side * $bottom}] $bus_end [expr {$side * ($bottom + 1.0)}]
         }
 
         # sampling channels joined
-        apply $rect m2 3.0 [expr {$side * 0.4}] 4.0 [expr {$side * 43.0}]
-        apply $rect m2 5.0 [expr {$side * 1.9}] 6.0 [expr {$side * 41.5}]
+        rect m2 3.0 [expr {$side * 0.4}] 4.0 [expr {$side * 43.0}]
+        rect m2 5.0 [expr {$side * 1.9}] 6.0 [expr {$side * 41.5}]
         foreach bottom {0.4 42.0} {
-            apply $rect via2 3.1 [expr {$side * ($bottom + 0.1)}] 3.9 [expr {$side * ($bottom + 0.9)}]
+            rect via2 3.1 [expr {$side * ($bottom + 0.1)}] 3.9 [expr {$side * ($bottom + 0.9)}]
         }
         foreach bottom {1.9 40.5} {
-            apply $rect m3 5.0 [expr {$side * $bottom}] 6.0 [expr {$side * ($bottom + 1.0)}]
-            apply $rect via3 5.1 [expr {$side * ($bottom + 0.1)}] 5.9 [expr {$side * ($bottom + 0.9)}]
-            apply $rect via2 5.1 [expr {$side * ($bottom + 0.1)}] 5.9 [expr {$side * ($bottom + 0.9)}]
+            rect m3 5.0 [expr {$side * $bottom}] 6.0 [expr {$side * ($bottom + 1.0)}]
+            rect via3 5.1 [expr {$side * ($bottom + 0.1)}] 5.9 [expr {$side * ($bottom + 0.9)}]
+            rect via2 5.1 [expr {$side * ($bottom + 0.1)}] 5.9 [expr {$side * ($bottom + 0.9)}]
         }
 
         # edge pins
@@ -645,20 +544,20 @@ proc draw_caps {} {
             set y0 [expr {$side * $bottom}]
             set y1 [expr {$side * ($bottom + 1.0)}]
             if {$layer eq "m4"} {
-                apply $rect m3 0.3 $y0 1.5 $y1
-                apply $rect via3 0.4 [expr {$side * ($bottom + 0.1)}] 1.4 [expr {$side * ($bottom + 0.9)}]
+                rect m3 0.3 $y0 1.5 $y1
+                rect via3 0.4 [expr {$side * ($bottom + 0.1)}] 1.4 [expr {$side * ($bottom + 0.9)}]
             }
-            apply $rect via2 0.4 [expr {$side * ($bottom + 0.1)}] 1.4 [expr {$side * ($bottom + 0.9)}]
-            apply $rect m2 0.0 $y0 1.5 $y1
+            rect via2 0.4 [expr {$side * ($bottom + 0.1)}] 1.4 [expr {$side * ($bottom + 0.9)}]
+            rect m2 0.0 $y0 1.5 $y1
             label $net$suffix center m2
         }
 
         # avss rail with substrate tie
-        apply $rect psd 0.5 [expr {$side * 61.15}] [expr {$right - 0.5}] [expr {$side * 61.85}]
-        apply $rect psc 0.7 [expr {$side * 61.3}] [expr {$right - 0.7}] [expr {$side * 61.7}]
-        apply $rect li 0.6 [expr {$side * 61.2}] [expr {$right - 0.6}] [expr {$side * 62.8}]
-        apply $rect mcon 0.7 [expr {$side * 62.2}] [expr {$right - 0.7}] [expr {$side * 62.6}]
-        apply $rect m1 0.0 [expr {$side * 61.0}] $right [expr {$side * 63.0}]
+        rect psd 0.5 [expr {$side * 61.15}] [expr {$right - 0.5}] [expr {$side * 61.85}]
+        rect psc 0.7 [expr {$side * 61.3}] [expr {$right - 0.7}] [expr {$side * 61.7}]
+        rect li 0.6 [expr {$side * 61.2}] [expr {$right - 0.6}] [expr {$side * 62.8}]
+        rect mcon 0.7 [expr {$side * 62.2}] [expr {$right - 0.7}] [expr {$side * 62.6}]
+        rect m1 0.0 [expr {$side * 61.0}] $right [expr {$side * 63.0}]
         label avss center m1
     }
     select top cell
@@ -672,31 +571,13 @@ proc draw_int1 {} {
     select top cell
     delete
 
-    set rect {{layer x0 y0 x1 y1} {
-        box [format %.3fum [expr {min($x0, $x1)}]] [format %.3fum [expr {min($y0, $y1)}]] \
-            [format %.3fum [expr {max($x0, $x1)}]] [format %.3fum [expr {max($y0, $y1)}]]
-        paint $layer
-    }}
-    set via {{x y} {
-        foreach {layer half} {m2 0.25 m3 0.25 via2 0.14} {
-            box [format %.3fum [expr {$x - $half}]] [format %.3fum [expr {$y - $half}]] \
-                [format %.3fum [expr {$x + $half}]] [format %.3fum [expr {$y + $half}]]
-            paint $layer
-        }
-    }}
-    set place {{cell name x y} {
-        box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-        getcell $cell
-        identify $name
-    }}
-
     # blocks on one mid-line, left to right
     set sw_x 73.0
     set caps_x 175.4
     # the box sets the amplifier's lower left corner, the bottom of its avss rail
-    apply $place int1_ota xota 0 -42.8
-    apply $place int1_sw xsw $sw_x -27.5
-    apply $place int1_caps xcaps $caps_x -63.0
+    place int1_ota xota 0 -42.8
+    place int1_sw xsw $sw_x -27.5
+    place int1_caps xcaps $caps_x -63.0
     set ota_right 62.6
     set sw_right [expr {$sw_x + 92.4}]
 
@@ -708,16 +589,16 @@ proc draw_int1 {} {
         outp  70.0 7.5 6.2
     }
     foreach {net lane from to} $straps {
-        apply $rect m2 [expr {$ota_right - 1.0}] [expr {$from - 0.3}] [expr {$lane + 0.3}] [expr {$from + 0.3}]
-        apply $rect m3 [expr {$lane - 0.3}] [expr {min($from, $to) - 0.3}] [expr {$lane + 0.3}] [expr {max($from, $to) + 0.3}]
-        apply $rect m2 [expr {$lane - 0.3}] [expr {$to - 0.3}] [expr {$sw_x + 1.0}] [expr {$to + 0.3}]
-        apply $via $lane $from
-        apply $via $lane $to
+        rect m2 [expr {$ota_right - 1.0}] [expr {$from - 0.3}] [expr {$lane + 0.3}] [expr {$from + 0.3}]
+        rect m3 [expr {$lane - 0.3}] [expr {min($from, $to) - 0.3}] [expr {$lane + 0.3}] [expr {max($from, $to) + 0.3}]
+        rect m2 [expr {$lane - 0.3}] [expr {$to - 0.3}] [expr {$sw_x + 1.0}] [expr {$to + 0.3}]
+        via via2 $lane $from
+        via via2 $lane $to
     }
 
     # vgn pins nearly face each other, so no lane
-    apply $rect m2 [expr {$ota_right - 1.0}] -1.35 [expr {$ota_right + 1.0}] -0.75
-    apply $rect m2 [expr {$ota_right + 0.4}] -1.5 [expr {$sw_x + 1.0}] -0.9
+    rect m2 [expr {$ota_right - 1.0}] -1.35 [expr {$ota_right + 1.0}] -0.75
+    rect m2 [expr {$ota_right + 0.4}] -1.5 [expr {$sw_x + 1.0}] -0.9
 
     # switches to array, p half and its mirror
     set straps {
@@ -730,11 +611,11 @@ proc draw_int1 {} {
         foreach {net lane from to} $straps {
             set from [expr {$side * $from}]
             set to [expr {$side * $to}]
-            apply $rect m2 [expr {$sw_right - 1.0}] [expr {$from - 0.3}] [expr {$lane + 0.4}] [expr {$from + 0.3}]
-            apply $rect m3 [expr {$lane - 0.4}] [expr {min($from, $to) - 0.3}] [expr {$lane + 0.4}] [expr {max($from, $to) + 0.5}]
-            apply $rect m2 [expr {$lane - 0.4}] [expr {$to - 0.5}] [expr {$caps_x + 1.5}] [expr {$to + 0.5}]
-            apply $via $lane $from
-            apply $via $lane $to
+            rect m2 [expr {$sw_right - 1.0}] [expr {$from - 0.3}] [expr {$lane + 0.4}] [expr {$from + 0.3}]
+            rect m3 [expr {$lane - 0.4}] [expr {min($from, $to) - 0.3}] [expr {$lane + 0.4}] [expr {max($from, $to) + 0.5}]
+            rect m2 [expr {$lane - 0.4}] [expr {$to - 0.5}] [expr {$caps_x + 1.5}] [expr {$to + 0.5}]
+            via via2 $lane $from
+            via via2 $lane $to
             if {$net in {out vg}} {
                 box [format %.3fum [expr {$caps_x - 1.0}]] [format %.3fum [expr {$to - 0.5}]] \
                     [format %.3fum [expr {$caps_x + 1.0}]] [format %.3fum [expr {$to + 0.5}]]
@@ -744,16 +625,16 @@ proc draw_int1 {} {
     }
 
     # supply joins, the amplifier's avss rail lies below its sink row
-    apply $rect m1 [expr {$ota_right - 1.0}] 29.7 68.0 31.7
-    apply $rect m1 [expr {$ota_right - 1.0}] -42.8 68.0 -40.8
+    rect m1 [expr {$ota_right - 1.0}] 29.7 68.0 31.7
+    rect m1 [expr {$ota_right - 1.0}] -42.8 68.0 -40.8
     foreach side {1 -1} {
-        apply $rect m1 66.0 [expr {$side * 25.5}] [expr {$sw_x + 1.0}] [expr {$side * 27.5}]
+        rect m1 66.0 [expr {$side * 25.5}] [expr {$sw_x + 1.0}] [expr {$side * 27.5}]
     }
-    apply $rect m1 66.0 25.5 68.0 31.7
-    apply $rect m1 66.0 -42.8 68.0 -25.5
-    apply $rect m1 [expr {$sw_right - 1.0}] -27.5 167.0 -25.5
-    apply $rect m1 165.6 -63.0 167.0 -25.5
-    apply $rect m1 165.6 -63.0 [expr {$caps_x + 1.0}] -61.0
+    rect m1 66.0 25.5 68.0 31.7
+    rect m1 66.0 -42.8 68.0 -25.5
+    rect m1 [expr {$sw_right - 1.0}] -27.5 167.0 -25.5
+    rect m1 165.6 -63.0 167.0 -25.5
+    rect m1 165.6 -63.0 [expr {$caps_x + 1.0}] -61.0
     box 66.0um 25.5um 68.0um 31.7um
     label avdd center m1
     box 66.0um -31.7um 68.0um -25.5um
@@ -766,39 +647,39 @@ proc draw_int1 {} {
     dict set unit l 15.8
     set cap_y -50.0
     set rows {outn -53.0 outp -56.0}
-    apply $rect m3 67.9 -53.5 68.5 -12.1
-    apply $rect m3 69.7 -56.5 70.3 6.5
-    apply $via 68.2 -53.0
-    apply $via 70.0 -56.0
-    apply $rect m2 67.9 -53.5 100.5 -52.5
-    apply $rect m2 69.7 -56.5 108.5 -55.5
+    rect m3 67.9 -53.5 68.5 -12.1
+    rect m3 69.7 -56.5 70.3 6.5
+    via via2 68.2 -53.0
+    via via2 70.0 -56.0
+    rect m2 67.9 -53.5 100.5 -52.5
+    rect m2 69.7 -56.5 108.5 -55.5
     foreach {name x0 top bottom} {xclp 76.0 outp outn xcln 96.0 outn outp} {
         box [format %.3fum $x0] [format %.3fum $cap_y] [format %.3fum $x0] [format %.3fum $cap_y]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$unit
         set y_top [dict get $rows $top]
         set y_bottom [dict get $rows $bottom]
-        apply $rect m4 [expr {$x0 + 3.0}] [expr {$y_top - 0.5}] [expr {$x0 + 5.0}] [expr {$cap_y + 0.5}]
-        apply $rect m3 [expr {$x0 + 3.5}] [expr {$y_top - 0.5}] [expr {$x0 + 4.5}] [expr {$y_top + 0.5}]
-        apply $rect via3 [expr {$x0 + 3.6}] [expr {$y_top - 0.4}] [expr {$x0 + 4.4}] [expr {$y_top + 0.4}]
-        apply $rect via2 [expr {$x0 + 3.6}] [expr {$y_top - 0.4}] [expr {$x0 + 4.4}] [expr {$y_top + 0.4}]
-        apply $rect m3 [expr {$x0 + 11.0}] [expr {$y_bottom - 0.5}] [expr {$x0 + 13.0}] [expr {$cap_y + 0.5}]
-        apply $rect via2 [expr {$x0 + 11.6}] [expr {$y_bottom - 0.4}] [expr {$x0 + 12.4}] [expr {$y_bottom + 0.4}]
+        rect m4 [expr {$x0 + 3.0}] [expr {$y_top - 0.5}] [expr {$x0 + 5.0}] [expr {$cap_y + 0.5}]
+        rect m3 [expr {$x0 + 3.5}] [expr {$y_top - 0.5}] [expr {$x0 + 4.5}] [expr {$y_top + 0.5}]
+        rect via3 [expr {$x0 + 3.6}] [expr {$y_top - 0.4}] [expr {$x0 + 4.4}] [expr {$y_top + 0.4}]
+        rect via2 [expr {$x0 + 3.6}] [expr {$y_top - 0.4}] [expr {$x0 + 4.4}] [expr {$y_top + 0.4}]
+        rect m3 [expr {$x0 + 11.0}] [expr {$y_bottom - 0.5}] [expr {$x0 + 13.0}] [expr {$cap_y + 0.5}]
+        rect via2 [expr {$x0 + 11.6}] [expr {$y_bottom - 0.4}] [expr {$x0 + 12.4}] [expr {$y_bottom + 0.4}]
     }
 
     # vbn over the amplifier to its left edge
     set bias_x [expr {$sw_x + 27.6}]
-    apply $rect m2 [expr {$bias_x - 0.25}] 26.5 [expr {$bias_x + 0.25}] 34.5
-    apply $rect m3 -3.3 33.9 [expr {$bias_x + 0.3}] 34.5
-    apply $via $bias_x 34.2
-    apply $rect m3 -3.3 -20.6 -2.7 34.5
-    apply $via -3.0 -20.3
-    apply $rect m2 -3.3 -20.6 1.0 -20.0
+    rect m2 [expr {$bias_x - 0.25}] 26.5 [expr {$bias_x + 0.25}] 34.5
+    rect m3 -3.3 33.9 [expr {$bias_x + 0.3}] 34.5
+    via via2 $bias_x 34.2
+    rect m3 -3.3 -20.6 -2.7 34.5
+    via via2 -3.0 -20.3
+    rect m2 -3.3 -20.6 1.0 -20.0
     box 0um -20.6um 1.0um -20.0um
     label vbn center m2
 
     # amplifier bias pins
     foreach {net y} {vbp 16.315 vcp 2.415 vcn -10.23} {
-        apply $rect m2 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
+        rect m2 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
         label $net center m2
     }
 
@@ -810,15 +691,14 @@ proc draw_int1 {} {
     }
     foreach {x net} $pins {
         set x [expr {$sw_x + $x}]
-        apply $rect m2 [expr {$x - 0.25}] 26.5 [expr {$x + 0.25}] 27.5
+        rect m2 [expr {$x - 0.25}] 26.5 [expr {$x + 0.25}] 27.5
         label $net center m2
     }
-    apply $rect m2 [expr {$sw_x + 67.15}] -27.5 [expr {$sw_x + 67.65}] -26.5
+    rect m2 [expr {$sw_x + 67.15}] -27.5 [expr {$sw_x + 67.65}] -26.5
     label inn center m2
 
     select top cell
 }
-
 
 draw_int1
 file mkdir build/layout
