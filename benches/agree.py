@@ -48,7 +48,7 @@ def main():
     measured = dc_blocks(env["header"], env["netlist"], env["dir"] / "blocks")
     offset, _ = comparator.offset(env["header"], env["netlist"], env["dir"] / "comparator", env["dvdd"])
     params = corner_params(measured, offset, env["temp"], noise=False, ripple=False)
-    parents = decks.parent_cells("int2", "quant", "spidr")
+    parents = decks.parent_cells("int2", "quant", "spidr", netlist=env["netlist"])
 
     worst = 0.0
     errors = 0

@@ -1,9 +1,10 @@
 """Block characterisation of the loop filter at one corner, for the difference-equation model.
 
 Every figure comes from a plain ngspice deck written into the run folder and run there, one
-ngspice process at a time. int1 is the extracted cell from the sign-off netlist. int2, quant and
-their parents come from circuits/ with their .include lines dropped, because the leaves are
-already in the netlist.
+ngspice process at a time. Every cell comes from the sign-off netlist, drawn cells extracted, and
+only the parents that it lacks (int2 or quant, while they are not drawn) come from circuits/ with
+their .include lines dropped, because the leaves are already in the netlist. Both integrators are
+written flat, with their amplifiers' inner nets named as in the extraction.
 
 The noise figures and the supply rejection under a deterministic imbalance are estimates,
 not sign-off figures.
@@ -324,10 +325,10 @@ def subckt_names(text):
 def flatten_cell(text, name):
     """The netlist with the cell's instances of subcircuits from the same text written in its body.
 
-    The schematic int1 holds ota1 and cmfb1 as instances xota and xcmfb; Magic's extraction holds
-    their devices flat, with inner nets named xota_foldp and so on. Written flat in the same way,
-    the schematic gives the model the device groups it reads from the extracted int1. A netlist
-    whose cell is already flat comes back unchanged.
+    The schematic integrators hold their ota and cmfb as instances xota and xcmfb; Magic's
+    extraction holds their devices flat, with inner nets named xota_foldp and so on. Written flat
+    in the same way, the schematic gives the model the device groups it reads from a drawn
+    integrator. A netlist whose cell is already flat comes back unchanged.
     """
     defined = subckt_names(text)
     ports, lines = subckt_body(text, name)
@@ -348,12 +349,17 @@ def flatten_cell(text, name):
         nets = dict(zip((p.lower() for p in child_ports), actual))
         for child_line in child_lines:
             parts = child_line.split("$")[0].split()
-            nodes = [i for i, w in enumerate(parts) if i > 0 and "=" not in w][:-1]
-            if parts[0][0] not in "xX" or not nodes or parts[nodes[-1] + 1].lower() in defined:
-                raise CharacterisationError(f"{child}: cannot write {parts[0]} flat")
+            if parts[0][0] in "cCrR" and len(parts) >= 4:
+                nodes = [1, 2]
+            else:
+                nodes = [i for i, w in enumerate(parts) if i > 0 and "=" not in w][:-1]
+                if parts[0][0] not in "xX" or not nodes or parts[nodes[-1] + 1].lower() in defined:
+                    raise CharacterisationError(f"{child}: cannot write {parts[0]} flat")
             for i in nodes:
                 parts[i] = nets.get(parts[i].lower(), parts[i] if parts[i] == "0" else f"{words[0]}_{parts[i]}")
-            parts[0] = f"{words[0]}_{parts[0]}"
+            # an element keeps its leading letter, which gives its kind
+            lead = "" if parts[0][0] in "xX" else parts[0][0]
+            parts[0] = f"{lead}{words[0]}_{parts[0]}"
             flat.append(" ".join(parts))
     if not changed:
         return text
@@ -365,6 +371,17 @@ def parent_text(name):
     """A parent cell from circuits/, without the .include lines of its leaves."""
     text = (CIRCUITS / f"{name}.sp").read_text()
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+# the cells above the leaves that the model's decks hold; a drawn one is already in the netlist
+PARENTS = ("int2", "quant")
+
+
+def with_parents(text, names):
+    """The netlist with each named cell that it lacks added from circuits/."""
+    missing = [name for name in names if name not in subckt_names(text)]
+    return "\n".join([text.rstrip("\n")] + [f"* {name} from circuits\n" + parent_text(name)
+                                             for name in missing]) + "\n"
 
 
 def mos_devices(lines):
@@ -413,7 +430,7 @@ OTA1_GROUPS = {
     "folding sinks": ("sky130_fd_pr__nfet_01v8", "vbn", "xota_foldp", "vbn", "xota_foldn"),
     "cmfb sinks": ("sky130_fd_pr__nfet_01v8", "vctrl", "xota_foldp", "vctrl", "xota_foldn"),
 }
-OTA1_NETS = {"xota_tail", "xota_foldp", "xota_foldn", "xota_loadp", "xota_loadn"}
+OTA_NETS = {"xota_tail", "xota_foldp", "xota_foldn", "xota_loadp", "xota_loadn"}
 
 
 def ota1_group(devices, model, gate, net):
@@ -423,7 +440,7 @@ def ota1_group(devices, model, gate, net):
 
 def ota1_signal_devices(devices):
     """Every finger of the extracted ota1 that carries signal current (dummies left out)."""
-    chosen = [d for d in devices if d["d"] != d["s"] and ({d["d"], d["s"]} & OTA1_NETS)]
+    chosen = [d for d in devices if d["d"] != d["s"] and ({d["d"], d["s"]} & OTA_NETS)]
     if len(chosen) < 10:
         raise CharacterisationError("the extracted int1 shows too few ota1 devices on its xota_* nets")
     return chosen
@@ -554,14 +571,18 @@ class Corner:
         self.temp = _header_value(text, r"^\s*\.temp\s+(\S+)")
         self.vdd = _header_value(text, r"^\s*\.param\s+vdd\s*=\s*(\S+)")
         self.dvdd = _header_value(text, r"^\s*\.param\s+dvdd\s*=\s*(\S+)")
-        self.netlist_text = self.netlist.read_text()
-        flat = flatten_cell(self.netlist_text, "int1")
-        if flat != self.netlist_text:
-            self.netlist = self.workdir / "netlist_int1_flat.spice"
+        text = self.netlist.read_text()
+        flat = with_parents(text, PARENTS)
+        for cell in ("int1", "int2"):
+            flat = flatten_cell(flat, cell)
+        if flat != text:
+            self.netlist = self.workdir / "netlist_flat.spice"
             self.netlist.write_text(flat)
-            self.netlist_text = flat
+        self.netlist_text = flat
         _, self.int1_lines = subckt_body(self.netlist_text, "int1")
         self.int1_devices = mos_devices(self.int1_lines)
+        _, self.int2_lines = subckt_body(self.netlist_text, "int2")
+        self.int2_devices = mos_devices(self.int2_lines)
 
 
 def _header_value(text, pattern):
@@ -571,10 +592,8 @@ def _header_value(text, pattern):
     return _spice_number(match.group(1))
 
 
-def deck_head(corner, title, netlist=None, parents=(), options=()):
+def deck_head(corner, title, netlist=None, options=()):
     lines = [title, f'.include "{corner.header}"', f'.include "{netlist or corner.netlist}"']
-    for parent in parents:
-        lines += [f"* {parent} from circuits", parent_text(parent)]
     lines += [".option num_threads=1", "* more newton steps before gmin stepping, as in ota1_psrr",
               ".option itl1=500", *options, ""]
     return lines
@@ -693,8 +712,10 @@ def int1_headroom_paths(corner):
 
 
 def int2_headroom_paths(corner):
-    _, lines = subckt_body(corner.netlist_text, "ota2")
-    return [f"@m.xint.xota.{d['name'].lower()}.m{d['model']}" for d in mos_devices(lines)]
+    chosen = [d for d in corner.int2_devices if d["d"] != d["s"] and ({d["d"], d["s"]} & OTA_NETS)]
+    if len(chosen) < 10:
+        raise CharacterisationError("int2 shows too few ota2 devices on its xota_* nets")
+    return [f"@m.xint.{d['name'].lower()}.m{d['model']}" for d in chosen]
 
 
 # dc gain against output
@@ -706,17 +727,14 @@ def gain_sweep(corner, cell, coarse_span, coarse_step=0.5e-3, points=161, reach=
     sources. A coarse open-loop sweep of v(vgn) - v(vgp) finds the input range that takes the
     output to +-reach, and a fine sweep over that range gives the curve.
     """
-    parents = ("int2",) if cell == "int2" else ()
     headroom = int1_headroom_paths(corner) if cell == "int1" else int2_headroom_paths(corner)
-    head = deck_head(corner, f"{cell}_gain_op: {cell} operating point, integrating phase, gates static",
-                     parents=parents) + static_fixture(cell)
+    head = deck_head(corner, f"{cell}_gain_op: {cell} operating point, integrating phase, gates static") + static_fixture(cell)
     values = run_deck(corner.workdir, f"{cell}_gain_op", "\n".join(head + [".control"] + op_checks(headroom)
                                                                    + [".endc", ".end"]) + "\n")
     op = check_op(values, corner, f"{cell} gain")
     lines = {line: op[f"{line}_v"] for line in BIAS_WINDOWS}
 
-    head = deck_head(corner, f"{cell}_gain_coarse: {cell} dc transfer, integrating phase, gates static",
-                     parents=parents) + static_fixture(cell, vg="sweep", bias_lines=lines)
+    head = deck_head(corner, f"{cell}_gain_coarse: {cell} dc transfer, integrating phase, gates static") + static_fixture(cell, vg="sweep", bias_lines=lines)
     control = [".control", "set numdgt=12", "set wr_singlescale", "set wr_vecnames",
                f"dc vvx {-coarse_span} {coarse_span} {coarse_step}",
                f"wrdata {cell}_gain_coarse.txt v(outp)-v(outn) (v(outp)+v(outn))/2",
@@ -1009,7 +1027,7 @@ def step(corner, bias_lines, cycles=12, stretch=1.2e-6, max_step=1e-9):
     cycles, and the cmfb control nodes start at vbn.
     """
     head = deck_head(corner, "int1_step: int1 settling to a full-scale step, P2 stretched",
-                     parents=("int2", "quant"), options=("* transient only", ".option klu", ".option reltol=1e-4"))
+                     options=("* transient only", ".option klu", ".option reltol=1e-4"))
     tcut = cycles * PERIOD + 0.75 * PERIOD
     tstop = cycles * PERIOD + PERIOD / 2 + stretch
     body = [f".param period = {PERIOD:.9g}",
@@ -1111,10 +1129,8 @@ def effective_capacitors(corner, cell):
     no current and what is left is the virtual ground's capacitance to everything else, the
     input pair's gates and the switched node gp included.
     """
-    parents = ("int2",) if cell == "int2" else ()
     headroom = int1_headroom_paths(corner) if cell == "int1" else int2_headroom_paths(corner)
-    head = deck_head(corner, f"{cell}_caps: {cell} capacitances at 100 kHz, integrating phase",
-                     parents=parents) + static_fixture(cell)
+    head = deck_head(corner, f"{cell}_caps: {cell} capacitances at 100 kHz, integrating phase") + static_fixture(cell)
     drives = {"vgp": "vgp", "vgn": "vgn", "outp": "outp", "outn": "outn", "sp": "xint.sp", "sn": "xint.sn"}
     head.append("* drives through 1 F, n side in antiphase")
     for name, node in drives.items():
@@ -1150,8 +1166,7 @@ def capacitors(corner):
     coupling between the plates' wiring. The *_units_f figures are the units alone.
     """
     int1 = integrator_caps(corner.int1_lines, "int1")
-    _, int2_lines = subckt_body(parent_text("int2"), "int2")
-    int2 = integrator_caps(int2_lines, "int2")
+    int2 = integrator_caps(corner.int2_lines, "int2")
     sizes = sorted({size for units in list(int1.values()) + list(int2.values()) for size in units})
     unit = unit_capacitors(corner, sizes)
     result = {"method": "ac current at 100 kHz in ngspice with the corner's models: each integrator "

@@ -1,4 +1,4 @@
-"""Input offset of the quantizer's StrongARM and SR latch at a corner."""
+"""Input offset of the quantizer at a corner, through its ports."""
 
 from pathlib import Path
 
@@ -25,17 +25,17 @@ cinp inp 0 1p
 cinn inn 0 1p
 vpc pcs 0 pulse(0 {{dvdd}} {delay} 0.3n 0.3n {width} {period})
 rpc pcs pc 50
+vrstn rstn 0 pwl(0 0 {release} 0 {release_end} {{dvdd}})
 
-xsa inp inn pc outp outn dvdd 0 strongarm
-xsr outn outp q qb dvdd 0 srlatch
-cq q 0 10f
-cqb qb 0 10f
-
-.ic v(q)=0 v(qb)={{dvdd}}
+* y follows the latched decision about 10 ns after each strobe
+xq inp inn pc rstn y yb bs dvdd 0 quant
+cy y 0 10f
+cyb yb 0 10f
+{parents}
 .tran 0.1n {tend} 0 0.1n
 .control
 run
-wrdata decisions.txt v(q) v(inp)-v(inn)
+wrdata decisions.txt v(y) v(inp)-v(inn)
 .endc
 .end
 """
@@ -47,6 +47,8 @@ def _ramp(header, netlist, workdir, start, stop, name, dvdd):
     delay = PERIOD / 2
     folder = Path(workdir) / name
     deck = DECK.format(header=header, netlist=netlist, tend=tend,
+                       parents=decks.parent_cells("quant", netlist=netlist),
+                       release=delay / 2, release_end=delay / 2 + 1e-9,
                        vp0=0.9 + start / 2, vp1=0.9 + stop / 2,
                        vn0=0.9 - start / 2, vn1=0.9 - stop / 2,
                        delay=delay, width=PERIOD / 2 - 0.3e-9, period=PERIOD)

@@ -28,10 +28,18 @@ def corner():
     }
 
 
-def parent_cells(*names):
-    """Subcircuits above the leaves, from circuits/, without their includes of the leaves."""
+def parent_cells(*names, netlist=None):
+    """Subcircuits above the leaves, from circuits/, without their includes of the leaves.
+
+    A cell that the netlist already holds (a drawn one) is left out.
+    """
+    present = set()
+    if netlist is not None:
+        present = {m.lower() for m in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)}
     text = []
     for name in names:
+        if name in present:
+            continue
         lines = (ROOT / "circuits" / f"{name}.sp").read_text().splitlines()
         text += [line for line in lines if not line.lower().startswith(".include")]
     return "\n".join(text) + "\n"

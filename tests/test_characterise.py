@@ -25,6 +25,8 @@ from model.characterise import (
     settling_tau,
     slew_rate,
     subckt_body,
+    subckt_names,
+    with_parents,
     threshold_sigma,
     worst_db,
     _spice_number,
@@ -514,3 +516,33 @@ def test_flatten_refuses_two_levels():
         ".subckt inner a b\nxr a b sky130_fd_pr__res_generic_po w=1 l=1\n.ends inner\n")
     with pytest.raises(CharacterisationError):
         flatten_cell(nested, "top")
+
+
+def test_flatten_writes_wire_loads_of_the_child():
+    loaded = HIERARCHY.replace("xc1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+                               "xc1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10\ncwtail tail avss 10f")
+    body = flatten_cell(loaded, "top")
+    assert "cxota_cwtail xota_tail avss 10f" in body
+
+
+# drawn cells in the sign-off netlist
+
+def test_parents_only_where_the_netlist_lacks_them():
+    drawn = ".subckt int2 a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends int2\n"
+    text = with_parents(drawn, ("int2", "quant"))
+    assert text.count(".subckt int2") == 1
+    assert "quant" in subckt_names(text)
+    assert with_parents(text, ("int2", "quant")).count(".subckt quant") == 1
+
+
+def test_schematic_int2_written_flat_like_a_drawn_one():
+    from model.characterise import CIRCUITS, OTA_NETS
+    leaves = "\n".join((CIRCUITS / f"{name}.sp").read_text() for name in ("ota2", "cmfb2"))
+    text = flatten_cell(with_parents(leaves, ("int2",)), "int2")
+    _, lines = subckt_body(text, "int2")
+    devices = mos_devices(lines)
+    amplifier = [d for d in devices if d["d"] != d["s"] and {d["d"], d["s"]} & OTA_NETS]
+    assert len(amplifier) == 14
+    assert not any(line.split()[-1] in ("ota2", "cmfb2") for line in lines)
+    caps = integrator_caps(lines, "int2")
+    assert caps == {"cs": [(15.8, 15.8)], "cint": [(15.8, 15.8), (15.8, 15.8)]}
