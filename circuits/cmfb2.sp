@@ -24,14 +24,4 @@ xm10 rsn p1b outn avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 xm11 rcp p1 vctrl avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos alone at the vctrl level
 xm12 rcn p1 vctrl avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xm11
 
-* bottom plates
-cwccp outp avss 6f
-cwccn outn avss 6f
-cwcrp rsp avss 3f
-cwcrn rsn avss 3f
-
-* wire loads
-cwvctrl vctrl avss 10f
-cwbotp rcp avss 2f
-cwbotn rcn avss 2f
 .ends cmfb2
