@@ -28,6 +28,18 @@ build/layout/int1_merged.spice: build/layout/int1.gds layout/merge.py layout/ext
 	signoff extract layout/extract.toml int1
 	$(PYTHON) layout/merge.py build/extracted/int1.spice $@
 
+# second integrator, drawn and extracted the same way (layout/extract_int2.toml)
+layout: build/layout/int2.gds build/layout/int2_merged.spice
+
+build/layout/int2.gds: layout/int2.tcl layout/cells.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout_int2.log 2>&1 < /dev/null
+	test -s $@
+
+build/layout/int2_merged.spice: build/layout/int2.gds layout/merge.py layout/extract_int2.toml circuits/int2.sp circuits/ota2.sp circuits/cmfb2.sp
+	signoff extract layout/extract_int2.toml int2
+	$(PYTHON) layout/merge.py build/extracted/int2.spice $@
+
 # layout picture for the documents, made from the built GDS
 doc/img/int1_layout.png: build/layout/int1.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
