@@ -238,217 +238,40 @@ proc draw_ota {} {
 }
 
 proc draw_sw {} {
-    load int1_sw
-    select top cell
-    delete
-
-    set top 27.5
-    set width 92.4
-
-    # upper and lower names, type, w, l, centre, left and right terminals, ring tie
-    # A terminal gives the lane its stub ends on, the stub height, how it lands and the
-    # track height, then the lane of the lower copy where that differs. A strap terminal
-    # stops on a met2 strap, a stack climbs to its met3 track, and a jog runs up the lane.
-    set devices {
-        xm11   xm12   n 2  0.15 17.6 2.6  {15.8 3.2 jog 0}        {19.4 2.2 stack 2.2}    {16.5 1.8}
-        xm7    xm9    n 2  0.15 17.6 6.7  {15.8 6.2 stack 6.2}    {19.4 7.2 stack 7.2}    {16.5 7.6}
-        xm8    xm10   p 4  0.35 21.2 6.7  {19.4 6.2 stack 6.2}    {24.0 7.2 stack 7.2}    {23.0 5.2}
-        xm5    xm6    n 2  0.15 25.8 2.6  {24.0 2.2 stack 2.2}    {27.6 3.2 strap 0}      {24.7 3.6}
-        xm1    xm3    n 2  0.15 25.8 6.7  {24.0 7.2 stack 7.2}    {28.6 6.2 strap 0}      {24.7 5.8}
-        xm2    xm4    p 4  0.35 30.4 6.7  {28.6 6.2 strap 0}      {33.2 7.2 stack 7.2}    {32.2 5.2}
-        xmrp   xmrn   n 10 0.15 45.4 6.05 {43.6 1.2 stack 1.2}    {47.2 5.2 strap 0}      {44.3 6.0}
-        xmcp   xmcn   n 10 0.15 49.0 6.05 {47.2 5.2 strap 0}      {50.8 9.2 stack 9.2}    {47.9 8.0}
-        xmvp   xmvn   n 10 0.15 52.6 6.05 {50.8 9.2 stack 9.2}    {54.4 1.2 stack 1.2}    {51.5 6.0}
-        xmipn  xminn  n 10 0.15 65.6 6.05 {63.8 10.2 stack 10.2}  {67.4 5.2 strap 0}      {64.5 6.0}
-        xmipp  xminp  p 20 0.35 69.2 11.75 {67.4 5.2 strap 0}      {72.0 10.2 stack 10.2}  {71.0 3.0}
-        xmdp1n xmdn1n n 10 0.15 73.8 6.05 {72.0 10.2 stack 10.2}  {75.6 5.2 strap 0 76.6} {72.7 6.0}
-        xmdp1p xmdn1p p 20 0.35 78.4 11.75 {75.6 5.2 strap 0 76.6} {81.2 10.2 stack 10.2}  {80.2 3.0}
-        xmdp2n xmdn2n n 10 0.15 83.0 6.05 {81.2 10.2 stack 10.2}  {84.8 5.2 strap 0 85.8} {81.9 6.0}
-        xmdp2p xmdn2p p 20 0.35 87.6 11.75 {84.8 5.2 strap 0 85.8} {90.4 10.2 stack 10.2}  {89.4 3.0}
-        xmron  {}     n 10 0.15 56.2 0    {54.4 4.6 jog 6.2}      {58.0 -4.6 jog -6.2}    {55.1 2.0}
-        xmrop  {}     p 20 0.35 59.9 0    {58.0 6.2 stack 6.2}    {61.8 -6.2 stack -6.2}  {62.8 3.0}
-    }
-
-    set gate_bottom [dict create]
-    set avss_top [dict create]
-    foreach {upper lower type w l x y left right tie} $devices {
-        set copies [list $upper 1]
-        if {$lower ne ""} { lappend copies $lower -1 }
-        foreach {name side} $copies {
-            set yc [expr {$side * $y}]
-            if {$type eq "n"} {
-                set cell sky130::sky130_fd_pr__nfet_01v8_lvt
-                set corner [expr {$w / 2.0 + 0.785}]
-                set edge 0.79
-                set pad 0.16
-            } else {
-                set cell sky130::sky130_fd_pr__pfet_01v8_lvt
-                set corner [expr {$w / 2.0 + 0.83}]
-                set edge 0.89
-                set pad 0.205
-            }
-            set params [${cell}_defaults]
-            dict set params w $w
-            dict set params l $l
-            dict set params nf 1
-            box [format %.3fum [expr {$x - $edge}]] [format %.3fum [expr {$yc - $corner}]] \
-                [format %.3fum [expr {$x - $edge}]] [format %.3fum [expr {$yc - $corner}]]
-            magic::gencell $cell $name {*}$params
-
-            # gate pads onto the clock strap
-            set half [expr {$l / 2.0 + 0.145}]
-            foreach sign {1 -1} {
-                set inner [expr {$yc + $sign * ($w / 2.0 + $pad)}]
-                set outer [expr {$inner + $sign * 0.26}]
-                rect m1 [expr {$x - 0.16}] $inner [expr {$x + 0.16}] $outer
-                rect via1 [expr {$x - 0.13}] $inner [expr {$x + 0.13}] $outer
-            }
-            set low [expr {$yc - $w / 2.0 - $pad - 0.31}]
-            if {![dict exists $gate_bottom $x] || [dict get $gate_bottom $x] > $low} {
-                dict set gate_bottom $x $low
-            }
-
-            # source and drain stubs
-            foreach terminal [list $left $right] strip [list [expr {$x - $half}] [expr {$x + $half}]] {
-                lassign $terminal lane stub kind track other
-                if {$side < 0 && $other ne ""} { set lane $other }
-                set stub [expr {$side * $stub}]
-                set track [expr {$side * $track}]
-                rect m1 $lane [expr {$stub - 0.15}] $strip [expr {$stub + 0.15}]
-                via via1 $lane $stub
-                if {$kind eq "jog"} {
-                    rect m2 [expr {$lane - 0.25}] $stub [expr {$lane + 0.25}] $track
-                }
-                if {$kind ne "strap"} {
-                    via via2 $lane $track
-                }
-            }
-
-            # ring tie to an avdd or avss strap
-            if {$tie ne ""} {
-                lassign $tie lane level
-                set ring [expr {$lane > $x ? $x + $edge : $x - $edge}]
-                set inside [expr {$lane > $x ? $ring - 0.145 : $ring + 0.145}]
-                set ties [list [expr {$side * $level}]]
-                if {$lower eq ""} { lappend ties [expr {-$level}] }
-                foreach level $ties {
-                    rect li [expr {$ring - 0.085}] [expr {$level - 0.5}] [expr {$ring + 0.085}] [expr {$level + 0.5}]
-                    square mcon $ring $level 0.085
-                    rect m1 $inside [expr {$level - 0.15}] $lane [expr {$level + 0.15}]
-                    via via1 $lane $level
-                }
-                if {$type eq "n"} {
-                    set high [lindex $tie 1]
-                    if {![dict exists $avss_top $lane] || [dict get $avss_top $lane] < $high} {
-                        dict set avss_top $lane $high
-                    }
-                }
-            }
+    switch_block int1_sw {
+        width 92.4
+        devices {
+            xm11   xm12   n 2  0.15 17.6 2.6  {15.8 3.2 jog 0}        {19.4 2.2 stack 2.2}    {16.5 1.8}
+            xm7    xm9    n 2  0.15 17.6 6.7  {15.8 6.2 stack 6.2}    {19.4 7.2 stack 7.2}    {16.5 7.6}
+            xm8    xm10   p 4  0.35 21.2 6.7  {19.4 6.2 stack 6.2}    {24.0 7.2 stack 7.2}    {23.0 5.2}
+            xm5    xm6    n 2  0.15 25.8 2.6  {24.0 2.2 stack 2.2}    {27.6 3.2 strap 0}      {24.7 3.6}
+            xm1    xm3    n 2  0.15 25.8 6.7  {24.0 7.2 stack 7.2}    {28.6 6.2 strap 0}      {24.7 5.8}
+            xm2    xm4    p 4  0.35 30.4 6.7  {28.6 6.2 strap 0}      {33.2 7.2 stack 7.2}    {32.2 5.2}
+            xmrp   xmrn   n 10 0.15 45.4 6.05 {43.6 1.2 stack 1.2}    {47.2 5.2 strap 0}      {44.3 6.0}
+            xmcp   xmcn   n 10 0.15 49.0 6.05 {47.2 5.2 strap 0}      {50.8 9.2 stack 9.2}    {47.9 8.0}
+            xmvp   xmvn   n 10 0.15 52.6 6.05 {50.8 9.2 stack 9.2}    {54.4 1.2 stack 1.2}    {51.5 6.0}
+            xmipn  xminn  n 10 0.15 65.6 6.05 {63.8 10.2 stack 10.2}  {67.4 5.2 strap 0}      {64.5 6.0}
+            xmipp  xminp  p 20 0.35 69.2 11.75 {67.4 5.2 strap 0}      {72.0 10.2 stack 10.2}  {71.0 3.0}
+            xmdp1n xmdn1n n 10 0.15 73.8 6.05 {72.0 10.2 stack 10.2}  {75.6 5.2 strap 0 76.6} {72.7 6.0}
+            xmdp1p xmdn1p p 20 0.35 78.4 11.75 {75.6 5.2 strap 0 76.6} {81.2 10.2 stack 10.2}  {80.2 3.0}
+            xmdp2n xmdn2n n 10 0.15 83.0 6.05 {81.2 10.2 stack 10.2}  {84.8 5.2 strap 0 85.8} {81.9 6.0}
+            xmdp2p xmdn2p p 20 0.35 87.6 11.75 {84.8 5.2 strap 0 85.8} {90.4 10.2 stack 10.2}  {89.4 3.0}
+            xmron  {}     n 10 0.15 56.2 0    {54.4 4.6 jog 6.2}      {58.0 -4.6 jog -6.2}    {55.1 2.0}
+            xmrop  {}     p 20 0.35 59.9 0    {58.0 6.2 stack 6.2}    {61.8 -6.2 stack -6.2}  {62.8 3.0}
+        }
+        straps {27.6 -3.45  28.6 -6.45  47.2 -5.45  75.6 -5.45  76.6 -5.45  84.8 -5.45  85.8 -5.45}
+        inn 67.4
+        inn_low 4.95
+        drops {23.0 -5.45  32.2 -5.45  62.8 -3.25  71.0 -3.25  80.2 -3.25  89.4 -3.25}
+        sp_start 63.55
+        caps {xccp xccn 11 8.43 8.35  xcrp xcrn 7 38.43 10.65}
+        links {23.0 17.6 49.0  23.9 25.8 52.6  24.8 45.4 56.2  23.0 75.6 85.8  23.9 76.6 84.8}
+        labels {
+            17.6 p1  21.2 p1b  25.8 p2  30.4 p2b  45.4 rst  59.9 rstb
+            65.6 p1d  69.2 p1db  73.8 dp  78.4 dpb  83.0 dn  87.6 dnb
+            27.6 vbn  28.6 vcm  47.2 vcmi  67.4 inp  75.6 vrefp  76.6 vrefn
         }
     }
-
-    # avss straps from the bottom rail
-    dict for {x high} $avss_top {
-        rect m2 [expr {$x - 0.2}] [expr {0.7 - $top}] [expr {$x + 0.2}] $high
-        via via1 $x [expr {1.0 - $top}]
-    }
-
-    # clock straps
-    dict for {x low} $gate_bottom {
-        rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $top
-    }
-
-    # bias and supply straps
-    set straps {27.6 -3.45  28.6 -6.45  47.2 -5.45  75.6 -5.45  76.6 -5.45  84.8 -5.45  85.8 -5.45}
-    foreach {x low} $straps {
-        rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $top
-    }
-    rect m2 67.15 4.95 67.65 $top
-    rect m2 67.15 [expr {-$top}] 67.65 -4.95
-    foreach {x low} {23.0 -5.45  32.2 -5.45  62.8 -3.25  71.0 -3.25  80.2 -3.25  89.4 -3.25} {
-        rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] [expr {$top - 0.5}]
-        via via1 $x [expr {$top - 1.0}]
-    }
-
-    # horizontal tracks, upper half and mirror
-    set tracks [list \
-        1.2 0 $width   6.2 0 $width   2.2 19.15 35.7   7.2 19.15 34.1 \
-        9.2 50.55 $width   10.2 63.55 $width]
-    foreach {y x0 x1} $tracks {
-        foreach side {1 -1} {
-            rect m3 $x0 [expr {$side * $y - 0.25}] $x1 [expr {$side * $y + 0.25}]
-        }
-    }
-
-    # vctrl at the mid-line
-    rect m3 0 -0.25 16.05 0.25
-    rect m2 15.55 -3.2 16.05 3.2
-
-    # sense and refresh capacitors
-    set caps {xccp xccn 11 8.43 8.35  xcrp xcrn 7 38.43 10.65}
-    foreach {upper lower size x y} $caps {
-        set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-        dict set params w $size
-        dict set params l $size
-        foreach name [list $upper $lower] side {1 -1} {
-            set yc [expr {$side * $y}]
-            box [format %.3fum [expr {$x - $size / 2.0 - 0.93}]] [format %.3fum [expr {$yc - $size / 2.0 - 0.2}]] \
-                [format %.3fum [expr {$x - $size / 2.0 - 0.93}]] [format %.3fum [expr {$yc - $size / 2.0 - 0.2}]]
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
-        }
-    }
-
-    # top plates: vctrl across the mid-line, rcp and rcn down to their tracks
-    rect m4 3.0 -3.4 3.8 3.4
-    via via3 3.4 0
-    foreach side {1 -1} {
-        rect m4 35.0 [expr {$side * 1.9}] 35.6 [expr {$side * 8.0}]
-        via via3 35.3 [expr {$side * 2.2}]
-    }
-
-    # links between straps of one net
-    set links {23.0 17.6 49.0  23.9 25.8 52.6  24.8 45.4 56.2  23.0 75.6 85.8  23.9 76.6 84.8}
-    foreach {y xa xb} $links {
-        rect m3 [expr {$xa - 0.25}] [expr {$y - 0.25}] [expr {$xb + 0.25}] [expr {$y + 0.25}]
-        via via2 $xa $y
-        via via2 $xb $y
-    }
-
-    # rails and substrate tie
-    rect psd 0.5 [expr {0.35 - $top}] [expr {$width - 0.5}] [expr {1.05 - $top}]
-    rect psc 0.7 [expr {0.5 - $top}] [expr {$width - 0.7}] [expr {0.9 - $top}]
-    rect li 0.6 [expr {0.4 - $top}] [expr {$width - 0.6}] [expr {1.9 - $top}]
-    rect mcon 0.7 [expr {1.3 - $top}] [expr {$width - 0.7}] [expr {1.7 - $top}]
-
-    # edge pins
-    set pins {
-        0 0 vctrl  0 1.2 vgp  0 -1.2 vgn  0 6.2 outp  0 -6.2 outn
-        1 1.2 vgp  1 -1.2 vgn  1 6.2 outp  1 -6.2 outn
-        1 9.2 gp   1 -9.2 gn   1 10.2 sp  1 -10.2 sn
-    }
-    foreach {right y net} $pins {
-        set x0 [expr {$right ? $width - 1.0 : 0}]
-        via via2 [expr {$x0 + 0.5}] $y
-        rect m2 $x0 [expr {$y - 0.3}] [expr {$x0 + 1.0}] [expr {$y + 0.3}]
-        label $net center m2
-    }
-    set labels {
-        17.6 p1  21.2 p1b  25.8 p2  30.4 p2b  45.4 rst  59.9 rstb
-        65.6 p1d  69.2 p1db  73.8 dp  78.4 dpb  83.0 dn  87.6 dnb
-        27.6 vbn  28.6 vcm  47.2 vcmi  67.4 inp  75.6 vrefp  76.6 vrefn
-    }
-    foreach {x net} $labels {
-        rect m2 [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $top
-        label $net center m2
-    }
-    rect m2 67.15 [expr {-$top}] 67.65 [expr {1.0 - $top}]
-    label inn center m2
-    rect m1 0 [expr {$top - 2.0}] $width $top
-    label avdd center m1
-    rect m1 0 [expr {-$top}] $width [expr {2.0 - $top}]
-    label avss center m1
-
-    select top cell
 }
 
 proc draw_caps {} {

@@ -1,8 +1,7 @@
 source [file join [file dirname [info script]] cells.tcl]
 
-# Spidr second integrator: OTA2, CMFB2, switches and one common-centroid array of Cs2 and Cint2.
-# The blocks follow layout/int1.tcl, smaller. Every finger is at least 7 um wide where the schematic
-# is one finger (the kit's widest bin), so only the input pair and the cmfb share carry nf there.
+# every finger is at least 7 um wide where the schematic has one finger (the kit's widest bin),
+# so only the input pair and the cmfb share carry nf in circuits/ota2.sp
 
 proc draw_ota {} {
     global ota_pins
@@ -244,220 +243,43 @@ proc draw_ota {} {
     select top cell
 }
 proc draw_sw {} {
-    load int2_sw
-    select top cell
-    delete
-
-    set top 27.5
-    set width 94.2
-
     # The cmfb columns are int1's. The smaller int2 switches sit at 6.05, with stubs inside their
-    # diffusion that jog up or down their lanes to the met3 tracks of int1.
-    # upper and lower names, type, w, l, centre, left and right terminals, ring tie
-    # A terminal gives the lane its stub ends on, the stub height, how it lands and the
-    # track height, then the lane of the lower copy where that differs. A strap terminal
-    # stops on a met2 strap, a stack climbs to its met3 track, and a jog runs up the lane.
-    set devices {
-        xm11   xm12   n 2  0.15 17.6 2.6  {15.8 3.2 jog 0}        {19.4 2.2 stack 2.2}    {16.5 1.8}
-        xm7    xm9    n 2  0.15 17.6 6.7  {15.8 6.2 stack 6.2}    {19.4 7.2 stack 7.2}    {16.5 7.6}
-        xm8    xm10   p 4  0.35 21.2 6.7  {19.4 6.2 stack 6.2}    {24.0 7.2 stack 7.2}    {23.0 5.2}
-        xm5    xm6    n 2  0.15 25.8 2.6  {24.0 2.2 stack 2.2}    {27.6 3.2 strap 0}      {24.7 3.6}
-        xm1    xm3    n 2  0.15 25.8 6.7  {24.0 7.2 stack 7.2}    {28.6 6.2 strap 0}      {24.7 5.8}
-        xm2    xm4    p 4  0.35 30.4 6.7  {28.6 6.2 strap 0}      {33.2 7.2 stack 7.2}    {32.2 5.2}
-        xmrp   xmrn   n 3  0.15 45.4 6.05 {43.6 7.1 jog 1.2}      {47.2 5.0 strap 0}      {44.3 5.0}
-        xmcp   xmcn   n 3  0.15 49.0 6.05 {47.2 5.0 strap 0}      {50.8 7.1 jog 9.2}      {47.9 7.1}
-        xmvp   xmvn   n 3  0.15 52.6 6.05 {50.8 7.1 jog 9.2}      {54.4 5.0 jog 1.2}      {51.5 5.0}
-        xmipn  xminn  n 3  0.15 67.4 6.05 {65.6 7.1 jog 10.2}     {69.2 5.0 strap 0}      {66.3 5.0}
-        xmipp  xminp  p 6  0.35 71.0 6.05 {69.2 5.0 strap 0}      {73.8 8.6 jog 10.2}     {72.8 3.6}
-        xmdp1n xmdn1n n 3  0.15 75.6 6.05 {73.8 7.1 jog 10.2}     {77.4 5.0 strap 0 78.4} {74.5 5.0}
-        xmdp1p xmdn1p p 6  0.35 80.2 6.05 {77.4 5.0 strap 0 78.4} {83.0 8.6 jog 10.2}     {82.0 3.6}
-        xmdp2n xmdn2n n 3  0.15 84.8 6.05 {83.0 7.1 jog 10.2}     {86.6 5.0 strap 0 87.6} {83.7 5.0}
-        xmdp2p xmdn2p p 6  0.35 89.4 6.05 {86.6 5.0 strap 0 87.6} {92.2 8.6 jog 10.2}     {91.2 3.6}
-        xmron  {}     n 3  0.15 57.1 0    {55.3 1.0 jog 6.2}      {58.9 -1.0 jog -6.2}    {56.0 2.0}
-        xmrop  {}     p 6  0.35 60.8 0    {58.9 2.4 jog 6.2}      {62.7 -2.4 jog -6.2}    {63.6 1.2}
-    }
-
-    set gate_bottom [dict create]
-    set avss_top [dict create]
-    foreach {upper lower type w l x y left right tie} $devices {
-        set copies [list $upper 1]
-        if {$lower ne ""} { lappend copies $lower -1 }
-        foreach {name side} $copies {
-            set yc [expr {$side * $y}]
-            if {$type eq "n"} {
-                set cell sky130::sky130_fd_pr__nfet_01v8_lvt
-                set corner [expr {$w / 2.0 + 0.785}]
-                set edge 0.79
-                set pad 0.16
-            } else {
-                set cell sky130::sky130_fd_pr__pfet_01v8_lvt
-                set corner [expr {$w / 2.0 + 0.83}]
-                set edge 0.89
-                set pad 0.205
-            }
-            set params [${cell}_defaults]
-            dict set params w $w
-            dict set params l $l
-            dict set params nf 1
-            box [format %.3fum [expr {$x - $edge}]] [format %.3fum [expr {$yc - $corner}]] \
-                [format %.3fum [expr {$x - $edge}]] [format %.3fum [expr {$yc - $corner}]]
-            magic::gencell $cell $name {*}$params
-
-            # gate pads onto the clock strap
-            set half [expr {$l / 2.0 + 0.145}]
-            foreach sign {1 -1} {
-                set inner [expr {$yc + $sign * ($w / 2.0 + $pad)}]
-                set outer [expr {$inner + $sign * 0.26}]
-                rect m1 [expr {$x - 0.16}] $inner [expr {$x + 0.16}] $outer
-                rect via1 [expr {$x - 0.13}] $inner [expr {$x + 0.13}] $outer
-            }
-            set low [expr {$yc - $w / 2.0 - $pad - 0.31}]
-            if {![dict exists $gate_bottom $x] || [dict get $gate_bottom $x] > $low} {
-                dict set gate_bottom $x $low
-            }
-
-            # source and drain stubs
-            foreach terminal [list $left $right] strip [list [expr {$x - $half}] [expr {$x + $half}]] {
-                lassign $terminal lane stub kind track other
-                if {$side < 0 && $other ne ""} { set lane $other }
-                set stub [expr {$side * $stub}]
-                set track [expr {$side * $track}]
-                rect m1 $lane [expr {$stub - 0.15}] $strip [expr {$stub + 0.15}]
-                via via1 $lane $stub
-                if {$kind eq "jog"} {
-                    rect m2 [expr {$lane - 0.25}] $stub [expr {$lane + 0.25}] $track
-                }
-                if {$kind ne "strap"} {
-                    via via2 $lane $track
-                }
-            }
-
-            # ring tie to an avdd or avss strap
-            if {$tie ne ""} {
-                lassign $tie lane level
-                set ring [expr {$lane > $x ? $x + $edge : $x - $edge}]
-                set inside [expr {$lane > $x ? $ring - 0.145 : $ring + 0.145}]
-                set ties [list [expr {$side * $level}]]
-                if {$lower eq ""} { lappend ties [expr {-$level}] }
-                foreach level $ties {
-                    rect li [expr {$ring - 0.085}] [expr {$level - 0.5}] [expr {$ring + 0.085}] [expr {$level + 0.5}]
-                    square mcon $ring $level 0.085
-                    rect m1 $inside [expr {$level - 0.15}] $lane [expr {$level + 0.15}]
-                    via via1 $lane $level
-                }
-                if {$type eq "n"} {
-                    set high [lindex $tie 1]
-                    if {![dict exists $avss_top $lane] || [dict get $avss_top $lane] < $high} {
-                        dict set avss_top $lane $high
-                    }
-                }
-            }
+    # diffusion that jog up or down their lanes to the met3 tracks of int1. The sense and refresh
+    # caps keep int1's lower left corners, so their plates meet the same tracks.
+    switch_block int2_sw {
+        width 94.2
+        devices {
+            xm11   xm12   n 2  0.15 17.6 2.6  {15.8 3.2 jog 0}        {19.4 2.2 stack 2.2}    {16.5 1.8}
+            xm7    xm9    n 2  0.15 17.6 6.7  {15.8 6.2 stack 6.2}    {19.4 7.2 stack 7.2}    {16.5 7.6}
+            xm8    xm10   p 4  0.35 21.2 6.7  {19.4 6.2 stack 6.2}    {24.0 7.2 stack 7.2}    {23.0 5.2}
+            xm5    xm6    n 2  0.15 25.8 2.6  {24.0 2.2 stack 2.2}    {27.6 3.2 strap 0}      {24.7 3.6}
+            xm1    xm3    n 2  0.15 25.8 6.7  {24.0 7.2 stack 7.2}    {28.6 6.2 strap 0}      {24.7 5.8}
+            xm2    xm4    p 4  0.35 30.4 6.7  {28.6 6.2 strap 0}      {33.2 7.2 stack 7.2}    {32.2 5.2}
+            xmrp   xmrn   n 3  0.15 45.4 6.05 {43.6 7.1 jog 1.2}      {47.2 5.0 strap 0}      {44.3 5.0}
+            xmcp   xmcn   n 3  0.15 49.0 6.05 {47.2 5.0 strap 0}      {50.8 7.1 jog 9.2}      {47.9 7.1}
+            xmvp   xmvn   n 3  0.15 52.6 6.05 {50.8 7.1 jog 9.2}      {54.4 5.0 jog 1.2}      {51.5 5.0}
+            xmipn  xminn  n 3  0.15 67.4 6.05 {65.6 7.1 jog 10.2}     {69.2 5.0 strap 0}      {66.3 5.0}
+            xmipp  xminp  p 6  0.35 71.0 6.05 {69.2 5.0 strap 0}      {73.8 8.6 jog 10.2}     {72.8 3.6}
+            xmdp1n xmdn1n n 3  0.15 75.6 6.05 {73.8 7.1 jog 10.2}     {77.4 5.0 strap 0 78.4} {74.5 5.0}
+            xmdp1p xmdn1p p 6  0.35 80.2 6.05 {77.4 5.0 strap 0 78.4} {83.0 8.6 jog 10.2}     {82.0 3.6}
+            xmdp2n xmdn2n n 3  0.15 84.8 6.05 {83.0 7.1 jog 10.2}     {86.6 5.0 strap 0 87.6} {83.7 5.0}
+            xmdp2p xmdn2p p 6  0.35 89.4 6.05 {86.6 5.0 strap 0 87.6} {92.2 8.6 jog 10.2}     {91.2 3.6}
+            xmron  {}     n 3  0.15 57.1 0    {55.3 1.0 jog 6.2}      {58.9 -1.0 jog -6.2}    {56.0 2.0}
+            xmrop  {}     p 6  0.35 60.8 0    {58.9 2.4 jog 6.2}      {62.7 -2.4 jog -6.2}    {63.6 1.2}
+        }
+        straps {27.6 -3.45  28.6 -6.45  47.2 -5.45  77.4 -5.45  78.4 -5.45  86.6 -5.45  87.6 -5.45}
+        inn 69.2
+        inn_low 4.75
+        drops {23.0 -5.45  32.2 -5.45  63.6 -1.45  72.8 -3.85  82.0 -3.85  91.2 -3.85}
+        sp_start 65.35
+        caps {xccp xccn 8 6.93 6.85  xcrp xcrn 5 37.43 9.65}
+        links {23.0 17.6 49.0  23.9 25.8 52.6  24.8 45.4 57.1  23.0 77.4 87.6  23.9 78.4 86.6}
+        labels {
+            17.6 p1  21.2 p1b  25.8 p2  30.4 p2b  45.4 rst  60.8 rstb
+            67.4 p1d  71.0 p1db  75.6 dp  80.2 dpb  84.8 dn  89.4 dnb
+            27.6 vbn  28.6 vcm  47.2 vcmi  69.2 inp  77.4 vrefp  78.4 vrefn
         }
     }
-
-    # avss straps from the bottom rail
-    dict for {x high} $avss_top {
-        rect m2 [expr {$x - 0.2}] [expr {0.7 - $top}] [expr {$x + 0.2}] $high
-        via via1 $x [expr {1.0 - $top}]
-    }
-
-    # clock straps
-    dict for {x low} $gate_bottom {
-        rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $top
-    }
-
-    # bias and supply straps
-    set straps {27.6 -3.45  28.6 -6.45  47.2 -5.45  77.4 -5.45  78.4 -5.45  86.6 -5.45  87.6 -5.45}
-    foreach {x low} $straps {
-        rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $top
-    }
-    rect m2 68.95 4.75 69.45 $top
-    rect m2 68.95 [expr {-$top}] 69.45 -4.75
-    foreach {x low} {23.0 -5.45  32.2 -5.45  63.6 -1.45  72.8 -3.85  82.0 -3.85  91.2 -3.85} {
-        rect m2 [expr {$x - 0.25}] $low [expr {$x + 0.25}] [expr {$top - 0.5}]
-        via via1 $x [expr {$top - 1.0}]
-    }
-
-    # horizontal tracks, upper half and mirror
-    set tracks [list \
-        1.2 0 $width   6.2 0 $width   2.2 19.15 35.7   7.2 19.15 34.1 \
-        9.2 50.55 $width   10.2 65.35 $width]
-    foreach {y x0 x1} $tracks {
-        foreach side {1 -1} {
-            rect m3 $x0 [expr {$side * $y - 0.25}] $x1 [expr {$side * $y + 0.25}]
-        }
-    }
-
-    # vctrl at the mid-line
-    rect m3 0 -0.25 16.05 0.25
-    rect m2 15.55 -3.2 16.05 3.2
-
-    # sense and refresh capacitors
-    # lower left corners as in int1, so the plates meet the same tracks
-    set caps {xccp xccn 8 6.93 6.85  xcrp xcrn 5 37.43 9.65}
-    foreach {upper lower size x y} $caps {
-        set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-        dict set params w $size
-        dict set params l $size
-        foreach name [list $upper $lower] side {1 -1} {
-            set yc [expr {$side * $y}]
-            box [format %.3fum [expr {$x - $size / 2.0 - 0.93}]] [format %.3fum [expr {$yc - $size / 2.0 - 0.2}]] \
-                [format %.3fum [expr {$x - $size / 2.0 - 0.93}]] [format %.3fum [expr {$yc - $size / 2.0 - 0.2}]]
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
-        }
-    }
-
-    # top plates: vctrl across the mid-line, rcp and rcn down to their tracks
-    rect m4 3.0 -3.4 3.8 3.4
-    via via3 3.4 0
-    foreach side {1 -1} {
-        rect m4 35.0 [expr {$side * 1.9}] 35.6 [expr {$side * 8.0}]
-        via via3 35.3 [expr {$side * 2.2}]
-    }
-
-    # links between straps of one net
-    set links {23.0 17.6 49.0  23.9 25.8 52.6  24.8 45.4 57.1  23.0 77.4 87.6  23.9 78.4 86.6}
-    foreach {y xa xb} $links {
-        rect m3 [expr {$xa - 0.25}] [expr {$y - 0.25}] [expr {$xb + 0.25}] [expr {$y + 0.25}]
-        via via2 $xa $y
-        via via2 $xb $y
-    }
-
-    # rails and substrate tie
-    rect psd 0.5 [expr {0.35 - $top}] [expr {$width - 0.5}] [expr {1.05 - $top}]
-    rect psc 0.7 [expr {0.5 - $top}] [expr {$width - 0.7}] [expr {0.9 - $top}]
-    rect li 0.6 [expr {0.4 - $top}] [expr {$width - 0.6}] [expr {1.9 - $top}]
-    rect mcon 0.7 [expr {1.3 - $top}] [expr {$width - 0.7}] [expr {1.7 - $top}]
-
-    # edge pins
-    set pins {
-        0 0 vctrl  0 1.2 vgp  0 -1.2 vgn  0 6.2 outp  0 -6.2 outn
-        1 1.2 vgp  1 -1.2 vgn  1 6.2 outp  1 -6.2 outn
-        1 9.2 gp   1 -9.2 gn   1 10.2 sp  1 -10.2 sn
-    }
-    foreach {right y net} $pins {
-        set x0 [expr {$right ? $width - 1.0 : 0}]
-        via via2 [expr {$x0 + 0.5}] $y
-        rect m2 $x0 [expr {$y - 0.3}] [expr {$x0 + 1.0}] [expr {$y + 0.3}]
-        label $net center m2
-    }
-    set labels {
-        17.6 p1  21.2 p1b  25.8 p2  30.4 p2b  45.4 rst  60.8 rstb
-        67.4 p1d  71.0 p1db  75.6 dp  80.2 dpb  84.8 dn  89.4 dnb
-        27.6 vbn  28.6 vcm  47.2 vcmi  69.2 inp  77.4 vrefp  78.4 vrefn
-    }
-    foreach {x net} $labels {
-        rect m2 [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $top
-        label $net center m2
-    }
-    rect m2 68.95 [expr {-$top}] 69.45 [expr {1.0 - $top}]
-    label inn center m2
-    rect m1 0 [expr {$top - 2.0}] $width $top
-    label avdd center m1
-    rect m1 0 [expr {-$top}] $width [expr {2.0 - $top}]
-    label avss center m1
-
-    select top cell
 }
 
 proc draw_caps {} {
