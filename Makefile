@@ -19,7 +19,7 @@ test: setup
 # first integrator drawn from the PDK's device generators, then extracted with its fingers merged
 layout: build/layout/int1.gds build/layout/int1_merged.spice
 
-build/layout/int1.gds: layout/int1.tcl
+build/layout/int1.gds: layout/int1.tcl layout/cells.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 < /dev/null
 	test -s $@

@@ -121,7 +121,16 @@ proc switch_block {cell spec} {
     # A terminal gives the lane its stub ends on, the stub height, how it lands and the
     # track height, then the lane of the lower copy where that differs. A strap terminal
     # stops on a met2 strap, a stack climbs to its met3 track, and a jog runs up the lane.
-    set devices [dict get $spec devices]
+    # The cmfb switches on the left are common to both integrators.
+    set devices {
+        xm11   xm12   n 2  0.15 17.6 2.6  {15.8 3.2 jog 0}        {19.4 2.2 stack 2.2}    {16.5 1.8}
+        xm7    xm9    n 2  0.15 17.6 6.7  {15.8 6.2 stack 6.2}    {19.4 7.2 stack 7.2}    {16.5 7.6}
+        xm8    xm10   p 4  0.35 21.2 6.7  {19.4 6.2 stack 6.2}    {24.0 7.2 stack 7.2}    {23.0 5.2}
+        xm5    xm6    n 2  0.15 25.8 2.6  {24.0 2.2 stack 2.2}    {27.6 3.2 strap 0}      {24.7 3.6}
+        xm1    xm3    n 2  0.15 25.8 6.7  {24.0 7.2 stack 7.2}    {28.6 6.2 strap 0}      {24.7 5.8}
+        xm2    xm4    p 4  0.35 30.4 6.7  {28.6 6.2 strap 0}      {33.2 7.2 stack 7.2}    {32.2 5.2}
+    }
+    lappend devices {*}[dict get $spec devices]
 
     set gate_bottom [dict create]
     set avss_top [dict create]
@@ -297,4 +306,426 @@ proc switch_block {cell spec} {
     label avss center m1
 
     select top cell
+}
+
+# folded cascode amplifier of an integrator, returning its pin boxes
+proc ota_block {cell spec} {
+    load $cell
+    set bus_spans {}
+    dict with spec {}
+    set xc [expr {$width / 2.0}]
+
+    # devices and their strips
+    set strips [row_units rows $xc]
+
+    # source and drain buses
+    ota_buses $rows $strips $trunks $xc $bus_spans
+
+    # gates joined per unit, dummies shorted
+    row_gates $rows $strips
+
+    set pins [ota_gates $rows $strips $gate_buses $width]
+    set pairx [ota_wells $rows $strips $spec]
+
+    # vertical trunks on met3
+    foreach {net dx tiers} $trunks {
+        set xt [expr {$xc + $dx}]
+        set ys {}
+        foreach row $tiers {
+            lassign [dict get $rows $row buses $net] b0 b1
+            rect via2 [expr {$xt - 0.25}] [expr {$b0 + 0.1}] [expr {$xt + 0.25}] [expr {$b1 - 0.1}]
+            lappend ys $b0 $b1
+        }
+        rect m3 [expr {$xt - 0.4}] [tcl::mathfunc::min {*}$ys] [expr {$xt + 0.4}] [tcl::mathfunc::max {*}$ys]
+    }
+
+    # tail bus reaches the via of each pair-well contact
+    lassign [dict get $rows pair buses tail] t0 t1
+    set reach [expr {$pairx + 0.4}]
+    rect m2 [expr {$xc - $reach}] $t0 [expr {$xc + $reach}] $t1
+
+    # outputs to the right edge
+    foreach {net row} {outp pcas outn ncas} {
+        lassign [dict get $rows $row buses $net] b0 b1
+        rect m2 $xc $b0 $width $b1
+        dict set pins $net [list [expr {$width - 1.0}] $b0 $width $b1]
+    }
+
+    # pins
+    set order {inp inn outp outn vctrl vbp vcp vcn vbn avdd avss}
+    dict set pins avdd [list 0 [expr {$height - 2.0}] $width $height]
+    dict set pins avss [list 0 $bottom $width [expr {$bottom + 2.0}]]
+    set index 1
+    foreach net $order {
+        lassign [dict get $pins $net] x0 y0 x1 y1
+        box values ${x0}um ${y0}um ${x1}um ${y1}um
+        label $net c [expr {$net in {avdd avss} ? "m1" : "m2"}]
+        port make $index
+        incr index
+    }
+
+    select top cell
+    return $pins
+}
+
+# each bus is as wide as its row, or as the row named for its net in spans,
+# and reaches the trunks that join it
+proc ota_buses {rows strips trunks xc spans} {
+    foreach {row spec} $rows {
+        foreach {net range} [dict get $spec buses] {
+            lassign $range b0 b1
+            set from [expr {[dict exists $spans $net] ? [dict get $spans $net] : $row}]
+            lassign [dict get $rows $from span] left right
+            set left [expr {$left - 0.5}]
+            set right [expr {$right + 0.5}]
+            foreach {tnet dx tiers} $trunks {
+                if {$tnet ne $net || $row ni $tiers} continue
+                set left [expr {min($left, $xc + $dx - 0.6)}]
+                set right [expr {max($right, $xc + $dx + 0.6)}]
+            }
+            rect m2 $left $b0 $right $b1
+            foreach s [dict get $strips $row] {
+                lassign $s kind outer mid gatenet xs
+                foreach i {0 1 2} {
+                    set net_here [expr {$i == 1 ? $mid : $outer}]
+                    if {$net_here ne $net} continue
+                    set xv [lindex $xs $i]
+                    rect m1 [expr {$xv - 0.13}] [expr {$b0 + 0.04}] [expr {$xv + 0.13}] [expr {$b1 - 0.04}]
+                    rect via1 [expr {$xv - 0.13}] [expr {$b0 + 0.1}] [expr {$xv + 0.13}] [expr {$b1 - 0.1}]
+                }
+            }
+        }
+    }
+}
+
+# common gate bars and split gate buses, returning the pins they reach
+proc ota_gates {rows strips gate_buses width} {
+    set pins [dict create]
+
+    # common gate bars and their feeds to the left edge
+    foreach {row net} {load vbp pcas vcp ncas vcn} {
+        set units [lrange [dict get $strips $row] 1 end-1]
+        set first [lindex $units 0 4 0]
+        set last [lindex $units end 4 2]
+        lassign [lindex $units 0 6] g0 g1
+        rect m1 [expr {$first + 0.165}] $g0 [expr {$last - 0.165}] $g1
+        if {[dict get $rows $row gate] eq "top"} {
+            set ym [expr {$g0 + 0.28}]
+        } else {
+            set ym [expr {$g1 - 0.28}]
+        }
+        rect m1 [expr {$first + 0.165}] [expr {$ym - 0.28}] [expr {$first + 0.735}] [expr {$ym + 0.28}]
+        rect via1 [expr {$first + 0.285}] [expr {$ym - 0.13}] [expr {$first + 0.615}] [expr {$ym + 0.13}]
+        rect m2 0 [expr {$ym - 0.3}] [expr {$first + 0.735}] [expr {$ym + 0.3}]
+        dict set pins $net [list 0 [expr {$ym - 0.3}] 1.0 [expr {$ym + 0.3}]]
+    }
+
+    # split gate buses with stubs
+    foreach {row buses} $gate_buses {
+        lassign [dict get $rows $row span] left right
+        foreach {net range} $buses {
+            lassign $range b0 b1
+            if {$net eq "vbn"} {
+                rect m2 0 $b0 [expr {$right + 0.5}] $b1
+                dict set pins $net [list 0 $b0 1.0 $b1]
+            } else {
+                # inputs run left past the outp trunk too, so each crosses both output trunks
+                set start [expr {$row eq "pair" ? 1.0 : $left - 0.5}]
+                rect m2 $start $b0 $width $b1
+                dict set pins $net [list [expr {$width - 1.0}] $b0 $width $b1]
+            }
+            foreach s [dict get $strips $row] {
+                lassign $s kind outer mid gatenet xs diff bar
+                if {$gatenet ne $net} continue
+                set xm [lindex $xs 1]
+                rect m1 [expr {$xm - 0.2}] [lindex $bar 0] [expr {$xm + 0.2}] $b1
+                rect via1 [expr {$xm - 0.13}] [expr {$b0 + 0.1}] [expr {$xm + 0.13}] [expr {$b1 - 0.1}]
+            }
+        }
+    }
+    return $pins
+}
+
+# supply strips, wells, rings and rails, returning the pair well's half width
+proc ota_wells {rows strips spec} {
+    foreach key {width height bottom nwell_bottom pair_well} {
+        set $key [dict get $spec $key]
+    }
+    set xc [expr {$width / 2.0}]
+
+    # supply strips to the rails
+    foreach s [dict get $strips load] {
+        lassign $s kind outer mid gatenet xs diff
+        foreach i {0 2} {
+            set xv [lindex $xs $i]
+            rect m1 [expr {$xv - 0.115}] [lindex $diff 1] [expr {$xv + 0.115}] [expr {$height - 1.0}]
+        }
+    }
+    foreach s [dict get $strips sink] {
+        lassign $s kind outer mid gatenet xs diff
+        foreach i {0 2} {
+            set xv [lindex $xs $i]
+            rect m1 [expr {$xv - 0.115}] [expr {$bottom + 1.0}] [expr {$xv + 0.115}] [lindex $diff 0]
+        }
+    }
+
+    # pmos cascode dummies reach the load row dummies
+    foreach end {0 end} {
+        set low [lindex [dict get $strips pcas] $end]
+        set high [lindex [dict get $strips load] $end]
+        foreach xv [lindex $low 4] {
+            rect m1 [expr {$xv - 0.115}] [lindex $low 5 1] [expr {$xv + 0.115}] [expr {[lindex $high 6 0] + 0.2}]
+        }
+    }
+
+    # wells and rings
+    # the pair's bodies are on tail, so it has a well of its own apart from the avdd well
+    set ringx [expr {[lindex [dict get $rows load span] 1] - $xc + 0.6}]
+    set welltop [expr {$height - 1.5}]
+    box values [expr {$xc - $ringx}]um ${nwell_bottom}um [expr {$xc + $ringx}]um ${welltop}um
+    sky130::nwell_draw
+    set pairx [expr {[lindex [dict get $rows pair span] 1] - $xc + 0.6}]
+    lassign $pair_well w0 w1
+    box values [expr {$xc - $pairx}]um ${w0}um [expr {$xc + $pairx}]um ${w1}um
+    sky130::nwell_draw
+    box values 0.5um [expr {$bottom + 1.0}]um [expr {$width - 0.5}]um [expr {$height - 0.5}]um
+    sky130::subconn_guard_draw
+
+    # substrate tie between the nmos rows
+    # without it the nmos cascodes are more than 15 um from a tap (LU.2)
+    rect psd 0.5 12.8 [expr {$width - 0.5}] 13.0
+    rect li 0.5 12.815 [expr {$width - 0.5}] 12.985
+    rect psc 0.9 12.815 [expr {$width - 0.9}] 12.985
+
+    # ring contacts: avdd well on the top rail, pair well on tail, substrate on the sides
+    rect mcon [expr {$xc - $ringx + 0.4}] [expr {$welltop - 0.085}] [expr {$xc + $ringx - 0.4}] [expr {$welltop + 0.085}]
+    rect mcon 0.9 [expr {$bottom + 0.915}] [expr {$width - 0.9}] [expr {$bottom + 1.085}]
+    lassign [dict get $rows pair buses tail] t0 t1
+    foreach side {-1 1} {
+        set xr [expr {$xc + $side * $pairx}]
+        rect m1 [expr {$xr - 0.17}] [expr {$w0 + 0.4}] [expr {$xr + 0.17}] [expr {$w1 - 0.4}]
+        rect mcon [expr {$xr - 0.085}] [expr {$w0 + 0.5}] [expr {$xr + 0.085}] [expr {$w1 - 0.5}]
+        rect via1 [expr {$xr - 0.13}] [expr {$t0 + 0.1}] [expr {$xr + 0.13}] [expr {$t1 - 0.1}]
+        set xs [expr {$side < 0 ? 0.5 : $width - 0.5}]
+        rect m1 [expr {$xs - 0.17}] [expr {$bottom + 1.0}] [expr {$xs + 0.17}] [expr {$w1 + 0.4}]
+        rect mcon [expr {$xs - 0.085}] [expr {$bottom + 1.4}] [expr {$xs + 0.085}] $w1
+    }
+
+    # pair and nmos cascode dummies to their rings
+    foreach {row target} [list pair $pairx ncas [expr {$xc - 0.5}]] {
+        lassign [lindex [dict get $strips $row] 0] kind outer mid gatenet xs diff bar
+        rect m1 [expr {$xc - $target}] [lindex $bar 0] [lindex $xs 0] [lindex $bar 1]
+        lassign [lindex [dict get $strips $row] end] kind outer mid gatenet xs diff bar
+        rect m1 [lindex $xs 2] [lindex $bar 0] [expr {$xc + $target}] [lindex $bar 1]
+    }
+
+    # rails
+    rect m1 0 $bottom $width [expr {$bottom + 2.0}]
+    rect m1 0 [expr {$height - 2.0}] $width $height
+    return $pairx
+}
+
+# capacitor array of an integrator: the p half drawn, the n half its mirror in y
+proc cap_array {cell spec} {
+    load $cell
+    select top cell
+    delete
+
+    set joins {}
+    dict with spec {}
+    set pitch 19.2
+    set left 8.0
+    set height 16.2
+    set right [expr {$left + ($columns - 1) * $pitch + 17.66 + 0.5}]
+    set bus_end [expr {$left + ($columns - 2) * $pitch + 14.0}]
+    set last [expr {[llength $rows] - 1}]
+    set unit [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set unit w 15.8
+    dict set unit l 15.8
+
+    foreach side {1 -1} suffix {p n} {
+
+        # unit array
+        for {set r 0} {$r <= $last} {incr r} {
+            set y0 [expr {$side > 0 ? [lindex $rows $r] : -[lindex $rows $r] - $height}]
+            for {set c 0} {$c < $columns} {incr c} {
+                set x0 [expr {$left + $c * $pitch}]
+                set dummy [expr {$r == $last || $c == 0 || $c == $columns - 1}]
+                box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x0] [format %.3fum $y0]
+                magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${suffix}${r}_$c {*}$unit
+
+                if {$dummy} {
+                    cap_dummy $x0 $y0 [expr {$c == 0 || $c == $columns - 1}] $side $rail
+                    continue
+                }
+
+                # stubs into the channels
+                set spans [lindex [dict get $stubs [lindex $pattern $r [expr {$c - 1}]]] $r]
+                lassign [lindex $spans 0] a b
+                rect m4 [expr {$x0 + 3.0}] [expr {$side * $a}] [expr {$x0 + 5.0}] [expr {$side * $b}]
+                lassign [lindex $spans 1] a b
+                rect m3 [expr {$x0 + 11.0}] [expr {$side * $a}] [expr {$x0 + 13.0}] [expr {$side * $b}]
+            }
+        }
+
+        # channel buses
+        foreach {net layer bottom start} $tracks {
+            rect $layer $start [expr {$side * $bottom}] $bus_end [expr {$side * ($bottom + 1.0)}]
+        }
+
+        # channels of one net joined on met2
+        foreach {net x} $joins {
+            set ends {}
+            foreach {track layer bottom start} $tracks {
+                if {$track ne $net} continue
+                lappend ends $bottom [expr {$bottom + 1.0}]
+                if {$layer eq "m4"} {
+                    rect m3 $x [expr {$side * $bottom}] [expr {$x + 1.0}] [expr {$side * ($bottom + 1.0)}]
+                    rect via3 [expr {$x + 0.1}] [expr {$side * ($bottom + 0.1)}] [expr {$x + 0.9}] [expr {$side * ($bottom + 0.9)}]
+                }
+                rect via2 [expr {$x + 0.1}] [expr {$side * ($bottom + 0.1)}] [expr {$x + 0.9}] [expr {$side * ($bottom + 0.9)}]
+            }
+            rect m2 $x [expr {$side * [tcl::mathfunc::min {*}$ends]}] [expr {$x + 1.0}] [expr {$side * [tcl::mathfunc::max {*}$ends]}]
+        }
+
+        # edge pins
+        foreach {net layer bottom} $pins {
+            set y0 [expr {$side * $bottom}]
+            set y1 [expr {$side * ($bottom + 1.0)}]
+            if {$layer eq "m4"} {
+                rect m3 0.3 $y0 1.5 $y1
+                rect via3 0.4 [expr {$side * ($bottom + 0.1)}] 1.4 [expr {$side * ($bottom + 0.9)}]
+            }
+            rect via2 0.4 [expr {$side * ($bottom + 0.1)}] 1.4 [expr {$side * ($bottom + 0.9)}]
+            rect m2 0.0 $y0 1.5 $y1
+            label $net$suffix center m2
+        }
+
+        # avss rail with substrate tie
+        set r0 [expr {$rail + 0.15}]
+        rect psd 0.5 [expr {$side * $r0}] [expr {$right - 0.5}] [expr {$side * ($r0 + 0.7)}]
+        rect psc 0.7 [expr {$side * ($r0 + 0.15)}] [expr {$right - 0.7}] [expr {$side * ($r0 + 0.55)}]
+        rect li 0.6 [expr {$side * ($r0 + 0.05)}] [expr {$right - 0.6}] [expr {$side * ($r0 + 1.65)}]
+        rect mcon 0.7 [expr {$side * ($r0 + 1.05)}] [expr {$right - 0.7}] [expr {$side * ($r0 + 1.45)}]
+        rect m1 0.0 [expr {$side * $rail}] $right [expr {$side * ($rail + 2.0)}]
+        label avss center m1
+    }
+    select top cell
+}
+
+# dummy unit with its plates shorted and tied to avss, an end column running rail to rail
+proc cap_dummy {x0 y0 end side rail} {
+    rect m4 [expr {$x0 + 15.5}] [expr {$y0 + 7.0}] [expr {$x0 + 17.5}] [expr {$y0 + 9.2}]
+    rect m3 [expr {$x0 + 16.2}] [expr {$y0 + 6.5}] [expr {$x0 + 17.0}] [expr {$y0 + 9.7}]
+    rect m2 [expr {$x0 + 16.2}] [expr {$y0 + 6.5}] [expr {$x0 + 17.0}] [expr {$y0 + 9.7}]
+    rect m1 [expr {$x0 + 16.2}] [expr {$y0 + 7.7}] [expr {$x0 + 17.0}] [expr {$y0 + 8.5}]
+    rect via2 [expr {$x0 + 16.3}] [expr {$y0 + 6.6}] [expr {$x0 + 16.9}] [expr {$y0 + 7.2}]
+    rect via2 [expr {$x0 + 16.3}] [expr {$y0 + 9.0}] [expr {$x0 + 16.9}] [expr {$y0 + 9.6}]
+    rect via1 [expr {$x0 + 16.3}] [expr {$y0 + 7.8}] [expr {$x0 + 16.9}] [expr {$y0 + 8.4}]
+    if {$end} {
+        rect m1 [expr {$x0 + 16.2}] [expr {-$rail}] [expr {$x0 + 17.0}] $rail
+    } else {
+        rect m1 [expr {$x0 + 16.2}] [expr {$y0 + 8.1}] [expr {$x0 + 17.0}] [expr {$side * $rail}]
+    }
+}
+
+# Top level of an integrator. The frame gives the block edges on the top cell:
+# ota_right ota_bottom ota_top sw_x sw_right caps_x caps_bottom.
+
+# amplifier to switches (net, lane, y at amplifier, y at switches)
+# The vgn pins nearly face each other, so vgn has a short jog and no lane.
+proc ota_straps {frame straps vgn} {
+    dict with frame {}
+    foreach {net lane from to} $straps {
+        rect m2 [expr {$ota_right - 1.0}] [expr {$from - 0.3}] [expr {$lane + 0.3}] [expr {$from + 0.3}]
+        rect m3 [expr {$lane - 0.3}] [expr {min($from, $to) - 0.3}] [expr {$lane + 0.3}] [expr {max($from, $to) + 0.3}]
+        rect m2 [expr {$lane - 0.3}] [expr {$to - 0.3}] [expr {$sw_x + 1.0}] [expr {$to + 0.3}]
+        via via2 $lane $from
+        via via2 $lane $to
+    }
+
+    rect m2 [expr {$ota_right - 1.0}] [expr {$vgn - 0.3}] [expr {$ota_right + 1.0}] [expr {$vgn + 0.3}]
+    rect m2 [expr {$ota_right + 0.4}] [expr {min($vgn, -1.2) - 0.3}] [expr {$ota_right + 1.0}] [expr {max($vgn, -1.2) + 0.3}]
+    rect m2 [expr {$ota_right + 0.4}] -1.5 [expr {$sw_x + 1.0}] -0.9
+}
+
+# switches to array, p half and its mirror (net, lane, y at switches, y at array),
+# each met3 lane running past its lower end by below
+proc array_straps {frame straps below} {
+    dict with frame {}
+    foreach side {1 -1} suffix {p n} {
+        foreach {net lane from to} $straps {
+            set from [expr {$side * $from}]
+            set to [expr {$side * $to}]
+            rect m2 [expr {$sw_right - 1.0}] [expr {$from - 0.3}] [expr {$lane + 0.4}] [expr {$from + 0.3}]
+            rect m3 [expr {$lane - 0.4}] [expr {min($from, $to) - $below}] [expr {$lane + 0.4}] [expr {max($from, $to) + 0.5}]
+            rect m2 [expr {$lane - 0.4}] [expr {$to - 0.5}] [expr {$caps_x + 1.5}] [expr {$to + 0.5}]
+            via via2 $lane $from
+            via via2 $lane $to
+            if {$net in {out vg}} {
+                box [format %.3fum [expr {$caps_x - 1.0}]] [format %.3fum [expr {$to - 0.5}]] \
+                    [format %.3fum [expr {$caps_x + 1.0}]] [format %.3fum [expr {$to + 0.5}]]
+                label $net$suffix center m2
+            }
+        }
+    }
+}
+
+# amplifier and switch rails meet at x 66-68, and the switch avss rail drops down
+# the riser {x0 x1} to the array's rail, with labels giving each supply label's y span
+proc supply_joins {frame riser labels} {
+    dict with frame {}
+    lassign $riser x0 x1
+    set avdd0 [expr {$ota_top - 2.0}]
+    rect m1 [expr {$ota_right - 1.0}] $avdd0 68.0 $ota_top
+    rect m1 [expr {$ota_right - 1.0}] $ota_bottom 68.0 [expr {$ota_bottom + 2.0}]
+    foreach side {1 -1} {
+        rect m1 66.0 [expr {$side * 25.5}] [expr {$sw_x + 1.0}] [expr {$side * 27.5}]
+    }
+    rect m1 66.0 [expr {min($avdd0, 25.5)}] 68.0 [expr {max($ota_top, 27.5)}]
+    rect m1 66.0 $ota_bottom 68.0 -25.5
+    rect m1 [expr {$sw_right - 1.0}] -27.5 $x1 -25.5
+    rect m1 $x0 $caps_bottom $x1 -25.5
+    rect m1 $x0 $caps_bottom [expr {$caps_x + 1.0}] [expr {$caps_bottom + 2.0}]
+    foreach {net span} $labels {
+        lassign $span y0 y1
+        box 66.0um ${y0}um 68.0um ${y1}um
+        label $net center m1
+    }
+}
+
+# vbn from the switch block's strap over the amplifier (at y over) to its left edge (at y)
+proc bias_feed {frame sw over y} {
+    dict with frame {}
+    foreach {x net} [dict get $sw labels] {
+        if {$net eq "vbn"} { set bias_x [expr {$sw_x + $x}] }
+    }
+    rect m2 [expr {$bias_x - 0.25}] 26.5 [expr {$bias_x + 0.25}] [expr {$over + 0.3}]
+    rect m3 -3.3 [expr {$over - 0.3}] [expr {$bias_x + 0.3}] [expr {$over + 0.3}]
+    via via2 $bias_x $over
+    rect m3 -3.3 [expr {$y - 0.3}] -2.7 [expr {$over + 0.3}]
+    via via2 -3.0 $y
+    rect m2 -3.3 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
+    box 0um [format %.3fum [expr {$y - 0.3}]] 1.0um [format %.3fum [expr {$y + 0.3}]]
+    label vbn center m2
+}
+
+# amplifier bias pins (net, y) on the left edge, the switch block's pins on its edges
+proc edge_pins {frame bias sw} {
+    dict with frame {}
+    foreach {net y} $bias {
+        rect m2 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
+        label $net center m2
+    }
+
+    # vbn arrives over the amplifier instead
+    foreach {x net} [dict get $sw labels] {
+        if {$net eq "vbn"} continue
+        set x [expr {$sw_x + $x}]
+        rect m2 [expr {$x - 0.25}] 26.5 [expr {$x + 0.25}] 27.5
+        label $net center m2
+    }
+    set x [expr {$sw_x + [dict get $sw inn]}]
+    rect m2 [expr {$x - 0.25}] -27.5 [expr {$x + 0.25}] -26.5
+    label inn center m2
 }
