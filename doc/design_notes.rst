@@ -919,13 +919,16 @@ int1 is signed off on the project's own netlist, ``build/layout/int1_merged.spic
 (``signoff extract layout/extract.toml int1``), and ``layout/merge.py`` then
 writes each group of parallel fingers as one device with the summed width,
 ``nf`` at the finger count and summed junction areas and perimeters. Devices
-with every terminal on one net (the shorted dummies) are dropped. The 172
-MOSFETs of Magic's netlist become 45. Magic's own ``ext2spice merge`` was not
-used, because it writes ``M=``, which shares one mismatch draw among the
-copies.
+with every terminal on one net (the shorted dummies) are dropped. The 180
+MOSFETs of Magic's netlist become 45 (172 before the loop-filter margins
+work). Magic's own ``ext2spice merge`` was not used, because it writes
+``M=``, which shares one mismatch draw among the copies.
 
-Both netlists were run side by side with ``signoff sim`` on commit b3a36bc
-(merged against Magic's extraction of the same GDS):
+Both netlists were run side by side on commit 851dc73 (circuits of cf0d439):
+the merged figures are those of its CI run, and Magic's come from ``signoff
+sim`` of the same benches at the same corners, with a copy of
+``signoff/spidr.toml`` whose ``extracted`` key names Magic's extraction of
+the same GDS (two jobs at nice 19, beside that CI run). Merged / Magic:
 
 .. list-table::
    :header-rows: 1
@@ -936,47 +939,61 @@ Both netlists were run side by side with ``signoff sim`` on commit b3a36bc
      - ss_hot
      - ff_hot
    * - ``ota1_ac.gain_db``
-     - 68.927 / 68.926
-     - 70.069 / 70.075
-     - 68.200 / 68.217
-     - 67.312 / 67.299
+     - 69.613 / 69.612
+     - 71.281 / 71.285
+     - 69.926 / 69.932
+     - 67.235 / 67.235
    * - ``int1_step.settle_ns``
-     - 95.9 / 95.9
-     - 94.5 / 94.7
-     - 115.3 / 115.5
-     - 92.8 / 92.7
+     - 109.5 / 109.5
+     - 105.3 / 105.4
+     - 130.6 / 130.7
+     - 108.2 / 108.1
    * - ``model.sndr_db``
-     - 80.18 / 80.37
-     - 81.53 / 80.89
-     - 79.20 / 80.57
-     - 80.26 / 80.28
+     - 80.16 / 79.40
+     - 80.57 / 80.47
+     - 79.35 / 80.01
+     - 79.28 / 79.48
    * - ``model.sndr_no_noise_db``
-     - 82.53 / 84.66
-     - 82.98 / 82.34
-     - 85.29 / 84.99
-     - 85.05 / 85.60
+     - 84.23 / 85.51
+     - 85.66 / 85.26
+     - 85.42 / 85.39
+     - 84.02 / 85.54
+   * - ``model.a1_min_in_range_db``
+     - 66.02 / 66.08
+     - 68.23 / 68.23
+     - 61.30 / 60.75
+     - 62.45 / 62.67
    * - ``model.ota_noise_uv``
-     - 15.67 / 15.67
-     - 13.81 / 13.81
-     - 16.07 / 16.07
-     - 17.32 / 17.32
+     - 17.97 / 17.97
+     - 15.42 / 15.42
+     - 18.23 / 18.22
+     - 20.16 / 20.17
    * - ``model.psrr_100k_db``
-     - 63.89 / 65.60
-     - 63.03 / 63.05
-     - 65.63 / 65.62
-     - 64.66 / 64.66
+     - 63.19 / 63.16
+     - 62.94 / 62.88
+     - 65.01 / 65.00
+     - 62.75 / 62.74
    * - ``model.psrr_fs_db``
-     - 52.74 / 56.26
-     - 49.63 / 49.57
-     - 56.07 / 56.06
-     - 60.07 / 60.05
+     - 53.04 / 52.99
+     - 51.61 / 51.53
+     - 56.81 / 56.79
+     - 55.12 / 55.07
+   * - ``model.step_cm_v``
+     - 0.9098 / 0.9097
+     - 0.9092 / 0.9088
+     - 0.9027 / 0.9003
+     - 0.9035 / 0.9047
 
-``ota1_psrr`` with its 30 samples at tt read a worst of 66.10 dB on the
-merged netlist against 67.89 dB on Magic's (65.89 against 67.68 dB with a
-second seed), and 55.80 against 56.68 dB at 2.051 MHz. The phase margins and
-headroom of ``ota1_ac`` come from the schematic copies and did not move. The
-merged netlist ran ``int1_step`` 1.5 times, ``ota1_psrr`` 3 times and the
-model's block simulations 1.4 times faster.
+``ota1_psrr`` with its 30 samples at tt read a worst of 66.57 dB on the
+merged netlist against 65.54 dB on Magic's, and 61.20 against 59.95 dB at
+1 MHz. The phase margins of ``ota1_ac`` come from the schematic copies and
+did not move. The least gain in range moves most, by 0.55 dB at ss_hot,
+where the output stack's margins are smallest and the width terms below
+shift the cascodes' thresholds; on Magic's netlist it keeps 0.75 dB above the
+60 dB row there. On b3a36bc, before the margins work, the same comparison
+read the gain within 0.017 dB, the settling within 0.2 ns and the noise
+equal, and the merged netlist ran ``int1_step`` 1.5 times, ``ota1_psrr`` 3
+times and the model's block simulations 1.4 times faster.
 
 The moves have three causes:
 
@@ -984,7 +1001,7 @@ Width terms of the kit at ss and ff
    The kit's subcircuits scale the corner's threshold shift with ``w``, so a
    merged device takes the factor of its total width where each finger took
    that of its own. At tt the shift is zero and the operating points agree
-   to 1e-8 V. At ss the input pair's threshold moves by 2.24 mV and the
+   to 1e-8 V. On b3a36bc, at ss, the input pair's threshold moved by 2.24 mV and the
    other groups by 0.16 to 0.45 mV, which moves the gain by at most
    0.017 dB and the settling by 0.2 ns. The same factor makes the merged
    NMOS groups' mismatch sigma 1.1% low. The merge is kept with this
@@ -995,10 +1012,13 @@ Sign choice of the model's supply term at tt
    The model picks the sign of each group's stated imbalance at 1 kHz, where
    the CMFB sinks' share is 2e-2 of the supply gain, and the pick followed
    the operating point's convergence error (it also changed when only the
-   merged netlist's line order was reversed). Solved at reltol 1e-7, both
-   netlists pick the same signs and read 63.86 / 52.70 dB at tt, so the
-   merged figure is the right one and Magic's 56.3 dB at 2.051 MHz came from
-   the other sign. The pick is still ill-conditioned and stays as found.
+   merged netlist's line order was reversed). On b3a36bc, solved at reltol
+   1e-7, both netlists picked the same signs and read 63.86 / 52.70 dB at
+   tt, so the merged figure was the right one and Magic's 56.3 dB at
+   2.051 MHz came from the other sign. On 851dc73 the two netlists' supply
+   figures agree within 0.08 dB at every corner, which fits the same signs;
+   the signs themselves were not printed. The pick is still ill-conditioned and stays
+   as found.
 
 Sensitivity of one record
    The model's SNDR of one 2^16-cycle record moves between 79.99 and
@@ -1121,9 +1141,25 @@ Lighter clock generator
 
 ``mod_dc`` with the kept settings takes 5.1 to 6.2 minutes a corner with six
 simulations sharing the machine, against the 5-minute target, so the target
-is not met and stands in ``signoff/pending`` as ``mod_dc_time``. At about 440
+was not met and stood in ``signoff/pending`` as ``mod_dc_time``. At about 440
 points a cycle, ``mod_sine`` (4165 cycles) needs about 90 minutes on one
 core, twice the 45-minute target, so it stays out of ``signoff run``.
+
+Both per-bench targets have since left ``signoff/pending``. The lock marks
+``sndr_transistor`` out of reach with three recorded attempts (the settings
+above, the merged int1, and the review's two trials on 64-cycle copies of
+``mod_dc``), and CI's budget is now the whole run: 45 minutes of wall time on
+8 cores and 200 core-minutes. The CI run of 851dc73 took 24 min 16 s and
+123.8 core-minutes (README), with ``mod_dc`` at 5.3 to 6.0 minutes a corner.
+
+signoff 1.6c reads each entry of the lock's ``out_of_reach`` list as the path
+of a record file. In that CI run it printed "error sndr_transistor:
+out_of_reach of sndr_transistor: there is no file attempt 1: Gear at reltol
+2e-4 ...", so the row shows as an error and not as a measured row out of
+reach. The entries are the lock's own text, copied byte for byte, so the
+row's reason in ``signoff/pending`` starts with "tool:" and says so. The row
+is open either way, because ``mod_sine`` does not run in ``signoff run``;
+``make spectrum`` stands in for it.
 
 Noise slip (planted fault)
 --------------------------
@@ -1208,7 +1244,7 @@ CI run of commit b61d7e2
    ab19091, and no run counted a wrong decision. The 2-core estimate is
    about 85 minutes.
 
-Spectrum of the current circuit
+Spectrum of ab19091
    ``make spectrum``'s bench (``signoff sim benches/modulator.toml mod_sine
    --corner tt``) ran once on commit ab19091, with the merged int1 and the
    kept solver settings, beside the CI runs of ab19091 and b61d7e2. It read
@@ -1263,7 +1299,24 @@ CI run of commit 9a5a2f0
    19.1 to 21.2, and every figure equalled the run of 711a16a. The same work
    cost 24 core-minutes less than in that run, so this machine's speed moves
    by 15 to 20% from run to run. The run folders give about 80 minutes on 2
-   cores. This run is run A of the datasheet.
+   cores. This run was run A of the datasheet until the loop-filter margins
+   work.
+
+CI run of commit 851dc73
+   The run of the loop-filter margins work (circuits of cf0d439), on a fresh
+   clone with an empty HOME, exited 0 after 24 min 16 s of wall time on 8
+   cores and 123.8 core-minutes, with ``make spectrum`` on one core and a
+   run of int1 on Magic's netlist (two jobs at nice 19) beside it. Stages:
+   set-up and pytest 27 s, layout 5 s, ``signoff/int1.toml`` 34 s (SIGNOFF
+   PASS), ``signoff/spidr.toml`` 1390 s (spec stage 1138 s, fault stage
+   252 s, SIGNOFF OPEN on ``sndr_transistor`` and the listed ``ota1_load``
+   miss). ``agree`` took 16.2 to 17.6 minutes a corner, ``mod_dc`` 5.3 to
+   6.0, ``powerup`` 2.1 to 2.4, ``model`` 1.2 to 1.5 and ``int1_step`` 26
+   to 31 s. It cost 32 core-minutes less than the run of 9a5a2f0 although it
+   adds ``powerup``: ``agree`` and ``mod_dc`` each ran about 16% faster,
+   about the machine's run-to-run spread noted above; the cause was not
+   traced. Its core-minutes over two cores give about 65 minutes on a
+   2-core machine. This run is run A of the datasheet.
 
 Loop-filter margins (R30, R31, R36, R38)
 ----------------------------------------
@@ -1357,12 +1410,18 @@ Power-up and the minimum reset time
    ss_cold. RSTN is released 20 us after the ramp, the minimum reset time
    that the README states, and the common mode reads within 6 mV of VCM 10
    and 50 cycles later at every corner. Inside a cycle it still moves by
-   -30 to +53 mV on int1 and -20 to +26 mV on int2. ``mod_dc`` and ``agree``
-   start from a DC point with the supplies up and RSTN low for 2 us; they
-   print each integrator's common mode at the release (``cm1_release_mv``,
-   718 mV at tt on the schematic, from which the 16 cycles before the count
-   settle it). ``int1_step`` presets VCTRL at 0.69 V and the model's step
-   fixture at VBN, and both print the preset.
+   -30 to +53 mV on int1 and -20 to +26 mV on int2. In the CI run of 851dc73
+   (merged int1) the rows read within 0.8 mV on int1 and 6.5 mV on int2 at
+   every corner, and on the schematic (``make schematic`` on the same
+   commit) within 3.1 and 5.3 mV. ``mod_dc`` and ``agree`` start from a DC
+   point with the supplies up and RSTN low for 2 us, which leaves the
+   outputs' common mode far above VCM at the release. They print each
+   integrator's common mode at the release, from VCM (``cm1_release_mv``:
+   669 to 736 mV on int1 and 560 to 654 mV on int2 over the corners in that
+   CI run), and leave it 16 cycles to settle before the first counted
+   cycle; the common mode at that cycle is not printed. ``int1_step``
+   presets VCTRL at 0.69 V and the model's step fixture at VBN, and both
+   print the preset.
 
 Faults on the final circuit (R36)
    Every patch applies to the final files. The model on the drawn int1
@@ -1401,12 +1460,13 @@ Datasheet and the schematic int1
 The datasheet's tables are written by ``doc/table.py`` and its curves by
 ``doc/plots.py`` (``make datasheet``), from the run folders that
 ``doc/runs.toml`` names with the runs that made them: A, the CI run of
-9a5a2f0 above (int1 extracted); B, ``make schematic`` on d880594 (int1's
-rows on its schematic); C, ``make spectrum`` on 9a5a2f0. The table holds
-every row of both configuration files, and fails on a row without a label,
-a missing corner, a missing sample or an unreadable value. The circuits and
-benches of 9a5a2f0 and d880594 are the same; d880594 adds the tables, the
-curves and the model's flat schematic below.
+851dc73 (int1 extracted); B, ``make schematic`` on 851dc73 (int1's rows on
+its schematic); C, ``make spectrum`` on cf0d439, whose circuits 851dc73
+keeps. The table holds every row of both configuration files, and fails on a
+row without a label, a missing corner, a missing sample or an unreadable
+value. Before the loop-filter margins work the runs were the CI run of
+9a5a2f0, ``make schematic`` on d880594 and ``make spectrum`` on 9a5a2f0;
+their figures are kept in the notes below where they explain a change.
 
 The model on the schematic int1
    The model's characterisation finds OTA1's device groups (input pair,
@@ -1415,7 +1475,7 @@ The model on the schematic int1
    CMFB1 are subcircuit instances: "too few ota1 devices on its xota_*
    nets". It now writes the schematic int1 flat in the same way before it
    reads it (``flatten_cell``); an extracted int1 comes back unchanged, so
-   run A's figures do not move. pytest covers the flat form, an unchanged
+   the extracted figures do not move. pytest covers the flat form, an unchanged
    flat cell, a wrong node count and a second level of hierarchy.
 
 The model's common-mode window at ss_cold
@@ -1423,26 +1483,27 @@ The model's common-mode window at ss_cold
    "output common mode at 0.830 V". The fixture resets the loop for 12
    cycles, and int1's output common mode falls from about 1.55 V at
    start-up through 0.9 V and is still falling when the step's record ends
-   (0.834 V at 6.0 us, 0.830 V at 7.3 us). In run A the same fixture read
+   (0.834 V at 6.0 us, 0.830 V at 7.3 us). In the CI run of 9a5a2f0 the same fixture read
    0.862 V at ss_cold, 12 mV inside its 50 mV window, and 0.903, 0.907 and
    0.934 V at tt, ss_hot and ff_hot; on the schematic 0.878, 0.884 and
    0.901 V. ``agree`` at ss_cold stopped on the same check, and so did the
-   planted load slip's model run at ss_cold in run A (0.850 V), which the
+   planted load slip's model run at ss_cold in that run (0.850 V), which the
    listed miss of ``ota1_load`` in ``signoff/pending`` puts down to the
    slip itself; that run's other three corners still read above 78 dB, so
    the miss stands either way. The
    ``int1_step`` bench resets for 8 cycles and does not read the common
    mode. The slow decay over many cycles fits a switched-capacitor CMFB,
    which corrects a fraction of its error each cycle, started far from its
-   settled point; neither deck starts from a settled common mode. Not fixed in this landing, because a change to the fixture
-   moves every model figure of run A; the fix (a longer reset or an initial
+   settled point; neither deck starts from a settled common mode. It was not
+   fixed in the landing of d880594, because a change to the fixture moved
+   every model figure of that landing's CI run; the fix (a longer reset or an initial
    condition at the settled common mode, in both decks) is left open, and
    the refused corners are printed in the datasheet. The loop-filter
    margins work above fixed it: the control voltage now balances at VBN,
-   the fixture starts it there, and the schematic int1 at ss_cold reads
-   0.897 V (``signoff sim --schematic`` of the model on cf0d439's files).
+   the fixture starts it there, and the schematic int1 reads 0.908 to
+   0.912 V at every corner, ss_cold included (run B of 851dc73).
 
-Spectrum of 9a5a2f0 (run C)
+Spectrum of 9a5a2f0
    ``make spectrum`` on a clone of 9a5a2f0, beside ``make schematic`` and
    the datasheet work, read 84.95 dB against 81.35 dB for the ideal loop,
    no wrong decision in 4160 and 408 time points a cycle, in 111 minutes of
@@ -1451,11 +1512,86 @@ Spectrum of 9a5a2f0 (run C)
    the same tone and 4096-cycle record and 80.2 dB on the row's 65,536
    cycles; a 16-bin band makes one short record's figure move by a few dB.
 
+Spectrum of cf0d439 (run C)
+   ``make spectrum`` on a clone of cf0d439, the circuits of the loop-filter
+   margins work, started before that landing's CI run and run beside it,
+   ``make schematic`` and a run on Magic's netlist, read 84.69 dB against
+   81.35 dB for the ideal loop, no wrong decision in 4160 and 408 time
+   points a cycle, in 73 minutes of wall time (4409 s, one core). The model,
+   with its noise terms, reads 76.7 dB on the same tone and 4096-cycle
+   record and 80.2 dB on the row's 65,536 cycles (``make datasheet``).
+
 Drawn against schematic
-   From runs A and B: settling 95.9 / 90.2, 94.5 / 90.7, 115.3 / 108.4 and
-   92.8 / 85.8 ns (extracted / schematic, tt, ss_cold, ss_hot, ff_hot); OTA1
-   gain within 0.3 dB; power at tt 0.594 / 0.576 mW; the worst of 30 DC
-   supply rejections 66.1 / 73.2 dB and at 1 MHz 60.1 / 62.7 dB. The fall
-   in DC rejection has not been traced to a net. The model's
-   virtual-ground parasitic is 268 fF extracted and 162 fF on the schematic
-   at tt, and its SNDR 80.2 / 80.9 dB.
+   From runs A and B of 851dc73, extracted / schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - OTA1 DC gain (dB)
+        - 69.61 / 69.60
+        - 71.28 / 71.27
+        - 69.93 / 69.91
+        - 67.24 / 67.23
+      * - Least OTA1 gain in range (dB)
+        - 66.02 / 66.09
+        - 68.23 / 68.10
+        - 61.30 / 61.07
+        - 62.45 / 62.53
+      * - Settling to 0.1% (ns)
+        - 109.5 / 100.1
+        - 105.3 / 97.5
+        - 130.6 / 120.7
+        - 108.2 / 97.5
+      * - Virtual-ground parasitic (fF)
+        - 464 / 356
+        - 439 / 330
+        - 473 / 365
+        - 480 / 372
+      * - Model SNDR (dB)
+        - 80.16 / 79.70
+        - 80.57 / 80.30
+        - 79.35 / 79.96
+        - 79.28 / 79.43
+      * - Model OTA1 noise (uV)
+        - 17.97 / 17.74
+        - 15.42 / 15.19
+        - 18.23 / 18.01
+        - 20.16 / 19.96
+      * - Model supply rejection to 100 kHz (dB)
+        - 63.19 / 68.30
+        - 62.94 / 67.44
+        - 65.01 / 70.17
+        - 62.75 / 71.21
+      * - Model step fixture common mode (V)
+        - 0.910 / 0.911
+        - 0.909 / 0.911
+        - 0.903 / 0.908
+        - 0.904 / 0.912
+      * - int1 common mode after power-up (mV)
+        - 0.41 / 2.15
+        - 0.77 / 3.00
+        - -0.25 / 2.78
+        - -0.55 / 1.56
+      * - int2 common mode after power-up (mV)
+        - -3.00 / -3.00
+        - -6.42 / -5.20
+        - -3.12 / -2.12
+        - -0.89 / -0.24
+      * - ``agree`` (% FS)
+        - 0.0396 / 0.0198
+        - 0.0198 / 0.0198
+        - 0.0198 / 0.0198
+        - 0.0396 / 0.0198
+
+   The power at tt reads 0.594 / 0.594 mW, the weighted mean 0.0099% FS at
+   every corner on both, with no wrong decision, and the worst of 30 supply
+   rejections at tt 66.6 / 73.1 dB (DC to 100 kHz) and 61.2 / 63.7 dB
+   (1 MHz). The drawing adds about 108 fF to the virtual ground, which costs
+   8 to 11 ns of settling. The fall in DC rejection has not been traced to a
+   net; the model's 3-sigma figure falls the same way, by 4.5 to 8.5 dB. The
+   model reads the schematic int1 at every corner now, ss_cold included.

@@ -264,8 +264,9 @@ open list in ``signoff/pending``.
        spectrum`` runs ``mod_sine``. It returns to ``signoff run`` once it
        takes 45 minutes or less on one core.
      - ``make spectrum`` figure, decision errors and time (design notes)
-     - Not built yet: ``mod_sine`` takes about 100 minutes, so the row stays
-       in ``signoff/pending``
+     - Out of reach in ``signoff run`` (R29): ``mod_sine`` takes 73 to 111
+       minutes of one core, so the row stays in ``signoff/pending`` with
+       the figure of ``make spectrum``
    * - R25
      - The load slip no longer takes the model below 78 dB, so no planted
        circuit fault moved a model figure.
@@ -302,7 +303,7 @@ open list in ``signoff/pending``.
      - Both configurations' ``int1_settle`` figures in the CI run
      - Run
    * - R29
-     - ``mod_sine`` needs about 100 minutes of one core with the only solver
+     - ``mod_sine`` needs 73 to 111 minutes of one core with the only solver
        settings that keep every decision right, and three recorded attempts
        found no faster setting.
      - A locked row open for good
@@ -344,7 +345,9 @@ open list in ``signoff/pending``.
      - The sign-off table hides which netlist judged int1
      - The README and the datasheet name the netlist of each row. The label
        is read again in each landing's CI run and as blocks are drawn.
-     - The labels of this landing's CI run (README)
+     - The labels of this landing's CI run: signoff still labels every
+       row of ``signoff/spidr.toml`` "on the schematic" in the CI run of
+       851dc73, and ``signoff/int1.toml`` labels its row extracted (README)
      - Run
    * - R36
      - The margins work changed the files that the planted patches edit and

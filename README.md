@@ -36,35 +36,43 @@ and Magic DRC with no error and an LVS match (42,747 um2). Its picture is
 netlist: Magic's extraction (capacitance only) with each group of parallel
 fingers written as one device of the summed width, which the design notes hold
 against Magic's own netlist at every corner. The figures below come from
-`CI=true bash .ci/run` on a fresh clone of commit 9a5a2f0 (2026-12-24), whose
-configurations ran every bench with that int1 and the other blocks as
-schematics with junction areas and estimated wire loads. `signoff/int1.toml`
-ended in SIGNOFF PASS, and `signoff/spidr.toml` in SIGNOFF OPEN, with every row
-met but the transistor SNDR row, which is not run (below), and with the listed
-miss of one planted fault. Rows of `ota1_psrr` run at tt only, over 30
-mismatch samples. The phase margins are read on loops rebuilt from the leaf
-cells on the schematic, because the loops cannot be broken inside the drawn
-int1. Model figures are estimates: the model's parameters come from block
-simulations of the drawn int1 and the schematic leaves at each corner.
+`CI=true bash .ci/run` on a fresh clone of commit 851dc73 (2026-12-25), whose
+circuits are those of cf0d439, and whose configurations ran every bench with
+that int1 and the other blocks as schematics with junction areas and
+estimated wire loads. `signoff/int1.toml` ended in SIGNOFF PASS, and
+`signoff/spidr.toml` in SIGNOFF OPEN, with every row met but the transistor
+SNDR row, which is out of reach in `signoff run` (below), and with the listed
+miss of one planted fault. signoff's own table labels every row of
+`signoff/spidr.toml` "on the schematic", int1's rows included; the netlist
+column below is the one each bench ran. Rows of `ota1_psrr` run at tt only,
+over 30 mismatch samples. The phase margins are read on loops rebuilt from
+the leaf cells on the schematic, because the loops cannot be broken inside
+the drawn int1. Model figures are estimates: the model's parameters come from
+block simulations of the drawn int1 and the schematic leaves at each corner.
 
 | Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 80.2 | 81.5 | 80.0 | 80.3 | `model` |
-| SNDR with the model's noise off (dB) | | model | 85.1 | 85.9 | 85.3 | 85.0 | `model` |
-| Least OTA1 gain over integrator 1's range at -6 dBFS (dB) | | model | 62.5 | 65.9 | 50.7 | 58.2 | `model` |
-| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | merged int1 and model | 0.0396 | 0.0396 | 0.0000 | 0.0396 | `agree` |
-| OTA1 DC gain (dB) | at least 60 | merged int1 | 68.9 | 70.1 | 68.2 | 67.3 | `ota1_ac` |
-| Integrator 1 settling to 0.1% (ns) | at most 220 | merged int1 | 95.9 | 94.5 | 115.3 | 92.8 | `int1_step` |
-| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | merged int1 | 66.1 | | | | `ota1_psrr` |
-| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | merged int1 | 60.1 | | | | `ota1_psrr` |
+| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 80.2 | 80.6 | 79.3 | 79.3 | `model` |
+| SNDR with the model's noise off (dB) | | model | 84.2 | 85.7 | 85.4 | 84.0 | `model` |
+| Least OTA1 gain over integrator 1's range at -6 dBFS (dB) | at least 60 (project row) | model on merged int1 | 66.0 | 68.2 | 61.3 | 62.5 | `model` |
+| Least OTA2 gain over integrator 2's range at -6 dBFS (dB) | at least 60 (project row) | model on schematic int2 | 67.5 | 69.5 | 66.7 | 64.8 | `model` |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | merged int1 and model | 0.0396 | 0.0198 | 0.0198 | 0.0396 | `agree` |
+| OTA1 DC gain (dB) | at least 60 | merged int1 | 69.6 | 71.3 | 69.9 | 67.2 | `ota1_ac` |
+| Integrator 1 settling to 0.1% (ns) | at most 220 | merged int1 | 109.5 | 105.3 | 130.6 | 108.2 | `int1_step` |
+| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | merged int1 | 66.6 | | | | `ota1_psrr` |
+| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | merged int1 | 61.2 | | | | `ota1_psrr` |
 | DC input +0.25 FS, weighted-mean error (% FS) | at most 1 | merged int1 | 0.0099 | 0.0099 | 0.0099 | 0.0099 | `mod_dc` |
 | Wrong decisions in `mod_dc` | 0 (project row) | merged int1 | 0 | 0 | 0 | 0 | `mod_dc` |
 | Analog supply power (mW) | at most 1.5, tt | merged int1 | 0.594 | | | | `mod_dc` |
-| Integrator 1 phase margin (deg) | at least 60 | schematic copies | 83.8 | 86.4 | 85.2 | 82.7 | `ota1_ac` |
-| CMFB 1 phase margin (deg) | at least 45 | schematic copies | 83.8 | 86.6 | 85.0 | 83.0 | `ota1_ac` |
-| Integrator 2 phase margin (deg) | at least 60 | schematic | 76.3 | 77.3 | 77.3 | 75.9 | `ota2_ac` |
-| CMFB 2 phase margin (deg) | at least 45 | schematic | 74.5 | 75.2 | 74.8 | 73.7 | `ota2_ac` |
-| Bias start-up after a 10 us ramp (us) | at most 20 | schematic | 9.03 | 9.68 | 9.05 | 9.11 | `bias_start` |
+| int1 output common mode from VCM, 10 cycles after RSTN rises at power-up (mV) | within 25 (project row) | merged int1 | 0.41 | 0.77 | -0.25 | -0.55 | `powerup` |
+| int2 output common mode from VCM, 10 cycles after RSTN rises at power-up (mV) | within 25 (project row) | schematic int2 | -3.00 | -6.42 | -3.12 | -0.89 | `powerup` |
+| int1 output common mode from VCM, settled, 50 cycles after (mV) | within 25 (project row) | merged int1 | 0.41 | 0.77 | -0.21 | -0.53 | `powerup` |
+| int2 output common mode from VCM, settled, 50 cycles after (mV) | within 25 (project row) | schematic int2 | -2.92 | -6.37 | -3.10 | -0.80 | `powerup` |
+| Integrator 1 phase margin (deg) | at least 60 | schematic copies | 82.7 | 85.0 | 84.0 | 81.8 | `ota1_ac` |
+| CMFB 1 phase margin (deg) | at least 45 | schematic copies | 81.9 | 83.7 | 83.3 | 81.8 | `ota1_ac` |
+| Integrator 2 phase margin (deg) | at least 60 | schematic | 70.2 | 71.2 | 72.0 | 69.3 | `ota2_ac` |
+| CMFB 2 phase margin (deg) | at least 45 | schematic | 76.2 | 75.0 | 76.1 | 76.8 | `ota2_ac` |
+| Bias start-up after a 10 us ramp (us) | at most 20 | schematic | 9.15 | 9.76 | 9.00 | 9.09 | `bias_start` |
 | int1 gate, worst Ron over 0.5 to 1.3 V (Ohm) | at most 1000 (project row) | schematic | 379 | 836 | 560 | 285 | `switch_ron` |
 | Non-overlap gap (ns) | 3 to 10 (project row) | schematic | 4.77 | 6.88 | 6.89 | 3.59 | `clkgen_tran` |
 | Y settled ahead of P2D (ns) | at least 100 (project row) | schematic | 221.5 | 217.9 | 211.4 | 223.7 | `quant_tran` |
@@ -81,31 +89,45 @@ simulations of the drawn int1 and the schematic leaves at each corner.
 The SNDR row is met at every corner. It took a redesign of OTA1: the first
 drawn amplifier read 71 dB, held back by the 1/f noise of its NMOS folding
 sinks and by a noise factor near 13, because its input pair ran in strong
-inversion. The pair is now 80/0.5 um a side, the folding and CMFB sinks are
-4 um long, and a 1 pF differential load limits the noise bandwidth (design
-notes). OTA1's gain at ss_hot falls to 50.7 dB at the edge of the range that
-integrator 1's state covers at -6 dBFS; the model carries that gain curve.
+inversion. The folding and CMFB sinks are 4 um long, and a 1 pF differential
+load limits the noise bandwidth (design notes). A review then found OTA1's
+gain down to 50.7 dB at ss_hot at the edge of the range that integrator 1's
+state covers at -6 dBFS, and int1's output common mode settling 30 to 73 mV
+from VCM. The sinks now copy a VBN reference of their own length (4 um), VCN
+is lower and VCP higher, the NMOS cascodes are 90 um wide, and the input pair
+is 80/1 um a side (it was 80/0.5 um): the least gain in range reads 61.3 dB or
+more at every corner, and both integrators' output common mode sits within
+7 mV of VCM from power-up. The longer pair costs gm and adds gate
+capacitance: the model's OTA1 noise at tt rose from 15.7 to 18.0 uV and
+int1's virtual-ground parasitic from 268 to 464 fF, so the SNDR reads 79.3 dB
+at ss_hot and ff_hot, 1.3 dB above the limit and short of the 80 dB aim
+(design notes, loop-filter margins). RSTN must stay low for 20 us after the
+supplies are up (ports, below), which `powerup` holds at every corner.
 
-The transistor SNDR row (`mod_sine`) is not run by CI, because with the
-solver settings that keep every decision right it takes about 100 minutes on
-one core, twice its 45-minute target. `make spectrum` on commit 9a5a2f0 (the
-merged int1, tt) read 84.95 dB against 81.35 dB for the ideal loop on the
-same stimulus, with no wrong decision in 4160, in 111 minutes of wall time,
-the same figures as its run on ab19091 (101 minutes of CPU time). The
-datasheet plots its spectrum beside the model's.
+The transistor SNDR row (`mod_sine`) is out of reach in `signoff run`: with
+the solver settings that keep every decision right it is one transient of
+73 to 111 minutes on one core, and three recorded attempts found nothing
+cheaper, so the row stands in `signoff/pending` with its best figure. `make
+spectrum` runs it on the final circuit of each landing that changes a block
+of the loop. On commit cf0d439 (the merged int1, tt, 2026-12-25) it read
+84.69 dB against 81.35 dB for the ideal loop on the same stimulus, with no
+wrong decision in 4160, in 73 minutes of wall time on one core beside the CI
+run below. The datasheet plots its spectrum beside the model's.
 
-The last CI run recorded here, of commit 9a5a2f0 (`CI=true bash .ci/run` on
-a fresh clone with an empty HOME), exited 0 after 30 min 54 s of wall time on
-8 cores and 156.2 core-minutes of CPU time, with nothing else running. `make
-setup` and `make test` took 38 s, `make layout` 8 s, `signoff/int1.toml` 53 s
-and `signoff/spidr.toml` 1753 s (spec stage 1390 s, fault stage 362 s). Each
-`mod_dc` run took 6.2 to 7.3 minutes and each `agree` corner 19 to 21
-minutes. On a 2-core machine the same runs are estimated at about 80 minutes,
-from the run folders' times (design notes); the machine's speed moves by 15
-to 20% from run to run. The planted noise slip took the model to 73.9 to 75.4
-dB at every corner and was caught; the DAC swap and the 21-bit decimator were
-caught; the open Cint1 unit failed LVS in `signoff/int1.toml`. Every other open item is listed with its reason in `signoff/pending`, which
-CI prints.
+The last CI run recorded here, of commit 851dc73 (`CI=true bash .ci/run` on
+a fresh clone with an empty HOME), exited 0 after 24 min 16 s of wall time on
+8 cores and 123.8 core-minutes of CPU time, with `make spectrum` (one core)
+and a run of int1 on Magic's own netlist (two jobs at nice 19) beside it.
+`make setup` and `make test` took 27 s, `make layout` 5 s,
+`signoff/int1.toml` 34 s and `signoff/spidr.toml` 1390 s (spec stage 1138 s,
+fault stage 252 s). Each `agree` corner took 16 to 18 minutes, each `mod_dc`
+5.3 to 6.0 minutes and each `powerup` 2.1 to 2.4 minutes. On a 2-core
+machine the same work is estimated at about 65 minutes, its core-minutes
+shared over two cores; the machine's speed moves by 15 to 20% from run to
+run. The planted noise slip took the model to 72.3 to 74.5 dB at every
+corner and was caught; the DAC swap and the 21-bit decimator were caught;
+the open Cint1 unit failed LVS in `signoff/int1.toml`. Every other open item
+is listed with its reason in `signoff/pending`, which CI prints.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every
 corner (int1's rows on both its extracted and its schematic netlist), the
@@ -145,7 +167,7 @@ extraction with each group of parallel fingers as one device), on which both
 configurations sign int1 off. Every target that simulates builds it first.
 `make modulator` runs `mod_dc` and the model at typical (about 6 minutes on
 two cores). `make spectrum` runs `mod_sine`, 4165 clock cycles with the merged
-int1, and prints its SNDR, decision errors and run time (about 100 minutes
+int1, and prints its SNDR, decision errors and run time (73 to 111 minutes
 on one core). `make bench BENCH=ota1_ac` runs one bench at typical, `make
 crossings` runs each block's shortest bench at the crossed corners, `make
 psrr300` runs the supply rejection bench with 300 mismatch samples, `make

@@ -71,34 +71,46 @@ The sinc3 rows have no analog corner. The table is written by `doc/table.py`
 <!-- performance table: made by doc/table.py from the runs it names; do not edit by hand -->
 | Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz band (dB) | at least 78 | model, extracted int1 | 80.2 | 81.5 | 80.0 | 80.3 | A |
-| | | model, schematic int1 | 80.9 | refused | 80.3 | 79.9 | B |
-| SNDR, stretch goal (dB) | at least 84 (stretch) | model, extracted int1 | 80.2 | 81.5 | 80.0 | 80.3 | A |
-| | | model, schematic int1 | 80.9 | refused | 80.3 | 79.9 | B |
-| SNDR, -6 dBFS, 4096 cycles, transistors (dB) | at least 78, tt | transistors, extracted int1 | 84.95 (0 wrong decisions) | | | | C |
+| SNDR, -6 dBFS, 8 kHz band (dB) | at least 78 | model, extracted int1 | 80.2 | 80.6 | 79.3 | 79.3 | A |
+| | | model, schematic int1 | 79.7 | 80.3 | 80.0 | 79.4 | B |
+| SNDR, stretch goal (dB) | at least 84 (stretch) | model, extracted int1 | 80.2 | 80.6 | 79.3 | 79.3 | A |
+| | | model, schematic int1 | 79.7 | 80.3 | 80.0 | 79.4 | B |
+| SNDR, -6 dBFS, 4096 cycles, transistors (dB) | at least 78, tt | transistors, extracted int1 | 84.69 (0 wrong decisions) | | | | C |
 | +0.25 FS DC, weighted-mean error (% FS) | at most 1 | transistors, extracted int1 | 0.0099 | 0.0099 | 0.0099 | 0.0099 | A |
 | | | transistors, schematic int1 | 0.0099 | 0.0099 | 0.0099 | 0.0099 | B |
 | +0.25 FS DC at typical, weighted-mean error (% FS) | at most 1, tt | transistors, extracted int1 | 0.0099 |  |  |  | A |
 | | | transistors, schematic int1 | 0.0099 |  |  |  | B |
 | Wrong decisions in the +0.25 FS DC run | at most 0 | transistors, extracted int1 | 0 | 0 | 0 | 0 | A |
 | | | transistors, schematic int1 | 0 | 0 | 0 | 0 | B |
-| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | transistors and model, extracted int1 | 0.0396 | 0.0396 | 0.0000 | 0.0396 | A |
-| | | transistors and model, schematic int1 | 0.0396 | refused | 0.0198 | 0.0396 | B |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | transistors and model, extracted int1 | 0.0396 | 0.0198 | 0.0198 | 0.0396 | A |
+| | | transistors and model, schematic int1 | 0.0198 | 0.0198 | 0.0198 | 0.0198 | B |
 | Analog supply power (mW) | at most 1.5, tt | transistors, extracted int1 | 0.594 |  |  |  | A |
-| | | transistors, schematic int1 | 0.576 |  |  |  | B |
-| OTA1 DC gain (dB) | at least 60 | extracted int1 | 68.9 | 70.1 | 68.2 | 67.3 | A |
-| | | schematic int1 | 69.0 | 70.1 | 68.4 | 67.6 | B |
-| Integrator 1 settling to 0.1% (ns) | at most 220 | extracted int1 | 95.9 | 94.5 | 115.3 | 92.8 | A |
-| | | schematic int1 | 90.2 | 90.7 | 108.4 | 85.8 | B |
-| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted int1 | 66.1 |  |  |  | A |
-| | | schematic int1 | 73.2 |  |  |  | B |
-| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted int1 | 60.1 |  |  |  | A |
-| | | schematic int1 | 62.7 |  |  |  | B |
-| Integrator 1 phase margin (deg) | at least 60 | schematic copies of int1's cells | 83.8 | 86.4 | 85.2 | 82.7 | A |
-| CMFB 1 phase margin (deg) | at least 45 | schematic copies of int1's cells | 83.8 | 86.6 | 85.0 | 83.0 | A |
-| Integrator 2 phase margin (deg) | at least 60 | schematic | 76.3 | 77.3 | 77.3 | 75.9 | A |
-| CMFB 2 phase margin (deg) | at least 45 | schematic | 74.5 | 75.2 | 74.8 | 73.7 | A |
-| Bias start-up after a 10 us ramp (us) | at most 20 | schematic | 9.03 | 9.68 | 9.05 | 9.11 | A |
+| | | transistors, schematic int1 | 0.594 |  |  |  | B |
+| int1 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted int1 | 0.4108 | 0.772 | -0.2487 | -0.5465 | A |
+| | | transistors, schematic int1 | 2.152 | 3.002 | 2.78 | 1.562 | B |
+| int2 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted int1 | -2.999 | -6.416 | -3.121 | -0.8946 | A |
+| | | transistors, schematic int1 | -2.996 | -5.204 | -2.12 | -0.2447 | B |
+| int1 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted int1 | 0.406 | 0.7741 | -0.2148 | -0.5276 | A |
+| | | transistors, schematic int1 | 2.122 | 3.02 | 2.766 | 1.544 | B |
+| int2 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted int1 | -2.924 | -6.375 | -3.096 | -0.8041 | A |
+| | | transistors, schematic int1 | -3.03 | -5.205 | -2.135 | -0.276 | B |
+| OTA1 DC gain (dB) | at least 60 | extracted int1 | 69.6 | 71.3 | 69.9 | 67.2 | A |
+| | | schematic int1 | 69.6 | 71.3 | 69.9 | 67.2 | B |
+| OTA1 least gain over int1's range at -6 dBFS (dB) | at least 60 | model, extracted int1 | 66.0 | 68.2 | 61.3 | 62.5 | A |
+| | | model, schematic int1 | 66.1 | 68.1 | 61.1 | 62.5 | B |
+| OTA2 least gain over int2's range at -6 dBFS (dB) | at least 60 | model, extracted int1 | 67.5 | 69.5 | 66.7 | 64.8 | A |
+| | | model, schematic int1 | 67.5 | 69.4 | 66.5 | 64.8 | B |
+| Integrator 1 settling to 0.1% (ns) | at most 220 | extracted int1 | 109.5 | 105.3 | 130.6 | 108.2 | A |
+| | | schematic int1 | 100.1 | 97.5 | 120.7 | 97.5 | B |
+| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted int1 | 66.6 |  |  |  | A |
+| | | schematic int1 | 73.1 |  |  |  | B |
+| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted int1 | 61.2 |  |  |  | A |
+| | | schematic int1 | 63.7 |  |  |  | B |
+| Integrator 1 phase margin (deg) | at least 60 | schematic copies of int1's cells | 82.7 | 85.0 | 84.0 | 81.8 | A |
+| CMFB 1 phase margin (deg) | at least 45 | schematic copies of int1's cells | 81.9 | 83.7 | 83.3 | 81.8 | A |
+| Integrator 2 phase margin (deg) | at least 60 | schematic | 70.2 | 71.2 | 72.0 | 69.3 | A |
+| CMFB 2 phase margin (deg) | at least 45 | schematic | 76.2 | 75.0 | 76.1 | 76.8 | A |
+| Bias start-up after a 10 us ramp (us) | at most 20 | schematic | 9.15 | 9.76 | 9 | 9.09 | A |
 | int1 gate, worst Ron over 0.5 to 1.3 V (Ohm) | at most 1000 | schematic | 379 | 836 | 560 | 285 | A |
 | Non-overlap gap (ns) | at least 3, at most 10 | schematic | 4.77 | 6.88 | 6.89 | 3.59 | A |
 | Least lag of P1D, P2D (ns) | at least 2 | schematic | 3.02 | 4.4 | 4.48 | 2.27 | A |
@@ -113,59 +125,60 @@ The sinc3 rows have no analog corner. The table is written by `doc/table.py`
 | sinc3 worst setup slack, slow and fast, 5% derate (ns) | at least 0 | routed, OpenROAD | 144.8, no corner | | | | A |
 | sinc3 worst hold slack, slow and fast, 5% derate (ns) | at least 0 | routed, OpenROAD | 0.2067, no corner | | | | A |
 
-A: the CI run of commit 9a5a2f0 (`CI=true bash .ci/run` on a fresh clone, 2026-12-24): signoff/spidr.toml with int1 extracted (capacitance only, parallel fingers merged) and the other blocks as schematics.
+A: the CI run of commit 851dc73, whose circuits are those of cf0d439 (`CI=true bash .ci/run` on a fresh clone, 2026-12-25): signoff/spidr.toml with int1 extracted (capacitance only, parallel fingers merged) and the other blocks as schematics.
 
-B: `make schematic` on commit d880594 (2026-12-24): `signoff sim --schematic` of agree, mod_dc, model, int1_step and ota1_ac at the four corners, with int1 and every other block as schematics; the first command exited 1 on the two refused corners below, so its second, ota1_psrr at tt over 30 samples, was run by hand with the same command line.
+B: `make schematic` on commit 851dc73 (2026-12-25): `signoff sim --schematic` of agree, mod_dc, powerup, model, int1_step and ota1_ac at the four corners, then ota1_psrr at tt over 30 samples, with int1 and every other block as schematics.
 
-B, refused, model at ss_cold: the model's step fixture read int1's output common mode at 0.830 V after its 12 reset cycles, outside its 50 mV window, and the model stops there (design notes, the model's common-mode window).
-
-B, refused, agree at ss_cold: the same refusal, in the model's part of agree.
-
-C: `make spectrum` on commit 9a5a2f0 (2026-12-24): mod_sine at tt with int1 extracted, one core.
+C: `make spectrum` on commit cf0d439 (2026-12-25): mod_sine at tt with int1 extracted, one core.
 <!-- end of performance table -->
 
-Drawn against schematic. Drawing int1 costs 4 to 7 ns of settling, 0.3 dB or
-less of OTA1 gain and 2.6 dB of the worst supply rejection at 1 MHz over the
-30 samples, and the worst DC rejection falls from 73.2 to 66.1 dB. The cause
-of that fall has not been traced to a net. Every row that ran holds on both
-netlists; the model and `agree` did not run on the schematic at ss_cold
-(below). The phase margins are read on loops rebuilt from int1's leaf cells on the
-schematic, because the loops cannot be broken inside the drawn int1, so they
-have one line.
+Drawn against schematic. Drawing int1 adds about 108 fF to its virtual
+ground, which costs 8 to 11 ns of settling; OTA1's gain moves by 0.02 dB or
+less and its least gain in range by 0.25 dB or less. The worst of 30 supply
+rejections at tt falls from 73.1 to 66.6 dB (DC to 100 kHz) and from 63.7 to
+61.2 dB (1 MHz); the cause of that fall has not been traced to a net. Every
+row that ran holds on both netlists, at every corner. The phase margins are
+read on loops rebuilt from int1's leaf cells on the schematic, because the
+loops cannot be broken inside the drawn int1, so they have one line.
 
 The model. Its SNDR is an estimate. ngspice devices are silent in transient,
 so the model adds the noise that `.noise` and kT/C give, with parameters from
 block simulations of int1 and the other blocks at each corner (table below,
 for the extracted int1). On the extracted int1 it meets 78 dB at every corner
-with at least 2.0 dB of margin; on the schematic it reads 79.9 to 80.9 dB at
-the three corners it ran. The 84 dB stretch row is not reached: with its
-noise terms off the model reads 85.0 to 85.9 dB, the quantization limit of
-this loop at -6 dBFS, so the stretch row is lost to the input-referred noise.
+with at least 1.28 dB of margin, and reads 79.3 dB at ss_hot and ff_hot,
+short of the 80 dB aim; on the schematic it reads 79.4 to 80.3 dB. The 84 dB
+stretch row is not reached: with its noise terms off the model reads 84.0 to
+85.7 dB, the quantization limit of this loop at -6 dBFS, so the stretch row
+is lost to the input-referred noise. OTA1's input pair at 80/1 um, which
+holds its gain over integrator 1's range (least 61.3 dB, at ss_hot), raised
+its noise from 15.7 to 18.0 uV at tt against the 80/0.5 um pair before it.
 
-The model refused the schematic int1 at ss_cold, and with it `agree` there.
-Its step fixture resets the loop for 12 cycles before the step, and the
-output common mode falls from its start-up value of about 1.55 V through
-0.9 V and was still falling at 0.830 V when the fixture read it, outside its
-50 mV window. On the extracted int1 the same fixture read 0.862 V at ss_cold,
-12 mV inside the window, and 0.903 to 0.934 V at the other corners. The
-common-mode loop settles slowly from start-up in these decks. The `int1_step`
-bench resets for 8 cycles and does not read the common mode, so its settling
-figures are also taken while the common mode still moves. A longer reset, or
-a start from the settled common mode, in both decks is open work (design
-notes).
+Output common mode and power-up. The SC-CMFB holds each integrator's output
+common mode at VCM plus the difference between its control voltage and VBN,
+and the sinks now copy a VBN reference of their own length, so that
+difference is a few mV at every corner. `powerup` ramps AVDD and DVDD from
+0 V in 10 us with RSTN low, CLK running and nothing preset on the CMFB, the
+control voltages or the outputs, and releases RSTN 20 us after the ramp, the
+minimum reset time in the port table. In run A both integrators' common mode
+read within 7 mV of VCM ten and fifty cycles after the release at every
+corner (table above). `mod_dc` and `agree` start from a DC point with the
+supplies up and print each integrator's common mode at the release;
+`int1_step` presets the control voltages at 0.69 V and the model's step
+fixture at VBN (0.689 to 0.762 V over the corners in run A), and both print
+the preset.
 
 The transistor SNDR row. `mod_sine` runs 4165 clock cycles of the whole
-transistor modulator, with the extracted int1, at tt. It is not run by CI,
-because with the solver settings that keep every decision right it takes
-about 100 minutes on one core, twice its 45-minute target; `make spectrum`
-runs it, and the row stands in `signoff/pending`. In run C it read 84.95 dB
-with no wrong decision in 4160, against 81.35 dB for the ideal loop on the
-same stimulus, in 111 minutes of wall time on one core. ngspice devices are
-silent in transient, so this figure holds quantization and distortion alone.
-Its 4096-cycle record has 16 bins in band, so one record's figure moves by a
-few dB with the noise pattern; the model with its noise terms, on the same
-tone and record, reads 77.2 dB, against 80.2 dB on the row's 65,536 cycles
-(curves, below).
+transistor modulator, with the extracted int1, at tt. It is out of reach in
+`signoff run`, because with the solver settings that keep every decision
+right it takes 73 to 111 minutes on one core; `make spectrum` runs it, and
+the row stands in `signoff/pending` with this figure. In run C it read
+84.69 dB with no wrong decision in 4160, against 81.35 dB for the ideal loop
+on the same stimulus, in 73 minutes of wall time on one core. ngspice devices
+are silent in transient, so this figure holds quantization and distortion
+alone. Its 4096-cycle record has 16 bins in band, so one record's figure
+moves by a few dB with the noise pattern; the model with its noise terms, on
+the same tone and record, reads 76.7 dB, against 80.2 dB on the row's
+65,536 cycles (curves, below).
 
 The comparator offset reads 2.5 uV at every corner, which is the grid of its
 ramp and not a resolved figure; its fine step is about 10 uV.
@@ -184,26 +197,30 @@ within the spread of one record (see the ripple curve).
 <!-- model table: made by doc/table.py from the runs it names; do not edit by hand -->
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| SNDR, -6 dBFS (dB) | 80.2 | 81.5 | 80.0 | 80.3 |
-| SNDR without the supply ripple (dB) | 80.0 | 81.4 | 80.5 | 80.1 |
-| SNDR without the noise terms (dB) | 85.1 | 85.9 | 85.3 | 85.0 |
-| OTA1 gain at zero output (dB) | 68.9 | 70.1 | 68.2 | 67.4 |
-| OTA1 least gain over int1's state at -6 dBFS (dB) | 62.5 | 65.9 | 50.7 | 58.2 |
-| int1 state at -6 dBFS, least (V) | -0.8214 | -0.8226 | -0.8122 | -0.816 |
-| int1 state at -6 dBFS, greatest (V) | 0.8109 | 0.8107 | 0.818 | 0.821 |
-| OTA2 gain at zero output (dB) | 69.5 | 70.6 | 69.5 | 68.2 |
-| int1 pole | 0.99982 | 0.99984 | 0.99980 | 0.99979 |
-| int1 settling time constant (ns) | 10.3 | 9.446 | 12.7 | 10.3 |
-| int1 slew rate, differential (V/us) | 25.0 | 22.8 | 22.0 | 27.6 |
-| int1 output swing, differential (V) | 1.488 | 1.461 | 1.358 | 1.436 |
+| SNDR, -6 dBFS (dB) | 80.2 | 80.6 | 79.3 | 79.3 |
+| SNDR without the supply ripple (dB) | 80.1 | 80.4 | 80.0 | 79.2 |
+| SNDR without the noise terms (dB) | 84.2 | 85.7 | 85.4 | 84.0 |
+| OTA1 gain at zero output (dB) | 69.6 | 71.3 | 69.9 | 66.7 |
+| OTA1 least gain over int1's state at -6 dBFS (dB) | 66.0 | 68.2 | 61.3 | 62.5 |
+| int1 state at -6 dBFS, least (V) | -0.8225 | -0.8138 | -0.81 | -0.8205 |
+| int1 state at -6 dBFS, greatest (V) | 0.816 | 0.8133 | 0.8108 | 0.8102 |
+| OTA2 gain at zero output (dB) | 68.9 | 70.6 | 69.2 | 66.4 |
+| OTA2 least gain over int2's state at -6 dBFS (dB) | 67.5 | 69.5 | 66.7 | 64.8 |
+| int2 state at -6 dBFS, least (V) | -0.6265 | -0.6109 | -0.6078 | -0.6243 |
+| int2 state at -6 dBFS, greatest (V) | 0.6193 | 0.615 | 0.6093 | 0.6036 |
+| int1 output common mode at the end of the step fixture (V) | 0.9098 | 0.9092 | 0.9027 | 0.9035 |
+| int1 pole | 0.99983 | 0.99986 | 0.99984 | 0.99977 |
+| int1 settling time constant (ns) | 12.4 | 11.2 | 15.1 | 12.7 |
+| int1 slew rate, differential (V/us) | 24.8 | 22.5 | 21.7 | 27.5 |
+| int1 output swing, differential (V) | 1.496 | 1.458 | 1.367 | 1.446 |
 | Cs1 (pF) | 2.149 | 2.41 | 2.41 | 1.903 |
 | Cint1 (pF) | 4.277 | 4.799 | 4.799 | 3.786 |
-| int1 virtual-ground parasitic (fF) | 268.2 | 255.8 | 281.4 | 278.3 |
+| int1 virtual-ground parasitic (fF) | 464.2 | 438.6 | 472.7 | 479.7 |
 | Cs1/Cint1 error, seed 1 (ppm) | -83.7 | -83.7 | -83.7 | -83.7 |
-| int1 supply rejection to 100 kHz, 3-sigma imbalance (dB) | 63.9 | 63.0 | 65.6 | 64.7 |
-| int1 supply rejection at fs + 3 kHz, 3-sigma imbalance (dB) | 52.7 | 49.6 | 56.1 | 60.1 |
-| OTA1 in-band noise, input-referred, estimate (uV) | 15.7 | 13.8 | 16.1 | 17.3 |
-| In-band input noise with kT/C and supply, estimate (uV) | 17.5 | 15.2 | 18.0 | 19.5 |
+| int1 supply rejection to 100 kHz, 3-sigma imbalance (dB) | 63.2 | 62.9 | 65.0 | 62.8 |
+| int1 supply rejection at fs + 3 kHz, 3-sigma imbalance (dB) | 53.0 | 51.6 | 56.8 | 55.1 |
+| OTA1 in-band noise, input-referred, estimate (uV) | 18.0 | 15.4 | 18.2 | 20.2 |
+| In-band input noise with kT/C and supply, estimate (uV) | 19.6 | 16.7 | 19.9 | 22.1 |
 | Comparator offset (uV) | 2.504 | 2.504 | 2.504 | 2.504 |
 <!-- end of model table -->
 
@@ -271,7 +288,7 @@ derate, at a 488 ns clock. In run A the flow script read no route violation,
 and the testbench found no differing code and no unknown output.
 
 On the model's bitstream at tt (curves, above), 262,144 cycles of the -6 dBFS
-tone, the codes read 82.5 dB in 8 kHz against 80.3 dB for the bitstream, and
+tone, the codes read 81.9 dB in 8 kHz against 79.4 dB for the bitstream, and
 the sinc3 response is 11.8 dB down at 8 kHz. The plan expected the codes to
 read lower, from the shaped noise that aliases into band. That they read
 higher fits the droop weighing down the model's mostly white input noise in
