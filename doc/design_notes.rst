@@ -1318,6 +1318,15 @@ CI run of commit 851dc73
    traced. Its core-minutes over two cores give about 65 minutes on a
    2-core machine. This run is run A of the datasheet.
 
+CI run of commit ac6a0e2
+   The landing's last commit, which changes documents and pending reasons
+   only, on a fresh clone with an empty HOME and layout work at nice 19
+   beside it: exit 0 after 24 min 59 s of wall time on 8 cores and 123.6
+   core-minutes. Stages: set-up and pytest 30 s, layout 6 s,
+   ``signoff/int1.toml`` 41 s (SIGNOFF PASS), ``signoff/spidr.toml`` 1422 s
+   (spec stage 1196 s, fault stage 226 s, SIGNOFF OPEN on the same two
+   items). Every figure of ``values.csv`` equals that of the run of 851dc73.
+
 Loop-filter margins (R30, R31, R36, R38)
 ----------------------------------------
 

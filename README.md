@@ -127,7 +127,12 @@ shared over two cores; the machine's speed moves by 15 to 20% from run to
 run. The planted noise slip took the model to 72.3 to 74.5 dB at every
 corner and was caught; the DAC swap and the 21-bit decimator were caught;
 the open Cint1 unit failed LVS in `signoff/int1.toml`. Every other open item
-is listed with its reason in `signoff/pending`, which CI prints.
+is listed with its reason in `signoff/pending`, which CI prints. The same
+command on commit ac6a0e2, which changes only documents and pending reasons,
+gave the same figures and verdict in 24 min 59 s and 123.6 core-minutes
+(set-up and tests 30 s, layout 6 s, `signoff/int1.toml` 41 s,
+`signoff/spidr.toml` 1422 s with its spec stage at 1196 s and fault stage at
+226 s), with layout work at nice 19 beside it.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every
 corner (int1's rows on both its extracted and its schematic netlist), the
