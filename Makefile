@@ -16,29 +16,19 @@ $(VENV)/.installed: requirements.txt
 test: setup
 	$(BIN)/python -m pytest -q tests
 
-# first integrator drawn from the PDK's device generators, then extracted with its fingers merged
-layout: build/layout/int1.gds build/layout/int1_merged.spice
+# drawn blocks, each from the PDK's device generators, extracted with its parallel fingers merged
+DRAWN := int1 int2
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_merged.spice)
 
-build/layout/int1.gds: layout/int1.tcl layout/cells.tcl
+build/layout/%.gds: layout/%.tcl layout/cells.tcl
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout.log 2>&1 < /dev/null
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout_$*.log 2>&1 < /dev/null
 	test -s $@
 
-build/layout/int1_merged.spice: build/layout/int1.gds layout/merge.py layout/extract.toml circuits/int1.sp circuits/ota1.sp circuits/cmfb1.sp
-	signoff extract layout/extract.toml int1
-	$(PYTHON) layout/merge.py build/extracted/int1.spice $@
-
-# second integrator, drawn and extracted the same way (layout/extract_int2.toml)
-layout: build/layout/int2.gds build/layout/int2_merged.spice
-
-build/layout/int2.gds: layout/int2.tcl layout/cells.tcl
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout_int2.log 2>&1 < /dev/null
-	test -s $@
-
-build/layout/int2_merged.spice: build/layout/int2.gds layout/merge.py layout/extract_int2.toml circuits/int2.sp circuits/ota2.sp circuits/cmfb2.sp
-	signoff extract layout/extract_int2.toml int2
-	$(PYTHON) layout/merge.py build/extracted/int2.spice $@
+build/layout/%_merged.spice: build/layout/%.gds layout/merge.py layout/extract.toml $(wildcard circuits/*.sp)
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
 # layout picture for the documents, made from the built GDS
 doc/img/int1_layout.png: build/layout/int1.gds layout/png.py

@@ -1,34 +1,34 @@
 .subckt ota2 inp inn outp outn vctrl vbp vcp vcn vbn avdd avss
+* nf is each device's drawn finger count: the kit's models follow the finger width and count,
+* and with one wide finger the drawn int2's common mode sat 30 mV above the schematic's
 
 * tail
-xm0a tail vbp avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.5 uA/um, 20 uA
-xm0b tail vbp avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ second half of the 40 uA tail
+xm0a tail vbp avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=4 $ 0.5 uA/um, 20 uA
+xm0b tail vbp avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=4 $ second half of the 40 uA tail
 
 * input pair
 * bulk tied to the tail node so that the pair keeps its threshold at the low input common mode
-* nf: int2 draws each side as four 4 um fingers, in another model bin than one 16 um finger;
-* the other devices are drawn in fingers of 7 um or more, the bin of their single finger
 xm1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=4 $ vcmi replica density, 20 uA
 xm2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=4 $ matches xm1
 
 * folding sinks
 * l=4 as the vbn reference, so the cmfb share stays near vctrl = vbn over the corners
 * the cmfb share is drawn as two 4 um fingers (nf=2), in another model bin than one 8 um finger
-xm3 foldp vbn avss avss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 32 uA at tt
-xm4 foldn vbn avss avss sky130_fd_pr__nfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches xm3
+xm3 foldp vbn avss avss sky130_fd_pr__nfet_01v8 w=32.4 l=4 ad=9.396 as=9.396 pd=65.38 ps=65.38 nf=4 $ 32 uA at tt, the width that puts vctrl at vbn at balance
+xm4 foldn vbn avss avss sky130_fd_pr__nfet_01v8 w=32.4 l=4 ad=9.396 as=9.396 pd=65.38 ps=65.38 nf=4 $ matches xm3
 xm5 foldp vctrl avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=2 $ cmfb share, 8 uA at vctrl = vbn
 xm6 foldn vctrl avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=2 $ matches xm5
 
 * nmos cascodes
-xm7 outp vcn foldp avss sky130_fd_pr__nfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 2/3 of the vcn replica's current per um, as in ota1
-xm8 outn vcn foldn avss sky130_fd_pr__nfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches xm7
+xm7 outp vcn foldp avss sky130_fd_pr__nfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=4 $ 2/3 of the vcn replica's current per um, as in ota1
+xm8 outn vcn foldn avss sky130_fd_pr__nfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=4 $ matches xm7
 
 * pmos cascodes
-xm9 outp vcp loadp avdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ vcp replica current per square, l=1 for gain
-xm10 outn vcp loadn avdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xm9
+xm9 outp vcp loadp avdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=8 $ vcp replica current per square, l=1 for gain
+xm10 outn vcp loadn avdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=8 $ matches xm9
 
 * pmos loads
-xm11 loadp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.5 uA/um, 20 uA
-xm12 loadn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches xm11
+xm11 loadp vbp avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=4 $ 0.5 uA/um, 20 uA
+xm12 loadn vbp avdd avdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=4 $ matches xm11
 
 .ends ota2

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] cells.tcl]
 
-# every finger is at least 7 um wide where the schematic has one finger (the kit's widest bin),
-# so only the input pair and the cmfb share carry nf in circuits/ota2.sp
+# circuits/ota2.sp carries each device's drawn finger count as nf, because the kit's models
+# follow the finger width and count, and the common mode follows them (design notes)
 
 proc draw_ota {} {
     # rows: kinds, per-kind nets (outer mid gate), buses over the diffusion
@@ -9,7 +9,7 @@ proc draw_ota {} {
         sink {
             device sky130_fd_pr__nfet_01v8 l 4 gate top top 10.1 gap 0.4
             kinds {c a b b a e}
-            w {a 7.5 b 7.5 c 4 e 4}
+            w {a 8.1 b 8.1 c 4 e 4}
             nets {a {avss foldp vbn} b {avss foldn vbn} c {avss foldp vctrl} e {avss foldn vctrl}}
             buses {foldp {7.0 7.8} foldn {8.4 9.2}}
         }
@@ -56,7 +56,7 @@ proc draw_ota {} {
     }
 
     # block outline with the avss rail at the bottom, the avdd well bottom and the pair well
-    ota_block int2_ota [dict create width 62.6 height 58.9 bottom 0.0 rows $rows \
+    ota_block int2_ota [dict create width 62.6 height 58.9 bottom -0.6 rows $rows \
         gate_buses $gate_buses trunks $trunks nwell_bottom 34.0 pair_well {24.1 32.1}]
 }
 
@@ -135,11 +135,12 @@ proc draw_int2 {} {
     set sw_x 73.0
     set sw_width 94.2
     set caps_x 177.2
-    # the box sets the amplifier's lower left corner, the bottom of its avss rail
-    place int2_ota xota 0 $ota_y
+    # the box sets the amplifier's lower left corner, the bottom of its avss rail, 0.6 below the
+    # amplifier's own origin
+    place int2_ota xota 0 [expr {$ota_y - 0.6}]
     place int2_sw xsw $sw_x -27.5
     place int2_caps xcaps $caps_x -43.0
-    set frame [dict create ota_right 62.6 ota_bottom $ota_y ota_top [expr {$ota_y + 58.9}] \
+    set frame [dict create ota_right 62.6 ota_bottom [expr {$ota_y - 0.6}] ota_top [expr {$ota_y + 58.9}] \
         sw_x $sw_x sw_right [expr {$sw_x + $sw_width}] caps_x $caps_x caps_bottom -43.0]
 
     # amplifier pin centres on the mid-line's scale
