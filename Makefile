@@ -28,6 +28,19 @@ build/layout/int1_merged.spice: build/layout/int1.gds layout/merge.py layout/ext
 	signoff extract layout/extract.toml int1
 	$(PYTHON) layout/merge.py build/extracted/int1.spice $@
 
+# quantizer drawn the same way, extracted with its fingers merged
+layout: build/layout/quant.gds build/layout/quant_merged.spice
+
+build/layout/quant.gds: layout/quant.tcl layout/cells.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout_quant.log 2>&1 < /dev/null
+	test -s $@
+
+build/layout/quant_merged.spice: build/layout/quant.gds layout/merge.py layout/extract_quant.toml circuits/quant.sp circuits/strongarm.sp circuits/srlatch.sp circuits/dff.sp
+	signoff extract layout/extract_quant.toml quant
+	$(PYTHON) layout/merge.py build/extracted/quant.spice $@
+
 # layout picture for the documents, made from the built GDS
 doc/img/int1_layout.png: build/layout/int1.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@

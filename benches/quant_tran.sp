@@ -8,6 +8,7 @@ quant_tran: quantizer decisions at +1 mV and -1 mV, strobed by the clock generat
 vdvdd dvdd 0 {vdd}
 
 .include ../circuits/quant.sp
+.include ../circuits/clkgen.sp
 
 * clock and reset, 50 ohm sources
 vclk clks 0 pulse(0 {dvdd} 2n 1n 1n {tclk/2-1n} {tclk})

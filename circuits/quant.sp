@@ -28,10 +28,4 @@ xmb1n bsi y dvss dvss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xmb1p bsi y dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb2n bs bsi dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb2p bs bsi dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-cwy y dvss 10f
-cwyb yb dvss 10f
-cwbs bs dvss 10f
-cwffck ffck dvss 2f
 .ends quant

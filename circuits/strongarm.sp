@@ -30,12 +30,4 @@ xmb3n bn ln dvss dvss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xmb3p bn ln dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb4n outn bn dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb4p outn bn dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-cwlp lp dvss 2f
-cwln ln dvss 2f
-cwoutp outp dvss 5f
-cwoutn outn dvss 5f
-cwsp sp dvss 2f
-cwsn sn dvss 2f
 .ends strongarm
