@@ -29,7 +29,7 @@ proc mirror {fingers xc {map {}}} {
 }
 
 # columns of an nmos and a pmos finger, each {w l left gate right} or -
-# returns the two rows as {x w l left gate right} and the centre of the next column
+# returns the two rows as {x w l left gate right} and the right edge of the last column
 proc columns {x cols} {
     set nrow {}
     set prow {}
@@ -74,6 +74,9 @@ proc draw_quant {} {
     }
     set sides {ln lp lp ln bn bp bp bn outn outp outp outn q qb qb q qx bx bx qx sp sn sn sp pc pc}
     lassign [columns 1.0 $row1] n1 p1 x
+
+    # The delay chain switches while the latch regenerates, so it stays well clear of the
+    # ln, sp and pc lanes; 0.5 fF from k3 and ffck to ln alone was a 7 mV offset.
     lassign [columns [expr {$x + 8.0}] $half1] nh ph x
     set xc [expr {$x + 0.2}]
     set n1 [concat $n1 $nh [mirror $nh $xc $sides]]
@@ -103,10 +106,11 @@ proc draw_quant {} {
     }
     lassign [columns 7.0 $row2] n2 p2
 
-    # strongarm rows about xc: dummies, then the pairs in common centroid, precharge outside
-    set core {}
+    # strongarm rows about xc, pairs in common centroid, precharge outside
     # A dummy stands between every two fingers, so that each finger of sp, sn, ln and lp
-    # sees the same neighbours as its mirror image; any imbalance there is a systematic offset.
+    # sees the same neighbours as its mirror image. An imbalance of 0.1 fF on sp and sn
+    # alone is a systematic offset of about 0.5 mV, half the input of the decision row.
+    set core {}
     foreach {row half} {
         pair {{-4.4 2 0.15 dvss dvss dvss} {-3.3 2 0.15 tail inp sp} {-2.2 2 0.15 dvss dvss dvss} {-1.1 2 0.15 tail inn sn}}
         nlatch {{-4.4 1 0.15 dvss dvss dvss} {-3.3 1 0.15 sp lp ln} {-2.2 1 0.15 dvss dvss dvss} {-1.1 1 0.15 sn ln lp}}
@@ -140,13 +144,13 @@ proc draw_quant {} {
         [list row p1 pfet bottom $p1] \
         {channel e {k1 k2 k3 ffck bn outn q qb outp bp rail:dvdd dvdd sp ln lp sn dvdd}} \
         [list row platch pfet top [dict get $core platch]] \
-        {channel g {dvdd pc lp ln pc dvss}} \
+        {channel f {dvdd pc lp ln pc dvss}} \
         [list row nlatch nfet bottom [dict get $core nlatch]] \
-        {channel h {dvss ln sp sn lp dvss rail:dvss dvss tail sp sn tail dvss}} \
+        {channel g {dvss ln sp sn lp dvss rail:dvss dvss tail sp sn tail dvss}} \
         [list row pair nfet top [dict get $core pair]] \
-        {channel i {dvss inp inn dvss pc}} \
+        {channel h {dvss inp inn dvss pc}} \
         [list row tail nfet bottom [dict get $core tail]] \
-        {channel j {tail rail:dvss}}]
+        {channel i {tail rail:dvss}}]
 
     set width [expr {$xc + 12.5}]
 
@@ -157,23 +161,25 @@ proc draw_quant {} {
         k1 4.9 c e  k2 10.6 c e  k3 17.4 c e  ffck 20.6 b e
     }
     foreach {net dx from to} {
-        bn -4.4 c e  outn -3.3 c e  ln -8.0 d h  sp -8.8 e h  pc -9.6 d i
+        bn -4.4 c e  outn -3.3 c e  ln -8.0 d g  sp -8.8 e g  pc -9.6 d h
     } {
         lappend lanes $net [expr {$xc + $dx}] $from $to
         lappend lanes [dict get $sides $net] [expr {$xc - $dx}] $from $to
     }
     lappend lanes q [expr {$xc - 2.3}] a e qb [expr {$xc + 2.3}] c e
-    lappend lanes tail [expr {$xc - 3.9}] h j tail [expr {$xc + 3.9}] h j
+    lappend lanes tail [expr {$xc - 3.9}] g i tail [expr {$xc + 3.9}] g i
+
+    # supplies at the block edges, and on the left of the strongarm as on its right
     foreach x [list 0.6 [expr {$width - 0.6}]] {
-        lappend lanes dvss $x a j
+        lappend lanes dvss $x a i
     }
     foreach x [list 1.4 [expr {$width - 1.4}]] {
-        lappend lanes dvdd $x a g
+        lappend lanes dvdd $x a f
     }
-    lappend lanes dvss [expr {2 * $xc - $width + 0.6}] g j dvdd [expr {2 * $xc - $width + 1.4}] e g
+    lappend lanes dvss [expr {2 * $xc - $width + 0.6}] f i dvdd [expr {2 * $xc - $width + 1.4}] e f
 
-    # pins (net, channel, edge)
-    set pins [list inp i [expr {$xc - 5.5}] inn i [expr {$xc + 5.5}] pc d left rstn b left y a right yb a right bs a right]
+    # pins (net, channel, edge or the x of a lane to the top edge)
+    set pins [list inp h [expr {$xc - 5.5}] inn h [expr {$xc + 5.5}] pc d left rstn b left y a right yb a right bs a right]
 
     # place rows, collect stubs: channel, x, edge, net, whether from below
     set y 0.0
@@ -181,11 +187,11 @@ proc draw_quant {} {
     set pending {}
     set index 0
     foreach item $stack {
-        lassign $item kind name a b c
+        lassign $item kind name type gate fingers
         if {$kind eq "channel"} {
             set p [expr {$y + 0.3}]
             set tracks {}
-            foreach item $a {
+            foreach item $type {
                 if {[string match rail:* $item]} {
                     lappend tracks [list [string range $item 5 end] [expr {$p + 0.8}] m1]
                     set p [expr {$p + 1.6}]
@@ -201,24 +207,24 @@ proc draw_quant {} {
             set below $name
             continue
         }
-        set device sky130_fd_pr__[set a]_01v8
-        set pmos [expr {$a eq "pfet"}]
+        set device sky130_fd_pr__${type}_01v8
+        set pmos [expr {$type eq "pfet"}]
         set height 0
-        foreach f $c {
-            lassign $f x w l left gate right
-            finger f$index $device $w $l $b $x $y
+        foreach f $fingers {
+            lassign $f x w l left net right
+            finger f$index $device $w $l $gate $x $y
             incr index
             set half [expr {($l + 0.29) / 2.0}]
-            set low [expr {$y + ($b eq "top" ? ($pmos ? 0.31 : 0.13) : ($pmos ? 0.5 : 0.44))}]
+            set low [expr {$y + ($gate eq "top" ? ($pmos ? 0.31 : 0.13) : ($pmos ? 0.5 : 0.44))}]
             set high [expr {$low + $w}]
-            if {$b eq "top"} {
+            if {$gate eq "top"} {
                 set pad [expr {$high + ($pmos ? 0.32 : 0.275)}]
                 lappend stubs [list $below [expr {$x - $half}] $low $left 0]
                 lappend stubs [list $below [expr {$x + $half}] $low $right 0]
-                lappend pending [list $x $pad $gate]
+                lappend pending [list $x $pad $net]
             } else {
                 set pad [expr {$y + ($pmos ? 0.18 : 0.165)}]
-                lappend stubs [list $below $x $pad $gate 0]
+                lappend stubs [list $below $x $pad $net 0]
                 lappend pending [list [expr {$x - $half}] $high $left]
                 lappend pending [list [expr {$x + $half}] $high $right]
             }
@@ -358,8 +364,6 @@ proc draw_quant {} {
         }
         set left [tcl::mathfunc::min {*}$xs]
         set right [tcl::mathfunc::max {*}$xs]
-        puts "track [dict get $nets $key] $key [format %.2f $left] [format %.2f $right]"
-        lassign $key ch ty
         rect m2 [expr {$left - 0.2}] [expr {$ty - 0.2}] [expr {$right + 0.2}] [expr {$ty + 0.2}]
     }
 
@@ -379,11 +383,9 @@ proc draw_quant {} {
         }
     }
 
-    # wells from the lowest to the highest pmos row, each with its dvdd tap
-    foreach {low high} {a p2 p1 platch} {
-        set y0 [expr {$low eq "a" ? 0 : [lindex [dict get $rows $low] 0]}]
-        set y1 [lindex [dict get $rows $high] 1]
-        rect nwell 0 $y0 $width $y1
+    # wells over the pmos rows and their dvdd taps
+    foreach {y0 high} [list 0 p2 [lindex [dict get $rows p1] 0] platch] {
+        rect nwell 0 $y0 $width [lindex [dict get $rows $high] 1]
     }
 
     select top cell
