@@ -146,7 +146,7 @@ proc draw_quant {} {
         [list row platch pfet top [dict get $core platch]] \
         {channel f {dvdd pc lp ln pc dvss}} \
         [list row nlatch nfet bottom [dict get $core nlatch]] \
-        {channel g {dvss ln sp sn lp dvss rail:dvss dvss tail sp sn tail dvss}} \
+        {channel g {dvss sp sn dvss ln lp dvss rail:dvss dvss tail sp sn tail dvss}} \
         [list row pair nfet top [dict get $core pair]] \
         {channel h {dvss inp inn dvss pc}} \
         [list row tail nfet bottom [dict get $core tail]] \
