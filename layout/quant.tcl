@@ -2,13 +2,8 @@ source [file join [file dirname [info script]] cells.tcl]
 
 # one-finger device centred on its gate
 proc finger {name device w l gate x y} {
-    set p [sky130::${device}_defaults]
-    dict set p w $w
-    dict set p l $l
-    dict set p nf 1
-    dict set p guard 0
-    dict set p topc [expr {$gate eq "top"}]
-    dict set p botc [expr {$gate eq "bottom"}]
+    set sides [dict create topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}]]
+    set p [dict merge [sky130::${device}_defaults] [dict create w $w l $l nf 1 guard 0] $sides]
     set x0 [expr {$x - ($l + 0.29) / 2.0 - ([string match *pfet* $device] ? 0.325 : 0.145)}]
     box values [format %.3fum $x0] [format %.3fum $y] [format %.3fum $x0] [format %.3fum $y]
     magic::gencell sky130::$device $name {*}$p
