@@ -327,7 +327,7 @@ proc draw_quant {} {
             label $net center m3
             continue
         }
-        set px [expr {$side eq "left" ? 0 : $width}]
+        set px [expr {$side eq "left" ? 0.2 : $width - 0.2}]
         dict lappend spans "$ch $py" $px
         box values [format %.3fum [expr {$px - 0.2}]] [format %.3fum [expr {$py - 0.2}]] \
             [format %.3fum [expr {$px + 0.2}]] [format %.3fum [expr {$py + 0.2}]]
