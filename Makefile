@@ -17,7 +17,7 @@ test: setup
 	$(BIN)/python -m pytest -q tests
 
 # drawn blocks, each from the PDK's device generators, extracted with its parallel fingers merged
-DRAWN := int1 int2
+DRAWN := int1 int2 quant
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_merged.spice)
 
 build/layout/%.gds: layout/%.tcl layout/cells.tcl
@@ -29,19 +29,6 @@ build/layout/%.gds: layout/%.tcl layout/cells.tcl
 build/layout/%_merged.spice: build/layout/%.gds layout/merge.py layout/extract.toml $(wildcard circuits/*.sp)
 	signoff extract layout/extract.toml $*
 	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
-
-# quantizer drawn the same way, extracted with its fingers merged
-layout: build/layout/quant.gds build/layout/quant_merged.spice
-
-build/layout/quant.gds: layout/quant.tcl layout/cells.tcl
-	mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< > build/layout_quant.log 2>&1 < /dev/null
-	test -s $@
-
-build/layout/quant_merged.spice: build/layout/quant.gds layout/merge.py layout/extract_quant.toml circuits/quant.sp circuits/strongarm.sp circuits/srlatch.sp circuits/dff.sp
-	signoff extract layout/extract_quant.toml quant
-	$(PYTHON) layout/merge.py build/extracted/quant.spice $@
 
 # layout picture for the documents, made from the built GDS
 doc/img/int1_layout.png: build/layout/int1.gds layout/png.py
