@@ -34,6 +34,12 @@ build/layout/%_merged.spice: build/layout/%.gds layout/merge.py layout/extract.t
 doc/img/int1_layout.png: build/layout/int1.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
+doc/img/int2_layout.png: build/layout/int2.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 1200 380
+
+doc/img/quant_layout.png: build/layout/quant.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 500 900
+
 # int1's rows on its schematic, for the datasheet beside the extracted figures of make signoff
 schematic: setup layout
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) agree mod_dc powerup model int1_step ota1_ac \
