@@ -729,3 +729,27 @@ proc edge_pins {frame bias sw} {
     rect m2 [expr {$x - 0.25}] -27.5 [expr {$x + 0.25}] -26.5
     label inn center m2
 }
+
+# the folded-cascode amplifier's rows: device, length, gate side and nets (outer mid gate) per kind
+set ota_topology {
+    sink {device sky130_fd_pr__nfet_01v8 l 4 gate top
+        nets {a {avss foldp vbn} b {avss foldn vbn} c {avss foldp vctrl} e {avss foldn vctrl}}}
+    ncas {device sky130_fd_pr__nfet_01v8 l 1.5 gate top
+        nets {d {avss avss avss} a {foldp outp vcn} b {foldn outn vcn}}}
+    pair {device sky130_fd_pr__pfet_01v8_lvt l 1 gate top
+        nets {d {tail tail tail} a {tail foldn inp} b {tail foldp inn}}}
+    pcas {device sky130_fd_pr__pfet_01v8 l 1 gate bottom
+        nets {d {avdd avdd avdd} a {loadp outp vcp} b {loadn outn vcp}}}
+    load {device sky130_fd_pr__pfet_01v8 l 1 gate bottom
+        nets {d {avdd avdd avdd} a {avdd loadp vbp} b {avdd loadn vbp} t {avdd tail vbp}}}
+}
+
+# each row's placement (kinds, widths, height, gap, buses) joined to the topology, in placement order
+proc ota_rows {placement} {
+    global ota_topology
+    set rows [dict create]
+    foreach {row spec} $placement {
+        dict set rows $row [dict merge [dict get $ota_topology $row] $spec]
+    }
+    return $rows
+}

@@ -1,44 +1,39 @@
 source [file join [file dirname [info script]] cells.tcl]
 
 proc draw_ota {} {
-    # rows: kinds, per-kind nets (outer mid gate), buses over the diffusion
-    set rows {
+    # rows: kinds, widths, placement, buses over the diffusion
+    set rows [ota_rows {
         sink {
-            device sky130_fd_pr__nfet_01v8 l 4 gate top top 10.1 gap 0.4
+            top 10.1 gap 0.4
             kinds {c a b b a e}
             w {a 18.6 b 18.6 c 11.5 e 11.5}
-            nets {a {avss foldp vbn} b {avss foldn vbn} c {avss foldp vctrl} e {avss foldn vctrl}}
             buses {foldp {3.0 3.8} foldn {4.2 5.0}}
         }
         ncas {
-            device sky130_fd_pr__nfet_01v8 l 1.5 gate top y 13.4 gap 0.4
+            y 13.4 gap 0.4
             kinds {d a b b a a b b a a b b a d}
             w {d 7.5 a 7.5 b 7.5}
-            nets {d {avss avss avss} a {foldp outp vcn} b {foldn outn vcn}}
             buses {foldp {14.0 15.0} foldn {15.8 16.8} outp {17.6 18.6} outn {19.4 20.4}}
         }
         pair {
-            device sky130_fd_pr__pfet_01v8_lvt l 1 gate top y 23.2 gap 0
+            y 23.2 gap 0
             kinds {d a b b a a b b a a b b a a b b a d}
             w {d 5 a 5 b 5}
-            nets {d {tail tail tail} a {tail foldn inp} b {tail foldp inn}}
             buses {tail {23.9 24.9} foldn {25.5 26.5} foldp {27.1 28.1}}
         }
         pcas {
-            device sky130_fd_pr__pfet_01v8 l 1 gate bottom y 34.1 gap 0
+            y 34.1 gap 0
             kinds {d a b b a a b b a a b b a a b b a d}
             w {d 12.5 a 12.5 b 12.5}
-            nets {d {avdd avdd avdd} a {loadp outp vcp} b {loadn outn vcp}}
             buses {loadp {36.0 37.2} outp {39.0 40.2} outn {40.8 42.0} loadn {43.8 45.0}}
         }
         load {
-            device sky130_fd_pr__pfet_01v8 l 1 gate bottom y 48.0 gap 0
+            y 48.0 gap 0
             kinds {d t t t t a b b a a b b a t t t t d}
             w {d 12.5 a 12.5 b 12.5 t 12.5}
-            nets {d {avdd avdd avdd} a {avdd loadp vbp} b {avdd loadn vbp} t {avdd tail vbp}}
             buses {loadp {50.0 51.5} tail {53.5 55.0} loadn {57.0 58.5}}
         }
-    }
+    }]
 
     # the nmos cascode row's output buses are as wide as the pmos cascode row to keep outp and outn equal
     set bus_spans {outp pcas outn pcas}

@@ -4,44 +4,39 @@ source [file join [file dirname [info script]] cells.tcl]
 # follow the finger width and count, and the common mode follows them (design notes)
 
 proc draw_ota {} {
-    # rows: kinds, per-kind nets (outer mid gate), buses over the diffusion
-    set rows {
+    # rows: kinds, widths, placement, buses over the diffusion
+    set rows [ota_rows {
         sink {
-            device sky130_fd_pr__nfet_01v8 l 4 gate top top 10.1 gap 0.4
+            top 10.1 gap 0.4
             kinds {c a b b a e}
             w {a 8.1 b 8.1 c 4 e 4}
-            nets {a {avss foldp vbn} b {avss foldn vbn} c {avss foldp vctrl} e {avss foldn vctrl}}
             buses {foldp {7.0 7.8} foldn {8.4 9.2}}
         }
         ncas {
-            device sky130_fd_pr__nfet_01v8 l 1.5 gate top y 13.4 gap 0.4
+            y 13.4 gap 0.4
             kinds {d a b b a d}
             w {d 9 a 9 b 9}
-            nets {d {avss avss avss} a {foldp outp vcn} b {foldn outn vcn}}
             buses {foldp {14.0 15.0} foldn {15.8 16.8} outp {17.6 18.6} outn {19.4 20.4}}
         }
         pair {
-            device sky130_fd_pr__pfet_01v8_lvt l 1 gate top y 24.7 gap 0
+            y 24.7 gap 0
             kinds {d a b b a d}
             w {d 4 a 4 b 4}
-            nets {d {tail tail tail} a {tail foldn inp} b {tail foldp inn}}
             buses {tail {25.2 26.0} foldn {26.6 27.4} foldp {28.0 28.8}}
         }
         pcas {
-            device sky130_fd_pr__pfet_01v8 l 1 gate bottom y 34.6 gap 0
+            y 34.6 gap 0
             kinds {d a b b a a b b a d}
             w {d 10 a 10 b 10}
-            nets {d {avdd avdd avdd} a {loadp outp vcp} b {loadn outn vcp}}
             buses {loadp {35.8 37.0} outp {38.4 39.6} outn {40.2 41.4} loadn {42.6 43.8}}
         }
         load {
-            device sky130_fd_pr__pfet_01v8 l 1 gate bottom y 46.0 gap 0
+            y 46.0 gap 0
             kinds {d t t a b b a t t d}
             w {d 10 a 10 b 10 t 10}
-            nets {d {avdd avdd avdd} a {avdd loadp vbp} b {avdd loadn vbp} t {avdd tail vbp}}
             buses {loadp {47.5 49.0} tail {50.7 52.2} loadn {53.9 55.4}}
         }
-    }
+    }]
 
     # split gate buses
     set gate_buses {pair {inn {29.95 30.55} inp {30.85 31.45}} sink {vbn {11.1 11.7} vctrl {12.0 12.6}}}
