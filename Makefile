@@ -40,10 +40,12 @@ doc/img/int2_layout.png: build/layout/int2.gds layout/png.py
 doc/img/quant_layout.png: build/layout/quant.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ 500 900
 
-# int1's rows on its schematic, for the datasheet beside the extracted figures of make signoff
+# the drawn blocks' rows on their schematics, for the datasheet beside the extracted figures of make signoff
 schematic: setup layout
-	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) agree mod_dc powerup model int1_step ota1_ac \
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) agree mod_dc powerup model int1_step ota1_ac quant_tran \
 		--corner tt,ss_cold,ss_hot,ff_hot --schematic --out build/schematic
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) signoff/int2.toml int2_gain \
+		--corner tt,ss_cold,ss_hot,ff_hot --schematic --out build/schematic_int2
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) ota1_psrr --corner tt --samples 30 \
 		--schematic --out build/schematic_psrr
 

@@ -1604,3 +1604,196 @@ Drawn against schematic
    8 to 11 ns of settling. The fall in DC rejection has not been traced to a
    net; the model's 3-sigma figure falls the same way, by 4.5 to 8.5 dB. The
    model reads the schematic int1 at every corner now, ss_cold included.
+
+Second integrator and quantizer drawn (R34, R35, R37)
+-----------------------------------------------------
+
+int2 and quant are drawn by ``layout/int2.tcl`` and ``layout/quant.tcl`` and
+signed off in ``signoff/int2.toml`` and ``signoff/quant.toml`` on their
+merged extractions, as int1 is. The modulator's configurations list int1,
+int2, quant, clkgen and bias as leaves. The figures below name their runs;
+"extracted" is the merged netlist of the drawn block.
+
+Shared drawing procedures
+   The row and device procedures of ``layout/int1.tcl`` moved into
+   ``layout/cells.tcl``, which every script sources. int2 was first drawn
+   by following int1's script, and ``duplicates`` then found 210 lines of
+   the switch block and most of the amplifier, capacitor array and
+   top-level joins written twice. They are now procedures of
+   ``cells.tcl`` (``switch_block``, ``ota_block``, ``cap_array`` and the
+   joins) that each script calls with its own tables. int1's and int2's
+   GDS were compared shape for shape with KLayout after each step and did
+   not change. ``cells.tcl`` is 731 lines, so it is no longer small; it is
+   the drawing of a folded-cascode integrator with its switch block and
+   array, which both integrators share, with the amplifier rows' devices
+   and nets held once. ``duplicates --repo layout`` still pairs int1.tcl
+   with int2.tcl: the switch device table, the amplifier rows' kinds,
+   widths and heights, and the trunk list, each block's own sizes and
+   coordinates in tables of the same columns, which it counts as the same
+   shape, with a few lines alike to the letter. They were left as they are, so the issue's "no block of six
+   lines repeated between the layout scripts" is not met to the letter.
+
+int2's common mode 30 mV above the schematic's
+   With OTA2's devices written as single fingers in ``circuits/ota2.sp``
+   (only the input pair and the CMFB share carried ``nf``), the drawn int2
+   read +34 mV at tt in ``powerup`` and the schematic +2.4 mV. In
+   ``int2_gain``'s operating point, whose servo holds the output common
+   mode at VCM, VCTRL sat 29 mV above VBN on the extracted int2 and 0.3 mV
+   on the schematic. The sinks are drawn as four 7.5 um fingers, in the
+   same width bin of the kit as one 30 um finger, but the kit's models
+   follow the finger count too, as int1's did (loop-filter margins above).
+   With every device's drawn ``nf`` in the schematic, it read the same
+   29 mV. The sinks went from 30 to 32.4 um (8.1 um fingers), which puts
+   VCTRL at VBN +0.2, +6.5, -2.6 and -7.8 mV at tt, ss_cold, ss_hot and
+   ff_hot (schematic with the drawn ``nf``), and the drawn int2 reads
+   +3.4 mV at tt in ``powerup`` (``signoff sim``, tt).
+
+The quantizer's built-in offset
+   The first cut of the drawn quant read about +7 mV of offset with no
+   mismatch, and failed its 1 mV decision. About 0.5 fF from k3 and ffck to
+   ln alone and about 1 fF more on sp than on sn set it. Dummies between
+   every finger of the StrongARM's pairs, twin nets wired with equal track
+   and lane lengths, and a gap between the DFF clock's delay chain and the
+   StrongARM brought ln and lp within 0.03 fF and sp and sn within
+   0.15 fF, and the offset to +0.2 to +0.4 mV at tt (an input sweep of the
+   extracted quant). The model measures it through quant's ports: -352 uV
+   at tt, added to OUT2. The decision at 1 mV takes 1.2 to 2.6 ns against
+   0.34 to 0.73 ns on the schematic, from that residual offset and about
+   20 fF on ln and lp, where the schematic now has no wire load.
+
+The quantizer's planted slip
+   ``tests/faults/quant_latch_gate.patch`` puts the gate of one finger of
+   the StrongARM's NMOS cross-coupled pair on pc, a slip of one gate
+   contact. ``signoff/quant.toml`` catches it in LVS. With the gate on ln
+   instead, the finger shorted ln to lp, which the drawing script refuses
+   before LVS is reached, so pc was chosen.
+
+Wire loads
+   The estimated wire loads of int2, OTA2, CMFB2, quant, the StrongARM,
+   the SR latch and the DFF were removed from ``circuits/``, because the
+   extraction replaces them and LVS refuses ideal capacitors, as for int1.
+   ``quant_tran`` takes clkgen from its own include, so that
+   ``signoff/quant.toml`` lists quant alone.
+
+The model on the drawn cells (R34)
+   The model and ``agree`` take every cell that the sign-off netlist holds
+   and add from ``circuits/`` only the parents it lacks. Both integrators
+   are written flat, their amplifiers' inner nets named ``xota_*`` as in
+   the extraction, and OTA2's devices are found by those nets. The
+   comparator's offset is measured through quant's ports, with Y read
+   before each strobe. Before int2 and quant were drawn, this gave the
+   figures of the CI run of 851dc73 at tt to the printed digit, the
+   comparator through the schematic quant included.
+
+Drawn against schematic
+   Extracted (the CI run of 23c861e) / schematic (``signoff sim
+   --schematic`` of ``model``, ``powerup`` and ``quant_tran`` in
+   ``signoff/spidr.toml`` and of ``int2_gain`` in ``signoff/int2.toml``, on
+   the same circuits):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - OTA2 DC gain in int2, gates static (dB)
+        - 68.17 / 68.17
+        - 69.83 / 69.83
+        - 68.55 / 68.55
+        - 65.72 / 65.72
+      * - Least OTA2 gain over int2's range (dB)
+        - 66.81 / 66.86
+        - 68.55 / 68.68
+        - 65.80 / 65.68
+        - 63.99 / 64.05
+      * - int2 common mode after power-up (mV)
+        - 3.46 / 2.04
+        - 8.93 / 7.27
+        - -0.06 / -0.14
+        - -1.79 / -1.58
+      * - Decision at 1 mV (ns)
+        - 1.575 / 0.438
+        - 2.561 / 0.728
+        - 1.989 / 0.597
+        - 1.232 / 0.340
+      * - Y settled ahead of P2D (ns)
+        - 216.3 / 221.6
+        - 211.4 / 218.2
+        - 204.0 / 211.6
+        - 219.3 / 223.8
+      * - Comparator offset, model (uV)
+        - -352 / 2.5
+        - -268 / 2.5
+        - -352 / 2.5
+        - -414 / 2.5
+
+   The DC gain is the same to the printed digit, because the merged netlist
+   holds the schematic's devices with their drawn finger counts and DC
+   sees no capacitance. The schematic's 2.5 uV offset is the grid of the
+   model's ramp.
+
+The model before and after
+   Before int2 and quant were drawn (the CI run of 851dc73) / after (the CI
+   run of 23c861e):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - ``model.sndr_db``
+        - 80.16 / 80.08
+        - 80.57 / 81.05
+        - 79.35 / 79.93
+        - 79.28 / 78.88
+      * - ``model.sndr_no_noise_db``
+        - 84.23 / 84.31
+        - 85.66 / 84.58
+        - 85.42 / 84.30
+        - 84.02 / 85.29
+      * - ``model.a2_min_in_range_db``
+        - 67.49 / 66.81
+        - 69.48 / 68.55
+        - 66.65 / 65.80
+        - 64.77 / 63.99
+      * - ``model.offset_uv``
+        - 2.5 / -351.7
+        - 2.5 / -268.3
+        - 2.5 / -351.7
+        - 2.5 / -414.2
+      * - ``agree.mean_diff_pct``
+        - 0.0396 / 0.0396
+        - 0.0198 / 0.0198
+        - 0.0198 / 0.0396
+        - 0.0396 / 0.0396
+      * - noise slip ``model.sndr_db``
+        - 73.26 / 73.03
+        - 74.47 / 74.42
+        - 72.99 / 73.05
+        - 72.35 / 72.49
+
+   The int1 figures (gain, settling, noise, supply rejection) did not move.
+   The SNDR moves by -0.4 to +0.6 dB, within the spread of one record
+   (merged extraction of int1, above); ff_hot's 78.88 dB keeps 0.88 dB
+   above the limit. The noise slip is still caught at every corner, and
+   ``agree`` and every transistor run counted no wrong decision.
+
+CI run of commit 23c861e
+   With int2 and quant drawn, on a fresh clone with an empty HOME, with
+   ``make spectrum`` on one core and the schematic runs above (three jobs
+   at nice 19) beside it: exit 0 after 27 min 6 s of wall time on 8 cores
+   and 139.0 core-minutes. Stages: set-up and pytest 30 s, layout 10 s,
+   ``signoff/int1.toml`` 36 s, ``signoff/int2.toml`` 5 s,
+   ``signoff/quant.toml`` 89 s (each SIGNOFF PASS), ``signoff/spidr.toml``
+   1455 s (spec stage 1202 s, fault stage 253 s, SIGNOFF OPEN on
+   ``sndr_transistor`` and the listed ``ota1_load`` miss). ``agree`` took
+   15.6 to 17.5 minutes a corner, ``mod_dc`` 5.0 to 5.7, ``powerup`` about
+   2 and the model 2.4 to 2.8, whose comparator ramps now run through the
+   whole quant. Its core-minutes over two cores give about 70 minutes on a
+   2-core machine. This run is run A of the datasheet.

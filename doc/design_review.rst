@@ -6,8 +6,8 @@ calculation, and two findings were checked with one DC run each on the kit's
 models. A second review of the plan and the specification added finding R11,
 a review of the first landing added R12 to R21, a review of the second
 and third landings added R22 to R28, and a review of the loop filter's
-margins added R29 to R38 (R33, R34, R35 and R37 belong to the blocks drawn
-next and are not in this table yet).
+margins added R29 to R38 (R33 belongs to the clock generator, which is not
+drawn yet, and is not in this table).
 The table keeps each finding with its failing case, its severity, the fix taken
 and the test or run that covers it. "Run" means that the test or bench exists
 and runs in CI; "not built yet" means that the part it needs is still on the
@@ -370,6 +370,39 @@ open list in ``signoff/pending``.
        print what they start from.
      - Project rows ``int1_cm_powerup`` and ``int2_cm_powerup`` (within
        25 mV ten cycles after the release, at every corner)
+     - Run
+   * - R34
+     - With int2 and quant drawn, the sign-off netlist holds no ota2, cmfb2,
+       strongarm or srlatch, while the model's comparator deck and its int2
+       headroom reader named them and the model added the schematic int2
+       and quant from ``circuits/`` over the drawn cells.
+     - Two binding rows and the model-moving fault lost
+     - The model and ``agree`` take every cell that the netlist holds and
+       add from ``circuits/`` only the parents it lacks. int2 is written
+       flat as int1 is, and OTA2's devices are found by their ``xota_*``
+       nets. The comparator's offset is measured through quant's ports.
+     - pytest on a netlist with int2 flat and a drawn cell present; the
+       model's figures at four corners before and after (design notes)
+     - Run
+   * - R35
+     - signoff requires each configuration to include the locked limits of
+       its name, and the lock held only int1 and spidr.
+     - The drawn blocks' sign-off unreachable
+     - ``signoff/int2.toml`` and ``signoff/quant.toml`` include the locked
+       ``int2.limits.toml`` and ``quant.limits.toml``, with benches
+       ``int2_gain`` and ``quant_tran`` on the extracted blocks.
+     - Both configurations in CI, before the modulator's
+     - Run
+   * - R37
+     - The leaf list and the drawn cells' keys stood in several files, so
+       drawing a block in one of them could leave ``make spectrum`` or the
+       crossings on the schematic.
+     - A release figure from the wrong netlist
+     - ``tests/test_cells.py`` fails when ``benches/modulator.toml``,
+       ``benches/crossings.toml``, ``layout/extract.toml``, a block's own
+       configuration or the model's and ``agree``'s cell lists differ from
+       ``signoff/spidr.toml``.
+     - The pytest
      - Run
 
 A symmetric Hann window costs about 4 dB on a 4096-point record, so the

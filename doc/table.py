@@ -4,18 +4,18 @@ usage: python3 doc/table.py DATASHEET SOURCES
 
 SOURCES is a TOML file naming the run folders and the runs that made them:
 
-    [extracted]                  # spec folder of a run of signoff/spidr.toml (int1 extracted)
-    folders = ["build/signoff/spidr/spec"]
+    [extracted]                  # spec folders of the sign-off runs (drawn blocks extracted)
+    folders = ["build/signoff/spidr/spec", "build/signoff/int2/spec", "build/signoff/quant/spec"]
     run = "the CI run of commit ..."
-    [schematic]                  # spec folders of signoff sim ... --schematic (int1's schematic)
+    [schematic]                  # spec folders of signoff sim ... --schematic (every block's schematic)
     folders = ["build/schematic/spec", "build/schematic_psrr/spec"]
     run = "..."
     [spectrum]                   # mod_sine's run folder at tt (make spectrum)
     folder = "build/spectrum/spec/mod_sine/tt"
     run = "..."
 
-Every row of signoff/spidr.limits.toml and of signoff/spidr.toml gets a line for each source that
-holds it; a row that no source holds, a row without a label here, or an unreadable figure fails.
+Every row of the locked limits of spidr, int2 and quant and of signoff/spidr.toml gets a line for
+each source that holds it; a row that no source holds, a row without a label here, or an unreadable figure fails.
 """
 
 import csv
@@ -46,6 +46,7 @@ LABELS = {
     "int1_cm_settled": "int1 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV)",
     "int2_cm_settled": "int2 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV)",
     "ota1_gain": "OTA1 DC gain (dB)",
+    "ota2_gain": "OTA2 DC gain in int2, gates static (dB)",
     "ota1_gain_range": "OTA1 least gain over int1's range at -6 dBFS (dB)",
     "ota2_gain_range": "OTA2 least gain over int2's range at -6 dBFS (dB)",
     "int1_settle": "Integrator 1 settling to 0.1% (ns)",
@@ -63,6 +64,7 @@ LABELS = {
     "dac_gating": "Cycles with both DAC gates of one side on",
     "y_ahead": "Y settled ahead of P2D (ns)",
     "decision_time": "Decision at 1 mV (ns)",
+    "quant_decision": "Decision at 1 mV, quant's own configuration (ns)",
     "quant_errors": "Wrong decisions at +-1 mV",
     "sinc3_bench": "sinc3 codes that differ from the model's",
     "sinc3_reset": "sinc3 unknown outputs after reset",
@@ -71,12 +73,14 @@ LABELS = {
     "sinc3_hold": "sinc3 worst hold slack, slow and fast, 5% derate (ns)",
 }
 
-# what each row is simulated on in a run of signoff/spidr.toml, and in the --schematic run
-INT1_ROWS = {"ota1_gain", "int1_settle", "ota1_psrr", "ota1_psrr_1mhz"}
+# what each row is simulated on in the sign-off runs, and in the --schematic runs
+INT1_ROWS = {"ota1_gain", "ota1_psrr", "ota1_psrr_1mhz"}
+INT2_ROWS = {"ota2_gain"}
+QUANT_ROWS = {"y_ahead", "decision_time", "quant_errors", "quant_decision"}
 MODULATOR_ROWS = {"dc_mean", "dc_mean_typical", "dc_decisions", "power", "agree", "int1_cm_powerup",
-                  "int2_cm_powerup", "int1_cm_settled", "int2_cm_settled"}
+                  "int2_cm_powerup", "int1_cm_settled", "int2_cm_settled", "int1_settle"}
 MODEL_ROWS = {"sndr", "sndr_stretch", "ota1_gain_range", "ota2_gain_range"}
-COPY_ROWS = {"ota1_pm", "ota1_cm_pm"}
+COPY_ROWS = {"ota1_pm", "ota1_cm_pm", "ota2_pm", "ota2_cm_pm"}
 LOGIC_ROWS = {"sinc3_bench", "sinc3_reset", "sinc3_route", "sinc3_setup", "sinc3_hold"}
 
 # the model's printed parameters shown in the datasheet, with their names there
@@ -112,7 +116,8 @@ MODEL_FIGURES = {
 def rows_in_order():
     """(name, row) of every [[spec]] of the specification and of the project, in LABELS order."""
     rows = {}
-    for path in ("signoff/spidr.limits.toml", "signoff/spidr.toml"):
+    for path in ("signoff/spidr.limits.toml", "signoff/spidr.toml", "signoff/int2.limits.toml",
+                 "signoff/quant.limits.toml"):
         for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
             rows[row["name"]] = row
     unlabelled = sorted(set(rows) - set(LABELS))
@@ -240,7 +245,7 @@ def performance(sources):
         label, limit = LABELS[name], limit_text(row)
         if name == "sndr_transistor":
             figure = f"{spectrum['sndr_db']:.2f} ({spectrum['decision_errors']:.0f} wrong decisions)"
-            lines.append(f"| {label} | {limit} | transistors, extracted int1 | {figure} | | | | C |")
+            lines.append(f"| {label} | {limit} | transistors, extracted blocks | {figure} | | | | C |")
             continue
         if name not in extracted:
             raise SystemExit(f"{name}: not in the extracted run")
@@ -253,15 +258,19 @@ def performance(sources):
             lines.append(f"| {label} | {limit} | {where} | {value}, no corner | | | | A |")
             continue
         if name in MODEL_ROWS:
-            netlists = ("model, extracted int1", "model, schematic int1")
+            netlists = ("model, extracted blocks", "model, schematic blocks")
         elif name == "agree":
-            netlists = ("transistors and model, extracted int1", "transistors and model, schematic int1")
+            netlists = ("transistors and model, extracted blocks", "transistors and model, schematic blocks")
         elif name in MODULATOR_ROWS:
-            netlists = ("transistors, extracted int1", "transistors, schematic int1")
+            netlists = ("transistors, extracted blocks", "transistors, schematic blocks")
         elif name in INT1_ROWS:
             netlists = ("extracted int1", "schematic int1")
+        elif name in INT2_ROWS:
+            netlists = ("extracted int2", "schematic int2")
+        elif name in QUANT_ROWS:
+            netlists = ("extracted quant", "schematic quant")
         elif name in COPY_ROWS:
-            netlists = ("schematic copies of int1's cells", None)
+            netlists = ("schematic copies of the integrators' cells", None)
         else:
             netlists = ("schematic", None)
         lines.append(f"| {label} | {limit} | {netlists[0]} | " + " | ".join(cells(row, extracted[name])) + " | A |")

@@ -30,53 +30,57 @@ a mid-rail level is an lvt transmission gate, and the switches at VCMI are NMOS.
 
 ## Results
 
-The first integrator (int1) is drawn by `layout/int1.tcl` and passes KLayout
-and Magic DRC with no error and an LVS match (42,747 um2). Its picture is
-`doc/img/int1_layout.png`. Both configurations simulate int1 on its merged
-netlist: Magic's extraction (capacitance only) with each group of parallel
-fingers written as one device of the summed width, which the design notes hold
-against Magic's own netlist at every corner. The figures below come from
-`CI=true bash .ci/run` on a fresh clone of commit 851dc73 (2026-12-25), whose
-circuits are those of cf0d439, and whose configurations ran every bench with
-that int1 and the other blocks as schematics with junction areas and
-estimated wire loads. `signoff/int1.toml` ended in SIGNOFF PASS, and
-`signoff/spidr.toml` in SIGNOFF OPEN, with every row met but the transistor
-SNDR row, which is out of reach in `signoff run` (below), and with the listed
-miss of one planted fault. signoff's own table labels every row of
-`signoff/spidr.toml` "on the schematic", int1's rows included; the netlist
-column below is the one each bench ran. Rows of `ota1_psrr` run at tt only,
-over 30 mismatch samples. The phase margins are read on loops rebuilt from
-the leaf cells on the schematic, because the loops cannot be broken inside
-the drawn int1. Model figures are estimates: the model's parameters come from
-block simulations of the drawn int1 and the schematic leaves at each corner.
+The first integrator (int1), the second integrator (int2) and the quantizer
+(quant) are drawn by `layout/int1.tcl`, `layout/int2.tcl` and
+`layout/quant.tcl`, which share their drawing procedures through
+`layout/cells.tcl`. Each passes KLayout and Magic DRC with no error and an LVS
+match in its own configuration (42,747, 24,378 and 4,597 um2), and the
+pictures are in `doc/img/`. Every configuration simulates each drawn block on
+its merged netlist: Magic's extraction (capacitance only) with each group of
+parallel fingers written as one device of the summed width. The clock
+generator and the bias block are not drawn yet and run as schematics with
+junction areas and estimated wire loads. The figures below come from
+`CI=true bash .ci/run` on a fresh clone of commit 23c861e (2026-12-25).
+`signoff/int1.toml`, `signoff/int2.toml` and `signoff/quant.toml` ended in
+SIGNOFF PASS, and `signoff/spidr.toml` in SIGNOFF OPEN, with every row met
+but the transistor SNDR row, which is out of reach in `signoff run` (below),
+and with the listed miss of one planted fault. signoff's own table labels
+every row of `signoff/spidr.toml` "on the schematic", the drawn blocks'
+rows included; the netlist column below is the one each bench ran. Rows of
+`ota1_psrr` run at tt only, over 30 mismatch samples. The phase margins are
+read on loops rebuilt from the leaf cells on the schematic, because the
+loops cannot be broken inside the drawn integrators. Model figures are
+estimates: the model's parameters come from block simulations of the drawn
+blocks and the schematic leaves at each corner.
 
 | Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 80.2 | 80.6 | 79.3 | 79.3 | `model` |
-| SNDR with the model's noise off (dB) | | model | 84.2 | 85.7 | 85.4 | 84.0 | `model` |
-| Least OTA1 gain over integrator 1's range at -6 dBFS (dB) | at least 60 (project row) | model on merged int1 | 66.0 | 68.2 | 61.3 | 62.5 | `model` |
-| Least OTA2 gain over integrator 2's range at -6 dBFS (dB) | at least 60 (project row) | model on schematic int2 | 67.5 | 69.5 | 66.7 | 64.8 | `model` |
-| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | merged int1 and model | 0.0396 | 0.0198 | 0.0198 | 0.0396 | `agree` |
-| OTA1 DC gain (dB) | at least 60 | merged int1 | 69.6 | 71.3 | 69.9 | 67.2 | `ota1_ac` |
-| Integrator 1 settling to 0.1% (ns) | at most 220 | merged int1 | 109.5 | 105.3 | 130.6 | 108.2 | `int1_step` |
-| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | merged int1 | 66.6 | | | | `ota1_psrr` |
-| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | merged int1 | 61.2 | | | | `ota1_psrr` |
-| DC input +0.25 FS, weighted-mean error (% FS) | at most 1 | merged int1 | 0.0099 | 0.0099 | 0.0099 | 0.0099 | `mod_dc` |
-| Wrong decisions in `mod_dc` | 0 (project row) | merged int1 | 0 | 0 | 0 | 0 | `mod_dc` |
-| Analog supply power (mW) | at most 1.5, tt | merged int1 | 0.594 | | | | `mod_dc` |
-| int1 output common mode from VCM, 10 cycles after RSTN rises at power-up (mV) | within 25 (project row) | merged int1 | 0.41 | 0.77 | -0.25 | -0.55 | `powerup` |
-| int2 output common mode from VCM, 10 cycles after RSTN rises at power-up (mV) | within 25 (project row) | schematic int2 | -3.00 | -6.42 | -3.12 | -0.89 | `powerup` |
-| int1 output common mode from VCM, settled, 50 cycles after (mV) | within 25 (project row) | merged int1 | 0.41 | 0.77 | -0.21 | -0.53 | `powerup` |
-| int2 output common mode from VCM, settled, 50 cycles after (mV) | within 25 (project row) | schematic int2 | -2.92 | -6.37 | -3.10 | -0.80 | `powerup` |
+| SNDR, -6 dBFS, 8 kHz (dB) | at least 78 | model | 80.1 | 81.0 | 79.9 | 78.9 | `model` |
+| SNDR with the model's noise off (dB) | | model | 84.3 | 84.6 | 84.3 | 85.3 | `model` |
+| Least OTA1 gain over integrator 1's range at -6 dBFS (dB) | at least 60 (project row) | model on extracted int1 | 66.2 | 68.1 | 60.9 | 62.4 | `model` |
+| Least OTA2 gain over integrator 2's range at -6 dBFS (dB) | at least 60 (project row) | model on extracted int2 | 66.8 | 68.5 | 65.8 | 64.0 | `model` |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | extracted blocks and model | 0.0396 | 0.0198 | 0.0396 | 0.0396 | `agree` |
+| OTA1 DC gain (dB) | at least 60 | extracted int1 | 69.6 | 71.3 | 69.9 | 67.2 | `ota1_ac` |
+| OTA2 DC gain in int2, gates static (dB) | at least 54 | extracted int2 | 68.2 | 69.8 | 68.6 | 65.7 | `int2_gain` |
+| Integrator 1 settling to 0.1% (ns) | at most 220 | extracted blocks | 109.6 | 105.4 | 130.7 | 108.4 | `int1_step` |
+| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted int1 | 66.6 | | | | `ota1_psrr` |
+| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted int1 | 61.2 | | | | `ota1_psrr` |
+| DC input +0.25 FS, weighted-mean error (% FS) | at most 1 | extracted blocks | 0.0099 | 0.0099 | 0.0099 | 0.0099 | `mod_dc` |
+| Wrong decisions in `mod_dc` | 0 (project row) | extracted blocks | 0 | 0 | 0 | 0 | `mod_dc` |
+| Analog supply power (mW) | at most 1.5, tt | extracted blocks | 0.601 | | | | `mod_dc` |
+| int1 output common mode from VCM, 10 cycles after RSTN rises at power-up (mV) | within 25 (project row) | extracted blocks | -0.46 | -0.51 | -1.56 | -1.30 | `powerup` |
+| int2 output common mode from VCM, 10 cycles after RSTN rises at power-up (mV) | within 25 (project row) | extracted blocks | 3.46 | 8.93 | -0.06 | -1.79 | `powerup` |
+| int1 output common mode from VCM, settled, 50 cycles after (mV) | within 25 (project row) | extracted blocks | -0.47 | -0.50 | -1.53 | -1.31 | `powerup` |
+| int2 output common mode from VCM, settled, 50 cycles after (mV) | within 25 (project row) | extracted blocks | 3.58 | 8.97 | -0.06 | -1.60 | `powerup` |
 | Integrator 1 phase margin (deg) | at least 60 | schematic copies | 82.7 | 85.0 | 84.0 | 81.8 | `ota1_ac` |
 | CMFB 1 phase margin (deg) | at least 45 | schematic copies | 81.9 | 83.7 | 83.3 | 81.8 | `ota1_ac` |
-| Integrator 2 phase margin (deg) | at least 60 | schematic | 70.2 | 71.2 | 72.0 | 69.3 | `ota2_ac` |
-| CMFB 2 phase margin (deg) | at least 45 | schematic | 76.2 | 75.0 | 76.1 | 76.8 | `ota2_ac` |
+| Integrator 2 phase margin (deg) | at least 60 | schematic copies | 70.2 | 71.3 | 71.9 | 69.1 | `ota2_ac` |
+| CMFB 2 phase margin (deg) | at least 45 | schematic copies | 75.5 | 74.1 | 75.6 | 76.3 | `ota2_ac` |
 | Bias start-up after a 10 us ramp (us) | at most 20 | schematic | 9.15 | 9.76 | 9.00 | 9.09 | `bias_start` |
 | int1 gate, worst Ron over 0.5 to 1.3 V (Ohm) | at most 1000 (project row) | schematic | 379 | 836 | 560 | 285 | `switch_ron` |
 | Non-overlap gap (ns) | 3 to 10 (project row) | schematic | 4.77 | 6.88 | 6.89 | 3.59 | `clkgen_tran` |
-| Y settled ahead of P2D (ns) | at least 100 (project row) | schematic | 221.5 | 217.9 | 211.4 | 223.7 | `quant_tran` |
-| Decision at 1 mV (ns) | at most 5 (project row) | schematic | 0.56 | 0.89 | 0.75 | 0.44 | `quant_tran` |
+| Y settled ahead of P2D (ns) | at least 100 (project row) | extracted quant | 216.3 | 211.4 | 204.0 | 219.3 | `quant_tran` |
+| Decision at 1 mV (ns) | at most 5 | extracted quant | 1.58 | 2.56 | 1.99 | 1.23 | `quant_tran` |
 
 | Decimator figure | Limit | Result | Bench |
 |---|---|---|---|
@@ -95,14 +99,22 @@ gain down to 50.7 dB at ss_hot at the edge of the range that integrator 1's
 state covers at -6 dBFS, and int1's output common mode settling 30 to 73 mV
 from VCM. The sinks now copy a VBN reference of their own length (4 um), VCN
 is lower and VCP higher, the NMOS cascodes are 90 um wide, and the input pair
-is 80/1 um a side (it was 80/0.5 um): the least gain in range reads 61.3 dB or
+is 80/1 um a side (it was 80/0.5 um): the least gain in range reads 60.9 dB or
 more at every corner, and both integrators' output common mode sits within
-7 mV of VCM from power-up. The longer pair costs gm and adds gate
+9 mV of VCM from power-up. The longer pair costs gm and adds gate
 capacitance: the model's OTA1 noise at tt rose from 15.7 to 18.0 uV and
-int1's virtual-ground parasitic from 268 to 464 fF, so the SNDR reads 79.3 dB
-at ss_hot and ff_hot, 1.3 dB above the limit and short of the 80 dB aim
-(design notes, loop-filter margins). RSTN must stay low for 20 us after the
-supplies are up (ports, below), which `powerup` holds at every corner.
+int1's virtual-ground parasitic from 268 to 464 fF (design notes, loop-filter
+margins). With int2 and quant drawn as well, the SNDR reads 78.9 to 81.0 dB,
+its least at ff_hot, 0.9 dB above the limit and short of the 80 dB aim at
+ss_hot and ff_hot. RSTN must stay low for 20 us after the supplies are up
+(ports, below), which `powerup` holds at every corner.
+
+Drawing int2 moved its output common mode 30 mV above the schematic's, until
+OTA2's schematic carried its drawn finger counts and its sinks were widened
+from 30 to 32.4 um. The first drawn quant had 7 mV of built-in offset from
+0.5 fF of coupling onto one latch node; with dummies between every finger and
+its twin nets wired alike it reads about 0.35 mV, and its decision at 1 mV
+takes 1.2 to 2.6 ns against 0.34 to 0.73 ns on the schematic (design notes).
 
 The transistor SNDR row (`mod_sine`) is out of reach in `signoff run`: with
 the solver settings that keep every decision right it is one transient of
@@ -114,29 +126,27 @@ of the loop. On commit cf0d439 (the merged int1, tt, 2026-12-25) it read
 wrong decision in 4160, in 73 minutes of wall time on one core beside the CI
 run below. The datasheet plots its spectrum beside the model's.
 
-The last CI run recorded here, of commit 851dc73 (`CI=true bash .ci/run` on
-a fresh clone with an empty HOME), exited 0 after 24 min 16 s of wall time on
-8 cores and 123.8 core-minutes of CPU time, with `make spectrum` (one core)
-and a run of int1 on Magic's own netlist (two jobs at nice 19) beside it.
-`make setup` and `make test` took 27 s, `make layout` 5 s,
-`signoff/int1.toml` 34 s and `signoff/spidr.toml` 1390 s (spec stage 1138 s,
-fault stage 252 s). Each `agree` corner took 16 to 18 minutes, each `mod_dc`
-5.3 to 6.0 minutes and each `powerup` 2.1 to 2.4 minutes. On a 2-core
-machine the same work is estimated at about 65 minutes, its core-minutes
-shared over two cores; the machine's speed moves by 15 to 20% from run to
-run. The planted noise slip took the model to 72.3 to 74.5 dB at every
-corner and was caught; the DAC swap and the 21-bit decimator were caught;
-the open Cint1 unit failed LVS in `signoff/int1.toml`. Every other open item
-is listed with its reason in `signoff/pending`, which CI prints. The same
-command on commit ac6a0e2, which changes only documents and pending reasons,
-gave the same figures and verdict in 24 min 59 s and 123.6 core-minutes
-(set-up and tests 30 s, layout 6 s, `signoff/int1.toml` 41 s,
-`signoff/spidr.toml` 1422 s with its spec stage at 1196 s and fault stage at
-226 s), with layout work at nice 19 beside it.
+The last CI run recorded here, of commit 23c861e (`CI=true bash .ci/run` on
+a fresh clone with an empty HOME), exited 0 after 27 min 6 s of wall time on
+8 cores and 139.0 core-minutes of CPU time, with `make spectrum` (one core)
+and the schematic runs of the design notes (three jobs at nice 19) beside
+it. `make setup` and `make test` took 30 s, `make layout` 10 s,
+`signoff/int1.toml` 36 s, `signoff/int2.toml` 5 s, `signoff/quant.toml`
+89 s and `signoff/spidr.toml` 1455 s (spec stage 1202 s, fault stage
+253 s). Each `agree` corner took 15.6 to 17.5 minutes, each `mod_dc` 5.0 to
+5.7 minutes and each `powerup` about 2 minutes. On a 2-core machine the same
+work is estimated at about 70 minutes, its core-minutes shared over two
+cores; the machine's speed moves by 15 to 20% from run to run. The planted
+noise slip took the model to 72.5 to 74.4 dB at every corner and was caught;
+the DAC swap and the 21-bit decimator were caught; the open Cint1 unit and
+the quantizer's latch finger on the wrong gate failed LVS in their blocks'
+configurations. Every other open item is listed with its reason in
+`signoff/pending`, which CI prints.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every
-corner (int1's rows on both its extracted and its schematic netlist), the
-model's parameters and the curves.
+corner (the drawn blocks' rows on both their extracted and their schematic
+netlists), the layouts and their areas, the model's parameters and the
+curves.
 
 ## Ports
 
@@ -166,22 +176,24 @@ make modulator    # the modulator at typical: bitstream mean, power, then the mo
 make test         # the measurement code against signals with known answers
 ```
 
-`make layout` draws the first integrator into `build/layout/int1.gds` with
-Magic and writes its merged netlist, `build/layout/int1_merged.spice` (Magic's
-extraction with each group of parallel fingers as one device), on which both
-configurations sign int1 off. Every target that simulates builds it first.
+`make layout` draws int1, int2 and quant into `build/layout/` with Magic and
+writes each one's merged netlist, for example `build/layout/int1_merged.spice`
+(Magic's extraction with each group of parallel fingers as one device), on
+which every configuration signs the block off. Every target that simulates
+builds them first.
 `make modulator` runs `mod_dc` and the model at typical (about 6 minutes on
-two cores). `make spectrum` runs `mod_sine`, 4165 clock cycles with the merged
-int1, and prints its SNDR, decision errors and run time (73 to 111 minutes
+two cores). `make spectrum` runs `mod_sine`, 4165 clock cycles with the drawn
+blocks extracted, and prints its SNDR, decision errors and run time (73 to 111 minutes
 on one core). `make bench BENCH=ota1_ac` runs one bench at typical, `make
 crossings` runs each block's shortest bench at the crossed corners, `make
 psrr300` runs the supply rejection bench with 300 mismatch samples, `make
-schematic` runs int1's rows on its schematic for comparison with the drawn
-block, `make datasheet` writes the datasheet's tables and curves from the
+schematic` runs the drawn blocks' rows on their schematics for comparison with the
+drawn blocks, `make datasheet` writes the datasheet's tables and curves from the
 run folders that `doc/runs.toml` names (after `make signoff`, `make
 schematic` and `make spectrum`), and `make signoff` runs the sign-off of the
 modulator. CI runs `.ci/run`, which
-signs off `signoff/int1.toml` and then `signoff/spidr.toml`, each with every
+signs off `signoff/int1.toml`, `signoff/int2.toml`, `signoff/quant.toml` and
+then `signoff/spidr.toml`, each with every
 core, and prints the time of each stage.
 
 Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -192,7 +204,7 @@ means that everything that failed is on the open list in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, hand-written SPICE, `spidr.sp` the top level |
-| `layout/` | Magic script that draws int1, the finger merge of its extracted netlist with the configuration that extracts it, and the script that renders its picture |
+| `layout/` | Magic scripts that draw int1, int2 and quant with their shared procedures (`cells.tcl`), the finger merge of the extracted netlists with the configuration that extracts them, and the script that renders their pictures |
 | `benches/` | ngspice testbenches and their post-processing scripts |
 | `spidr/` | measurement code: weighted mean, settling time, SNDR, ideal loop |
 | `model/` | the behavioural model: loop equations, block simulations at a corner, comparator offset, reference sinc3 |

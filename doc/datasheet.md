@@ -6,18 +6,37 @@ SKY130 for the precision A/D channel of a mixed-signal chip. It samples a
 delivers a bitstream. A sinc3 decimate-by-128 filter in SystemVerilog turns the
 bitstream into 16-bit codes at 16 kS/s. Both integrators use fully
 differential folded-cascode OTAs without a Miller capacitor and with
-switched-capacitor common-mode feedback. The first integrator (int1) is drawn
-by `layout/int1.tcl` and passes KLayout and Magic DRC and LVS in
-`signoff/int1.toml`, on 42,747 um2. Every figure below that involves it gives
-the netlist it was simulated on: the extracted int1 (Magic's extraction,
-capacitance only, with each group of parallel fingers written as one device)
-or its schematic.
+switched-capacitor common-mode feedback. The first integrator (int1), the
+second integrator (int2) and the quantizer (quant) are drawn by
+`layout/int1.tcl`, `layout/int2.tcl` and `layout/quant.tcl` and pass KLayout
+and Magic DRC and LVS in their own configurations. Every figure below that
+involves them gives the netlist it was simulated on: the extracted blocks
+(Magic's extraction, capacitance only, with each group of parallel fingers
+written as one device) or their schematics. The clock generator and the bias
+block are not drawn yet and run as schematics.
+
+| Block | Drawn by | Area (um2) | Devices, LVS | Configuration |
+|---|---|---|---|---|
+| int1: OTA1, CMFB1, switches, 24 capacitor units and 24 dummies | `layout/int1.tcl` | 42,747 | 180 fingers, 45 merged | `signoff/int1.toml` |
+| int2: OTA2, CMFB2, switches, 6 capacitor units and 14 dummies | `layout/int2.tcl` | 24,378 | 108 fingers, 45 merged | `signoff/int2.toml` |
+| quant: StrongARM, SR latch, DFF clock delay, DFF, BS buffer | `layout/quant.tcl` | 4,597 | 100 fingers, 70 merged | `signoff/quant.toml` |
 
 ![int1 layout](img/int1_layout.png)
 
 *int1 as drawn by `layout/int1.tcl` (`make layout`), picture by
 `layout/png.py`: OTA1, CMFB1 with its switches, and the common-centroid array
 of 24 capacitor units in a ring of 24 dummies.*
+
+![int2 layout](img/int2_layout.png)
+
+*int2 as drawn by `layout/int2.tcl`: OTA2, CMFB2 with the switches, and the
+array of Cs2 and Cint2 units (i s i a side, P over N) in a ring of dummies.*
+
+![quant layout](img/quant_layout.png)
+
+*quant as drawn by `layout/quant.tcl`: from the top, the StrongARM with its
+pairs in common centroid, the SR latch, output buffers and DFF clock delay,
+then the DFF and the BS buffer.*
 
 ## Ports
 
@@ -136,22 +155,28 @@ Drawn against schematic. Drawing int1 adds about 108 fF to its virtual
 ground, which costs 8 to 11 ns of settling; OTA1's gain moves by 0.02 dB or
 less and its least gain in range by 0.25 dB or less. The worst of 30 supply
 rejections at tt falls from 73.1 to 66.6 dB (DC to 100 kHz) and from 63.7 to
-61.2 dB (1 MHz); the cause of that fall has not been traced to a net. Every
-row that ran holds on both netlists, at every corner. The phase margins are
-read on loops rebuilt from int1's leaf cells on the schematic, because the
-loops cannot be broken inside the drawn int1, so they have one line.
+61.2 dB (1 MHz); the cause of that fall has not been traced to a net. OTA2's
+DC gain in int2 is the same on both netlists, and its least gain over
+integrator 2's range moves by 0.15 dB or less. The drawn quant decides a
+1 mV input in 1.2 to 2.6 ns against 0.34 to 0.73 ns on the schematic, and
+has about 0.35 mV of systematic offset from its wiring (the model reads -268
+to -414 uV at OUT2). Every row that ran holds on both netlists, at every
+corner. The phase margins are read on loops rebuilt from the integrators'
+leaf cells on the schematic, because the loops cannot be broken inside the
+drawn blocks, so they have one line.
 
 The model. Its SNDR is an estimate. ngspice devices are silent in transient,
 so the model adds the noise that `.noise` and kT/C give, with parameters from
-block simulations of int1 and the other blocks at each corner (table below,
-for the extracted int1). On the extracted int1 it meets 78 dB at every corner
-with at least 1.28 dB of margin, and reads 79.3 dB at ss_hot and ff_hot,
-short of the 80 dB aim; on the schematic it reads 79.4 to 80.3 dB. The 84 dB
-stretch row is not reached: with its noise terms off the model reads 84.0 to
-85.7 dB, the quantization limit of this loop at -6 dBFS, so the stretch row
-is lost to the input-referred noise. OTA1's input pair at 80/1 um, which
-holds its gain over integrator 1's range (least 61.3 dB, at ss_hot), raised
-its noise from 15.7 to 18.0 uV at tt against the 80/0.5 um pair before it.
+block simulations of the drawn blocks and the undrawn ones at each corner
+(table below, for the extracted blocks). On the extracted blocks it meets
+78 dB at every corner with at least 0.88 dB of margin, and reads 79.9 and
+78.9 dB at ss_hot and ff_hot, short of the 80 dB aim; on the schematic it
+reads 79.3 to 80.7 dB. The 84 dB stretch row is not reached: with its noise
+terms off the model reads 84.3 to 85.3 dB, the quantization limit of this
+loop at -6 dBFS, so the stretch row is lost to the input-referred noise.
+OTA1's input pair at 80/1 um, which holds its gain over integrator 1's range
+(least 60.9 dB, at ss_hot), raised its noise from 15.7 to 18.0 uV at tt
+against the 80/0.5 um pair before it.
 
 Output common mode and power-up. The SC-CMFB holds each integrator's output
 common mode at VCM plus the difference between its control voltage and VBN,
@@ -160,7 +185,7 @@ difference is a few mV at every corner. `powerup` ramps AVDD and DVDD from
 0 V in 10 us with RSTN low, CLK running and nothing preset on the CMFB, the
 control voltages or the outputs, and releases RSTN 20 us after the ramp, the
 minimum reset time in the port table. In run A both integrators' common mode
-read within 7 mV of VCM ten and fifty cycles after the release at every
+read within 9 mV of VCM ten and fifty cycles after the release at every
 corner (table above). `mod_dc` and `agree` start from a DC point with the
 supplies up and print each integrator's common mode at the release;
 `int1_step` presets the control voltages at 0.69 V and the model's step
@@ -180,8 +205,10 @@ moves by a few dB with the noise pattern; the model with its noise terms, on
 the same tone and record, reads 76.7 dB, against 80.2 dB on the row's
 65,536 cycles (curves, below).
 
-The comparator offset reads 2.5 uV at every corner, which is the grid of its
-ramp and not a resolved figure; its fine step is about 10 uV.
+The comparator offset is measured through quant's ports on a slow ramp. On
+the drawn quant it reads -268 to -414 uV, referred to OUT2; on the schematic
+it reads 2.5 uV at every corner, which is the grid of the ramp and not a
+resolved figure (its fine step is about 10 uV).
 
 ## Model parameters
 
@@ -228,7 +255,7 @@ within the spread of one record (see the ripple curve).
 
 The curves are drawn by `doc/plots.py` (`make datasheet`) from the run folders
 that `doc/runs.toml` names. Model curves take their parameters from the model
-bench's `measured.json` in run A, that is, from the extracted int1.
+bench's `measured.json` in run A, that is, from the extracted blocks.
 
 ![bitstream spectrum](img/spectrum.png)
 
