@@ -2,9 +2,9 @@ Design notes
 ============
 
 These notes keep each design failure met while the modulator was built and
-its first integrator drawn, with its cause and the fix, and the run times that
+its blocks drawn, with its cause and the fix, and the run times that
 set the length of CI. Each figure names the run that made it and says whether
-int1 was the schematic or the extracted layout.
+the blocks were schematics or extracted layouts.
 
 Run times
 ---------
@@ -1316,7 +1316,7 @@ CI run of commit 851dc73
    adds ``powerup``: ``agree`` and ``mod_dc`` each ran about 16% faster,
    about the machine's run-to-run spread noted above; the cause was not
    traced. Its core-minutes over two cores give about 65 minutes on a
-   2-core machine. This run is run A of the datasheet.
+   2-core machine. This run was run A of the datasheet until int2 and quant were drawn.
 
 CI run of commit ac6a0e2
    The landing's last commit, which changes documents and pending reasons
@@ -1469,13 +1469,16 @@ Datasheet and the schematic int1
 The datasheet's tables are written by ``doc/table.py`` and its curves by
 ``doc/plots.py`` (``make datasheet``), from the run folders that
 ``doc/runs.toml`` names with the runs that made them: A, the CI run of
-851dc73 (int1 extracted); B, ``make schematic`` on 851dc73 (int1's rows on
-its schematic); C, ``make spectrum`` on cf0d439, whose circuits 851dc73
-keeps. The table holds every row of both configuration files, and fails on a
-row without a label, a missing corner, a missing sample or an unreadable
-value. Before the loop-filter margins work the runs were the CI run of
-9a5a2f0, ``make schematic`` on d880594 and ``make spectrum`` on 9a5a2f0;
-their figures are kept in the notes below where they explain a change.
+23c861e (int1, int2 and quant extracted); B, ``make schematic`` on its
+circuits (every block's schematic); C, ``make spectrum`` on 35815be, whose
+circuits 23c861e keeps. The table holds every row of the locked limits and
+of ``signoff/spidr.toml``, and fails on a row without a label, a missing
+corner, a missing sample or an unreadable value. Before int2 and quant were
+drawn the runs were the CI run of 851dc73, ``make schematic`` on it and
+``make spectrum`` on cf0d439, and before the loop-filter margins work the
+CI run of 9a5a2f0, ``make schematic`` on d880594 and ``make spectrum`` on
+9a5a2f0; their figures are kept in the notes below where they explain a
+change.
 
 The model on the schematic int1
    The model's characterisation finds OTA1's device groups (input pair,
@@ -1510,7 +1513,7 @@ The model's common-mode window at ss_cold
    the refused corners are printed in the datasheet. The loop-filter
    margins work above fixed it: the control voltage now balances at VBN,
    the fixture starts it there, and the schematic int1 reads 0.908 to
-   0.912 V at every corner, ss_cold included (run B of 851dc73).
+   0.912 V at every corner, ss_cold included (``make schematic`` on 851dc73).
 
 Spectrum of 9a5a2f0
    ``make spectrum`` on a clone of 9a5a2f0, beside ``make schematic`` and
@@ -1521,7 +1524,7 @@ Spectrum of 9a5a2f0
    the same tone and 4096-cycle record and 80.2 dB on the row's 65,536
    cycles; a 16-bin band makes one short record's figure move by a few dB.
 
-Spectrum of cf0d439 (run C)
+Spectrum of cf0d439
    ``make spectrum`` on a clone of cf0d439, the circuits of the loop-filter
    margins work, started before that landing's CI run and run beside it,
    ``make schematic`` and a run on Magic's netlist, read 84.69 dB against
@@ -1531,7 +1534,8 @@ Spectrum of cf0d439 (run C)
    record and 80.2 dB on the row's 65,536 cycles (``make datasheet``).
 
 Drawn against schematic
-   From runs A and B of 851dc73, extracted / schematic:
+   From the CI run of 851dc73 and ``make schematic`` on it, int1 extracted /
+   schematic:
 
    .. list-table::
       :header-rows: 1
@@ -1797,3 +1801,18 @@ CI run of commit 23c861e
    2 and the model 2.4 to 2.8, whose comparator ramps now run through the
    whole quant. Its core-minutes over two cores give about 70 minutes on a
    2-core machine. This run is run A of the datasheet.
+
+CI run of commit 667acf9
+   The amplifier rows' devices and nets held once in ``layout/cells.tcl``
+   (every GDS, the faults' included, the same shape for shape) and the
+   documents of this work, on a fresh clone with an empty HOME, with ``make
+   schematic`` (seven jobs) and ``make spectrum`` sharing the 8 cores: exit
+   0 after 39 min 14 s of wall time and 164.0 core-minutes. Stages: set-up
+   and pytest 40 s, layout 17 s, ``signoff/int1.toml`` 58 s,
+   ``signoff/int2.toml`` 12 s, ``signoff/quant.toml`` 174 s (each SIGNOFF
+   PASS), ``signoff/spidr.toml`` 2050 s (spec stage 1781 s, fault stage
+   269 s, SIGNOFF OPEN on the same two items). Every figure of
+   ``values.csv`` equals that of the run of 23c861e. The wall time is that
+   of a machine shared with 8 more simulations, within the 45-minute budget
+   even so.
+

@@ -275,8 +275,12 @@ def performance(sources):
             netlists = ("schematic", None)
         lines.append(f"| {label} | {limit} | {netlists[0]} | " + " | ".join(cells(row, extracted[name])) + " | A |")
         if netlists[1] is not None:
+            # a block's own row reads a figure that a row of spidr.toml reads too
+            twins = [other for other, spec in rows_in_order() if spec["figure"] == row["figure"] and other in schematic]
             if name in schematic:
                 found, refused = schematic[name], ()
+            elif twins:
+                found, refused = schematic[twins[0]], ()
             else:
                 found = printed_by_corner(sources["schematic"], row)
                 refused = [c for c in row.get("corners", CORNERS) if c not in found]

@@ -141,7 +141,14 @@ noise slip took the model to 72.5 to 74.4 dB at every corner and was caught;
 the DAC swap and the 21-bit decimator were caught; the open Cint1 unit and
 the quantizer's latch finger on the wrong gate failed LVS in their blocks'
 configurations. Every other open item is listed with its reason in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints. The same command on commit 667acf9, which
+holds the amplifier rows' topology once in `layout/cells.tcl` (every GDS the
+same shape for shape) and changes documents, gave the same figures and
+verdict in 39 min 14 s and 164.0 core-minutes, with `make schematic` (seven
+jobs) and `make spectrum` sharing the machine (set-up and tests 40 s, layout
+17 s, `signoff/int1.toml` 58 s, `signoff/int2.toml` 12 s,
+`signoff/quant.toml` 174 s, `signoff/spidr.toml` 2050 s with its spec stage
+at 1781 s and fault stage at 269 s).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every
 corner (the drawn blocks' rows on both their extracted and their schematic
