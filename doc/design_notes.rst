@@ -1627,7 +1627,7 @@ Shared drawing procedures
    ``cells.tcl`` (``switch_block``, ``ota_block``, ``cap_array`` and the
    joins) that each script calls with its own tables. int1's and int2's
    GDS were compared shape for shape with KLayout after each step and did
-   not change. ``cells.tcl`` is 731 lines, so it is no longer small; it is
+   not change. ``cells.tcl`` is 755 lines, so it is no longer small; it is
    the drawing of a folded-cascode integrator with its switch block and
    array, which both integrators share, with the amplifier rows' devices
    and nets held once. ``duplicates --repo layout`` still pairs int1.tcl
@@ -1688,6 +1688,18 @@ The model on the drawn cells (R34)
    before each strobe. Before int2 and quant were drawn, this gave the
    figures of the CI run of 851dc73 at tt to the printed digit, the
    comparator through the schematic quant included.
+
+Spectrum of 35815be (run C)
+   ``make spectrum`` on a clone of 35815be, whose circuits 23c861e keeps,
+   started before that commit's CI run and sharing the machine with two CI
+   runs and ``make schematic``, read 83.31 dB against 81.35 dB for the
+   ideal loop, no wrong decision in 4160 and 405 time points a cycle, in
+   88 minutes of wall time (5306 s, one core). The DFF clock now lags the
+   strobe by 15 ns against 10 ns (33.2 ns against 28.6 ns at tt) with the
+   delay chain drawn. The model, with its noise terms, reads 76.4 dB on the
+   same tone and 4096-cycle record and 80.1 dB on the row's 65,536 cycles
+   (``make datasheet``). The figure is 1.4 dB below cf0d439's 84.69 dB; the
+   cause was not traced, and both are above the 78 dB row.
 
 Drawn against schematic
    Extracted (the CI run of 23c861e) / schematic (``signoff sim

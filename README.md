@@ -121,10 +121,12 @@ the solver settings that keep every decision right it is one transient of
 73 to 111 minutes on one core, and three recorded attempts found nothing
 cheaper, so the row stands in `signoff/pending` with its best figure. `make
 spectrum` runs it on the final circuit of each landing that changes a block
-of the loop. On commit cf0d439 (the merged int1, tt, 2026-12-25) it read
-84.69 dB against 81.35 dB for the ideal loop on the same stimulus, with no
-wrong decision in 4160, in 73 minutes of wall time on one core beside the CI
-run below. The datasheet plots its spectrum beside the model's.
+of the loop. On commit 35815be (int1, int2 and quant extracted, tt,
+2026-12-25), whose circuits the commit of the CI run below keeps, it read
+83.31 dB against 81.35 dB for the ideal loop on the same stimulus, with no
+wrong decision in 4160, in 88 minutes of wall time on one core of a shared
+machine. Its run on cf0d439, with int1 alone drawn, read 84.69 dB. The
+datasheet plots its spectrum beside the model's.
 
 The last CI run recorded here, of commit 23c861e (`CI=true bash .ci/run` on
 a fresh clone with an empty HOME), exited 0 after 27 min 6 s of wall time on

@@ -90,65 +90,72 @@ The sinc3 rows have no analog corner. The table is written by `doc/table.py`
 <!-- performance table: made by doc/table.py from the runs it names; do not edit by hand -->
 | Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz band (dB) | at least 78 | model, extracted int1 | 80.2 | 80.6 | 79.3 | 79.3 | A |
-| | | model, schematic int1 | 79.7 | 80.3 | 80.0 | 79.4 | B |
-| SNDR, stretch goal (dB) | at least 84 (stretch) | model, extracted int1 | 80.2 | 80.6 | 79.3 | 79.3 | A |
-| | | model, schematic int1 | 79.7 | 80.3 | 80.0 | 79.4 | B |
-| SNDR, -6 dBFS, 4096 cycles, transistors (dB) | at least 78, tt | transistors, extracted int1 | 84.69 (0 wrong decisions) | | | | C |
-| +0.25 FS DC, weighted-mean error (% FS) | at most 1 | transistors, extracted int1 | 0.0099 | 0.0099 | 0.0099 | 0.0099 | A |
-| | | transistors, schematic int1 | 0.0099 | 0.0099 | 0.0099 | 0.0099 | B |
-| +0.25 FS DC at typical, weighted-mean error (% FS) | at most 1, tt | transistors, extracted int1 | 0.0099 |  |  |  | A |
-| | | transistors, schematic int1 | 0.0099 |  |  |  | B |
-| Wrong decisions in the +0.25 FS DC run | at most 0 | transistors, extracted int1 | 0 | 0 | 0 | 0 | A |
-| | | transistors, schematic int1 | 0 | 0 | 0 | 0 | B |
-| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | transistors and model, extracted int1 | 0.0396 | 0.0198 | 0.0198 | 0.0396 | A |
-| | | transistors and model, schematic int1 | 0.0198 | 0.0198 | 0.0198 | 0.0198 | B |
-| Analog supply power (mW) | at most 1.5, tt | transistors, extracted int1 | 0.594 |  |  |  | A |
-| | | transistors, schematic int1 | 0.594 |  |  |  | B |
-| int1 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted int1 | 0.4108 | 0.772 | -0.2487 | -0.5465 | A |
-| | | transistors, schematic int1 | 2.152 | 3.002 | 2.78 | 1.562 | B |
-| int2 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted int1 | -2.999 | -6.416 | -3.121 | -0.8946 | A |
-| | | transistors, schematic int1 | -2.996 | -5.204 | -2.12 | -0.2447 | B |
-| int1 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted int1 | 0.406 | 0.7741 | -0.2148 | -0.5276 | A |
-| | | transistors, schematic int1 | 2.122 | 3.02 | 2.766 | 1.544 | B |
-| int2 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted int1 | -2.924 | -6.375 | -3.096 | -0.8041 | A |
-| | | transistors, schematic int1 | -3.03 | -5.205 | -2.135 | -0.276 | B |
+| SNDR, -6 dBFS, 8 kHz band (dB) | at least 78 | model, extracted blocks | 80.1 | 81.0 | 79.9 | 78.9 | A |
+| | | model, schematic blocks | 80.0 | 80.7 | 79.5 | 79.3 | B |
+| SNDR, stretch goal (dB) | at least 84 (stretch) | model, extracted blocks | 80.1 | 81.0 | 79.9 | 78.9 | A |
+| | | model, schematic blocks | 80.0 | 80.7 | 79.5 | 79.3 | B |
+| SNDR, -6 dBFS, 4096 cycles, transistors (dB) | at least 78, tt | transistors, extracted blocks | 83.31 (0 wrong decisions) | | | | C |
+| +0.25 FS DC, weighted-mean error (% FS) | at most 1 | transistors, extracted blocks | 0.0099 | 0.0099 | 0.0099 | 0.0099 | A |
+| | | transistors, schematic blocks | 0.0099 | 0.0297 | 0.0099 | 0.0099 | B |
+| +0.25 FS DC at typical, weighted-mean error (% FS) | at most 1, tt | transistors, extracted blocks | 0.0099 |  |  |  | A |
+| | | transistors, schematic blocks | 0.0099 |  |  |  | B |
+| Wrong decisions in the +0.25 FS DC run | at most 0 | transistors, extracted blocks | 0 | 0 | 0 | 0 | A |
+| | | transistors, schematic blocks | 0 | 0 | 0 | 0 | B |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | transistors and model, extracted blocks | 0.0396 | 0.0198 | 0.0396 | 0.0396 | A |
+| | | transistors and model, schematic blocks | 0.0198 | 0.0198 | 0.0198 | 0.0198 | B |
+| Analog supply power (mW) | at most 1.5, tt | transistors, extracted blocks | 0.601 |  |  |  | A |
+| | | transistors, schematic blocks | 0.601 |  |  |  | B |
+| int1 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | -0.4571 | -0.5121 | -1.559 | -1.295 | A |
+| | | transistors, schematic blocks | 2.041 | 3.004 | 2.722 | 1.354 | B |
+| int2 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | 3.458 | 8.934 | -0.06411 | -1.792 | A |
+| | | transistors, schematic blocks | 2.043 | 7.266 | -0.1351 | -1.575 | B |
+| int1 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | -0.4652 | -0.5038 | -1.532 | -1.307 | A |
+| | | transistors, schematic blocks | 1.998 | 3.009 | 2.723 | 1.335 | B |
+| int2 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | 3.577 | 8.967 | -0.0565 | -1.596 | A |
+| | | transistors, schematic blocks | 1.969 | 7.266 | -0.1401 | -1.648 | B |
 | OTA1 DC gain (dB) | at least 60 | extracted int1 | 69.6 | 71.3 | 69.9 | 67.2 | A |
 | | | schematic int1 | 69.6 | 71.3 | 69.9 | 67.2 | B |
-| OTA1 least gain over int1's range at -6 dBFS (dB) | at least 60 | model, extracted int1 | 66.0 | 68.2 | 61.3 | 62.5 | A |
-| | | model, schematic int1 | 66.1 | 68.1 | 61.1 | 62.5 | B |
-| OTA2 least gain over int2's range at -6 dBFS (dB) | at least 60 | model, extracted int1 | 67.5 | 69.5 | 66.7 | 64.8 | A |
-| | | model, schematic int1 | 67.5 | 69.4 | 66.5 | 64.8 | B |
-| Integrator 1 settling to 0.1% (ns) | at most 220 | extracted int1 | 109.5 | 105.3 | 130.6 | 108.2 | A |
-| | | schematic int1 | 100.1 | 97.5 | 120.7 | 97.5 | B |
+| OTA2 DC gain in int2, gates static (dB) | at least 54 | extracted int2 | 68.2 | 69.8 | 68.6 | 65.7 | A |
+| | | schematic int2 | 68.2 | 69.8 | 68.6 | 65.7 | B |
+| OTA1 least gain over int1's range at -6 dBFS (dB) | at least 60 | model, extracted blocks | 66.2 | 68.1 | 60.9 | 62.4 | A |
+| | | model, schematic blocks | 66.2 | 68.2 | 60.9 | 62.6 | B |
+| OTA2 least gain over int2's range at -6 dBFS (dB) | at least 60 | model, extracted blocks | 66.8 | 68.5 | 65.8 | 64.0 | A |
+| | | model, schematic blocks | 66.9 | 68.7 | 65.7 | 64.1 | B |
+| Integrator 1 settling to 0.1% (ns) | at most 220 | transistors, extracted blocks | 109.6 | 105.4 | 130.7 | 108.4 | A |
+| | | transistors, schematic blocks | 100.1 | 97.5 | 120.7 | 97.5 | B |
 | OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted int1 | 66.6 |  |  |  | A |
 | | | schematic int1 | 73.1 |  |  |  | B |
 | OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted int1 | 61.2 |  |  |  | A |
 | | | schematic int1 | 63.7 |  |  |  | B |
-| Integrator 1 phase margin (deg) | at least 60 | schematic copies of int1's cells | 82.7 | 85.0 | 84.0 | 81.8 | A |
-| CMFB 1 phase margin (deg) | at least 45 | schematic copies of int1's cells | 81.9 | 83.7 | 83.3 | 81.8 | A |
-| Integrator 2 phase margin (deg) | at least 60 | schematic | 70.2 | 71.2 | 72.0 | 69.3 | A |
-| CMFB 2 phase margin (deg) | at least 45 | schematic | 76.2 | 75.0 | 76.1 | 76.8 | A |
+| Integrator 1 phase margin (deg) | at least 60 | schematic copies of the integrators' cells | 82.7 | 85.0 | 84.0 | 81.8 | A |
+| CMFB 1 phase margin (deg) | at least 45 | schematic copies of the integrators' cells | 81.9 | 83.7 | 83.3 | 81.8 | A |
+| Integrator 2 phase margin (deg) | at least 60 | schematic copies of the integrators' cells | 70.2 | 71.3 | 71.9 | 69.1 | A |
+| CMFB 2 phase margin (deg) | at least 45 | schematic copies of the integrators' cells | 75.5 | 74.1 | 75.6 | 76.3 | A |
 | Bias start-up after a 10 us ramp (us) | at most 20 | schematic | 9.15 | 9.76 | 9 | 9.09 | A |
 | int1 gate, worst Ron over 0.5 to 1.3 V (Ohm) | at most 1000 | schematic | 379 | 836 | 560 | 285 | A |
 | Non-overlap gap (ns) | at least 3, at most 10 | schematic | 4.77 | 6.88 | 6.89 | 3.59 | A |
 | Least lag of P1D, P2D (ns) | at least 2 | schematic | 3.02 | 4.4 | 4.48 | 2.27 | A |
 | Largest lag of P1D, P2D (ns) | at most 5 | schematic | 3.06 | 4.41 | 4.51 | 2.33 | A |
 | Cycles with both DAC gates of one side on | at most 0 | schematic | 0 | 0 | 0 | 0 | A |
-| Y settled ahead of P2D (ns) | at least 100 | schematic | 221.5 | 217.9 | 211.4 | 223.7 | A |
-| Decision at 1 mV (ns) | at most 5 | schematic | 0.561 | 0.885 | 0.747 | 0.436 | A |
-| Wrong decisions at +-1 mV | at most 0 | schematic | 0 | 0 | 0 | 0 | A |
+| Y settled ahead of P2D (ns) | at least 100 | extracted quant | 216.3 | 211.4 | 204.0 | 219.3 | A |
+| | | schematic quant | 221.6 | 218.2 | 211.6 | 223.8 | B |
+| Decision at 1 mV (ns) | at most 5 | extracted quant | 1.57 | 2.56 | 1.99 | 1.23 | A |
+| | | schematic quant | 0.438 | 0.728 | 0.597 | 0.34 | B |
+| Decision at 1 mV, quant's own configuration (ns) | at most 5 | extracted quant | 1.57 | 2.56 | 1.99 | 1.23 | A |
+| | | schematic quant | 0.438 | 0.728 | 0.597 | 0.34 | B |
+| Wrong decisions at +-1 mV | at most 0 | extracted quant | 0 | 0 | 0 | 0 | A |
+| | | schematic quant | 0 | 0 | 0 | 0 | B |
 | sinc3 codes that differ from the model's | at most 0 | RTL, Icarus | 0, no corner | | | | A |
 | sinc3 unknown outputs after reset | at most 0 | RTL, Icarus | 0, no corner | | | | A |
 | sinc3 routing violations, sky130_fd_sc_hd | at most 0 | routed, OpenROAD | 0, no corner | | | | A |
 | sinc3 worst setup slack, slow and fast, 5% derate (ns) | at least 0 | routed, OpenROAD | 144.8, no corner | | | | A |
 | sinc3 worst hold slack, slow and fast, 5% derate (ns) | at least 0 | routed, OpenROAD | 0.2067, no corner | | | | A |
 
-A: the CI run of commit 851dc73, whose circuits are those of cf0d439 (`CI=true bash .ci/run` on a fresh clone, 2026-12-25): signoff/spidr.toml with int1 extracted (capacitance only, parallel fingers merged) and the other blocks as schematics.
+A: the CI run of commit 23c861e (`CI=true bash .ci/run` on a fresh clone, 2026-12-25): signoff/spidr.toml, signoff/int2.toml and signoff/quant.toml with int1, int2 and quant extracted (capacitance only, parallel fingers merged) and the clock generator and bias block as schematics.
 
-B: `make schematic` on commit 851dc73 (2026-12-25): `signoff sim --schematic` of agree, mod_dc, powerup, model, int1_step and ota1_ac at the four corners, then ota1_psrr at tt over 30 samples, with int1 and every other block as schematics.
+B: `make schematic` on the circuits of commit 23c861e (2026-12-25): `signoff sim --schematic` of agree, mod_dc, powerup, model, int1_step, ota1_ac and quant_tran at the four corners, int2_gain in signoff/int2.toml at the four corners, then ota1_psrr at tt over 30 samples, with every block as its schematic.
 
-C: `make spectrum` on commit cf0d439 (2026-12-25): mod_sine at tt with int1 extracted, one core.
+C: `make spectrum` on commit 35815be, whose circuits 23c861e keeps (2026-12-25): mod_sine at tt with int1, int2 and quant extracted, one core.
 <!-- end of performance table -->
 
 Drawn against schematic. Drawing int1 adds about 108 fF to its virtual
@@ -193,17 +200,17 @@ fixture at VBN (0.689 to 0.762 V over the corners in run A), and both print
 the preset.
 
 The transistor SNDR row. `mod_sine` runs 4165 clock cycles of the whole
-transistor modulator, with the extracted int1, at tt. It is out of reach in
-`signoff run`, because with the solver settings that keep every decision
-right it takes 73 to 111 minutes on one core; `make spectrum` runs it, and
-the row stands in `signoff/pending` with this figure. In run C it read
-84.69 dB with no wrong decision in 4160, against 81.35 dB for the ideal loop
-on the same stimulus, in 73 minutes of wall time on one core. ngspice devices
-are silent in transient, so this figure holds quantization and distortion
-alone. Its 4096-cycle record has 16 bins in band, so one record's figure
-moves by a few dB with the noise pattern; the model with its noise terms, on
-the same tone and record, reads 76.7 dB, against 80.2 dB on the row's
-65,536 cycles (curves, below).
+transistor modulator, with the drawn blocks extracted, at tt. It is out of
+reach in `signoff run`, because with the solver settings that keep every
+decision right it takes 73 to 111 minutes on one core; `make spectrum` runs
+it, and the row stands in `signoff/pending` with this figure. In run C it read
+83.31 dB with no wrong decision in 4160, against 81.35 dB for the ideal loop
+on the same stimulus, in 88 minutes of wall time on one core of a shared
+machine. ngspice devices are silent in transient, so this figure holds
+quantization and distortion alone. Its 4096-cycle record has 16 bins in
+band, so one record's figure moves by a few dB with the noise pattern; the
+model with its noise terms, on the same tone and record, reads 76.4 dB,
+against 80.1 dB on the row's 65,536 cycles (curves, below).
 
 The comparator offset is measured through quant's ports on a slow ramp. On
 the drawn quant it reads -268 to -414 uV, referred to OUT2; on the schematic
@@ -224,21 +231,21 @@ within the spread of one record (see the ripple curve).
 <!-- model table: made by doc/table.py from the runs it names; do not edit by hand -->
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| SNDR, -6 dBFS (dB) | 80.2 | 80.6 | 79.3 | 79.3 |
-| SNDR without the supply ripple (dB) | 80.1 | 80.4 | 80.0 | 79.2 |
-| SNDR without the noise terms (dB) | 84.2 | 85.7 | 85.4 | 84.0 |
+| SNDR, -6 dBFS (dB) | 80.1 | 81.0 | 79.9 | 78.9 |
+| SNDR without the supply ripple (dB) | 80.2 | 81.0 | 80.0 | 78.9 |
+| SNDR without the noise terms (dB) | 84.3 | 84.6 | 84.3 | 85.3 |
 | OTA1 gain at zero output (dB) | 69.6 | 71.3 | 69.9 | 66.7 |
-| OTA1 least gain over int1's state at -6 dBFS (dB) | 66.0 | 68.2 | 61.3 | 62.5 |
-| int1 state at -6 dBFS, least (V) | -0.8225 | -0.8138 | -0.81 | -0.8205 |
-| int1 state at -6 dBFS, greatest (V) | 0.816 | 0.8133 | 0.8108 | 0.8102 |
-| OTA2 gain at zero output (dB) | 68.9 | 70.6 | 69.2 | 66.4 |
-| OTA2 least gain over int2's state at -6 dBFS (dB) | 67.5 | 69.5 | 66.7 | 64.8 |
-| int2 state at -6 dBFS, least (V) | -0.6265 | -0.6109 | -0.6078 | -0.6243 |
-| int2 state at -6 dBFS, greatest (V) | 0.6193 | 0.615 | 0.6093 | 0.6036 |
-| int1 output common mode at the end of the step fixture (V) | 0.9098 | 0.9092 | 0.9027 | 0.9035 |
+| OTA1 least gain over int1's state at -6 dBFS (dB) | 66.2 | 68.1 | 60.9 | 62.4 |
+| int1 state at -6 dBFS, least (V) | -0.8109 | -0.8014 | -0.8168 | -0.8216 |
+| int1 state at -6 dBFS, greatest (V) | 0.8127 | 0.8215 | 0.8066 | 0.8059 |
+| OTA2 gain at zero output (dB) | 68.2 | 69.8 | 68.5 | 65.7 |
+| OTA2 least gain over int2's state at -6 dBFS (dB) | 66.8 | 68.5 | 65.8 | 64.0 |
+| int2 state at -6 dBFS, least (V) | -0.6168 | -0.6023 | -0.6171 | -0.6279 |
+| int2 state at -6 dBFS, greatest (V) | 0.6133 | 0.6337 | 0.6104 | 0.6054 |
+| int1 output common mode at the end of the step fixture (V) | 0.9084 | 0.9068 | 0.9021 | 0.9036 |
 | int1 pole | 0.99983 | 0.99986 | 0.99984 | 0.99977 |
-| int1 settling time constant (ns) | 12.4 | 11.2 | 15.1 | 12.7 |
-| int1 slew rate, differential (V/us) | 24.8 | 22.5 | 21.7 | 27.5 |
+| int1 settling time constant (ns) | 12.4 | 11.2 | 15.1 | 12.8 |
+| int1 slew rate, differential (V/us) | 24.9 | 22.6 | 21.7 | 27.5 |
 | int1 output swing, differential (V) | 1.496 | 1.458 | 1.367 | 1.446 |
 | Cs1 (pF) | 2.149 | 2.41 | 2.41 | 1.903 |
 | Cint1 (pF) | 4.277 | 4.799 | 4.799 | 3.786 |
@@ -248,7 +255,7 @@ within the spread of one record (see the ripple curve).
 | int1 supply rejection at fs + 3 kHz, 3-sigma imbalance (dB) | 53.0 | 51.6 | 56.8 | 55.1 |
 | OTA1 in-band noise, input-referred, estimate (uV) | 18.0 | 15.4 | 18.2 | 20.2 |
 | In-band input noise with kT/C and supply, estimate (uV) | 19.6 | 16.7 | 19.9 | 22.1 |
-| Comparator offset (uV) | 2.504 | 2.504 | 2.504 | 2.504 |
+| Comparator offset (uV) | -351.7 | -268.3 | -351.7 | -414.2 |
 <!-- end of model table -->
 
 ## Curves
@@ -315,7 +322,7 @@ derate, at a 488 ns clock. In run A the flow script read no route violation,
 and the testbench found no differing code and no unknown output.
 
 On the model's bitstream at tt (curves, above), 262,144 cycles of the -6 dBFS
-tone, the codes read 81.9 dB in 8 kHz against 79.4 dB for the bitstream, and
+tone, the codes read 81.8 dB in 8 kHz against 79.3 dB for the bitstream, and
 the sinc3 response is 11.8 dB down at 8 kHz. The plan expected the codes to
 read lower, from the shaped noise that aliases into band. That they read
 higher fits the droop weighing down the model's mostly white input noise in
