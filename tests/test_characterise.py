@@ -546,3 +546,14 @@ def test_schematic_int2_written_flat_like_a_drawn_one():
     assert not any(line.split()[-1] in ("ota2", "cmfb2") for line in lines)
     caps = integrator_caps(lines, "int2")
     assert caps == {"cs": [(15.8, 15.8)], "cint": [(15.8, 15.8), (15.8, 15.8)]}
+
+
+def test_a_drawn_quant_is_not_added_again(tmp_path):
+    from model import decks
+    drawn = (".subckt quant inp inn pc rstn y yb bs dvdd dvss\n"
+             "X0 y q dvss dvss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(drawn)
+    assert with_parents(drawn, ("int2", "quant")).count(".subckt quant") == 1
+    assert ".subckt quant" not in decks.parent_cells("quant", netlist=netlist)
+    assert ".subckt quant" in decks.parent_cells("quant")
