@@ -1828,3 +1828,14 @@ CI run of commit 667acf9
    of a machine shared with 8 more simulations, within the 45-minute budget
    even so.
 
+CI run of commit 68f91fd
+   The last commit of this work that changes anything but documents (a
+   pytest added), on a fresh clone with an empty HOME and nothing else
+   running: exit 0 after 25 min 24 s of wall time on 8 cores and 136.7
+   core-minutes. Stages: set-up and pytest 26 s, layout 11 s,
+   ``signoff/int1.toml`` 32 s, ``signoff/int2.toml`` 6 s,
+   ``signoff/quant.toml`` 92 s (each SIGNOFF PASS), ``signoff/spidr.toml``
+   1357 s (spec stage 1088 s, fault stage 268 s, SIGNOFF OPEN on the same
+   two items). Every figure of
+   ``values.csv`` equals that of the run of 23c861e.
+

@@ -151,6 +151,11 @@ jobs) and `make spectrum` sharing the machine (set-up and tests 40 s, layout
 17 s, `signoff/int1.toml` 58 s, `signoff/int2.toml` 12 s,
 `signoff/quant.toml` 174 s, `signoff/spidr.toml` 2050 s with its spec stage
 at 1781 s and fault stage at 269 s).
+On commit 68f91fd, the last of this work to change anything but documents,
+with nothing else running, it gave the same figures and verdict in 25 min 24 s
+and 136.7 core-minutes (set-up and tests 26 s, layout 11 s,
+`signoff/int1.toml` 32 s, `signoff/int2.toml` 6 s, `signoff/quant.toml` 92 s,
+`signoff/spidr.toml` 1357 s).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), holds every row at every
 corner (the drawn blocks' rows on both their extracted and their schematic
