@@ -56,6 +56,15 @@ Stretch row on the open list
    nothing, so that row was taken out before the CI run, and the stretch row
    is named in the description of the model entry instead.
 
+Planted patch left behind by a script refactor
+   Moving int1's drawing procedures into ``layout/cells.tcl`` replaced
+   ``apply $rect`` with ``rect``, and ``tests/faults/cint1_open.patch`` no
+   longer applied, so ``signoff/int1.toml`` failed its fault check. The
+   patch was rewritten for the shared procedure with the same one missing
+   stub (the cell name in its condition keeps int2's array whole), and after
+   each later refactor every patch was applied and its GDS compared with
+   the one before.
+
 Design benches outside CI
 -------------------------
 
