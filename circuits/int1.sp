@@ -74,10 +74,12 @@ xcin8 vgn outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xmrn vgn rst vcmi avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the p side
 
 * output load
-* Sets the amplifier's noise bandwidth in P2, which halves its sampled thermal noise.
-* The units run in opposite directions so that each output sees one bottom plate.
-xclp outp outn sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF
-xcln outn outp sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* Sets the amplifier's noise bandwidth in P2, which cuts its sampled thermal noise.
+* The units alternate in direction so that each output sees two bottom plates.
+xclp outp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7 $ 0.375 pF, 1.5 pF in all, which still settles in time at ss_hot
+xcln outn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xclp2 outp outn sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
+xcln2 outn outp sky130_fd_pr__cap_mim_m3_1 w=13.7 l=13.7
 
 * output short in reset
 xmron outp rst outn avss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ tg at the output common mode

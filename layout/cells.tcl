@@ -630,7 +630,8 @@ proc cap_dummy {x0 y0 end side rail} {
 }
 
 # Top level of an integrator. The frame gives the block edges on the top cell:
-# ota_right ota_bottom ota_top sw_x sw_right caps_x caps_bottom.
+# ota_right ota_bottom ota_top sw_x sw_right caps_x caps_bottom, and ota_left where the
+# amplifier does not start at x = 0.
 
 # amplifier to switches (net, lane, y at amplifier, y at switches)
 # The vgn pins nearly face each other, so vgn has a short jog and no lane.
@@ -696,25 +697,29 @@ proc supply_joins {frame riser labels} {
 
 # vbn from the switch block's strap over the amplifier (at y over) to its left edge (at y)
 proc bias_feed {frame sw over y} {
+    set ota_left 0.0
     dict with frame {}
     foreach {x net} [dict get $sw labels] {
         if {$net eq "vbn"} { set bias_x [expr {$sw_x + $x}] }
     }
+    set x0 [expr {$ota_left - 3.3}]
     rect m2 [expr {$bias_x - 0.25}] 26.5 [expr {$bias_x + 0.25}] [expr {$over + 0.3}]
-    rect m3 -3.3 [expr {$over - 0.3}] [expr {$bias_x + 0.3}] [expr {$over + 0.3}]
+    rect m3 $x0 [expr {$over - 0.3}] [expr {$bias_x + 0.3}] [expr {$over + 0.3}]
     via via2 $bias_x $over
-    rect m3 -3.3 [expr {$y - 0.3}] -2.7 [expr {$over + 0.3}]
-    via via2 -3.0 $y
-    rect m2 -3.3 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
-    box 0um [format %.3fum [expr {$y - 0.3}]] 1.0um [format %.3fum [expr {$y + 0.3}]]
+    rect m3 $x0 [expr {$y - 0.3}] [expr {$x0 + 0.6}] [expr {$over + 0.3}]
+    via via2 [expr {$x0 + 0.3}] $y
+    rect m2 $x0 [expr {$y - 0.3}] [expr {$ota_left + 1.0}] [expr {$y + 0.3}]
+    box [format %.3fum $ota_left] [format %.3fum [expr {$y - 0.3}]] \
+        [format %.3fum [expr {$ota_left + 1.0}]] [format %.3fum [expr {$y + 0.3}]]
     label vbn center m2
 }
 
 # amplifier bias pins (net, y) on the left edge, the switch block's pins on its edges
 proc edge_pins {frame bias sw} {
+    set ota_left 0.0
     dict with frame {}
     foreach {net y} $bias {
-        rect m2 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
+        rect m2 $ota_left [expr {$y - 0.3}] [expr {$ota_left + 1.0}] [expr {$y + 0.3}]
         label $net center m2
     }
 

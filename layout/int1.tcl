@@ -4,9 +4,9 @@ proc draw_ota {} {
     # rows: kinds, widths, placement, buses over the diffusion
     set rows [ota_rows {
         sink {
-            top 10.1 gap 0.4
+            top 10.1 gap 0.4 l 8
             kinds {c a b b a e}
-            w {a 18.6 b 18.6 c 11.5 e 11.5}
+            w {a 24.4 b 24.4 c 19.8 e 19.8}
             buses {foldp {3.0 3.8} foldn {4.2 5.0}}
         }
         ncas {
@@ -30,8 +30,8 @@ proc draw_ota {} {
         load {
             y 48.0 gap 0
             kinds {d t t t t a b b a a b b a t t t t d}
-            w {d 12.5 a 12.5 b 12.5 t 12.5}
-            buses {loadp {50.0 51.5} tail {53.5 55.0} loadn {57.0 58.5}}
+            w {d 12.5 a 6.25 b 6.25 t 12.5}
+            buses {loadp {50.0 51.5} loadn {53.0 54.4} tail {57.0 58.5}}
         }
     }]
 
@@ -51,7 +51,8 @@ proc draw_ota {} {
     }
 
     # block outline, with the avdd well bottom and the pair well
-    ota_block int1_ota [dict create width 62.6 height 63.4 bottom -11.1 rows $rows \
+    # The sink row at l = 8 sets the width, so the amplifier grows to the left of int1's origin.
+    ota_block int1_ota [dict create width 110.6 height 63.4 bottom -16.9 rows $rows \
         bus_spans $bus_spans gate_buses $gate_buses trunks $trunks \
         nwell_bottom 33.5 pair_well {22.6 31.6}]
 }
@@ -128,10 +129,10 @@ proc draw_int1 {} {
     set sw_x 73.0
     set caps_x 175.4
     # the box sets the amplifier's lower left corner, the bottom of its avss rail
-    place int1_ota xota 0 -42.8
+    place int1_ota xota -48.0 -48.6
     place int1_sw xsw $sw_x -27.5
     place int1_caps xcaps $caps_x -63.0
-    set frame [dict create ota_right 62.6 ota_bottom -42.8 ota_top 31.7 \
+    set frame [dict create ota_left -48.0 ota_right 62.6 ota_bottom -48.6 ota_top 31.7 \
         sw_x $sw_x sw_right [expr {$sw_x + 92.4}] caps_x $caps_x caps_bottom -63.0]
 
     # amplifier to switches (net, lane, y at amplifier, y at switches), vgn at -1.05
@@ -158,17 +159,17 @@ proc draw_int1 {} {
     # output load below the switches (unit, left edge, top plate, bottom plate)
     # Each output reaches one top and one bottom plate, on a row of its own under the units.
     set unit [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set unit w 15.8
-    dict set unit l 15.8
+    dict set unit w 13.7
+    dict set unit l 13.7
     set cap_y -50.0
     set rows {outn -53.0 outp -56.0}
     rect m3 67.9 -53.5 68.5 -12.1
     rect m3 69.7 -56.5 70.3 6.5
     via via2 68.2 -53.0
     via via2 70.0 -56.0
-    rect m2 67.9 -53.5 100.5 -52.5
-    rect m2 69.7 -56.5 108.5 -55.5
-    foreach {name x0 top bottom} {xclp 76.0 outp outn xcln 96.0 outn outp} {
+    rect m2 67.9 -53.5 141.5 -52.5
+    rect m2 69.7 -56.5 149.5 -55.5
+    foreach {name x0 top bottom} {xclp 76.0 outp outn xcln 96.0 outn outp xclp2 116.0 outp outn xcln2 136.0 outn outp} {
         box [format %.3fum $x0] [format %.3fum $cap_y] [format %.3fum $x0] [format %.3fum $cap_y]
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$unit
         set y_top [dict get $rows $top]
