@@ -2,11 +2,13 @@
 
 import json
 import sys
+import time
 
 import numpy as np
 
 from model import comparator, decks
 from model.characterise import characterise
+from model.level import FLOOR_DB, LEVELS, input_range, sweep, write_sweep
 from model.loop import OSR, input_noise_sigma
 from model.params import corner_params, plan_ota_noise
 from model.tone import tone_run
@@ -59,6 +61,25 @@ def main():
         "offset_uv": offset * 1e6,
         "hysteresis_uv": hysteresis * 1e6,
     }
+
+    # sndr against level on the same parameters
+    start = time.perf_counter()
+    sweep_db = sweep(params)
+    seconds = time.perf_counter() - start
+    write_sweep(folder / "level_sweep.json", LEVELS, sweep_db)
+    print(f"level sweep: {len(LEVELS)} levels in {seconds:.1f} s")
+    print("level sweep: " + ", ".join(f"{level} dBFS {value:.2f} dB" for level, value in zip(LEVELS, sweep_db)))
+    # a sweep that gives no range must not void the rows of the tone run above
+    try:
+        span = input_range(LEVELS, sweep_db)
+    except ValueError as error:
+        print(f"level sweep: no input range ({error})")
+        span = {}
+    if span.get("max_input_dbfs", 0.0) is None:
+        print(f"level sweep: no level holds {FLOOR_DB:g} dB, so there is no maximum input")
+        del span["max_input_dbfs"]
+    figures.update(span)
+
     for name, value in figures.items():
         if not np.isfinite(value):
             raise RuntimeError(f"{name} is not finite")
