@@ -13,6 +13,9 @@ SOURCES is a TOML file naming the run folders and the runs that made them:
     [spectrum]                   # mod_sine's run folder at tt (make spectrum)
     folder = "build/spectrum/spec/mod_sine/tt"
     run = "..."
+    [level]                      # optional: model runs with the level sweep, where [extracted] has none
+    folders = ["build/level/spec"]
+    run = "..."
 
 Every row of the locked limits of spidr, int2 and quant and of signoff/spidr.toml gets a line for
 each source that holds it; a row that no source holds, a row without a label here, or an unreadable figure fails.
@@ -30,6 +33,8 @@ BEGIN = "<!-- performance table: made by doc/table.py from the runs it names; do
 END = "<!-- end of performance table -->"
 MODEL_BEGIN = "<!-- model table: made by doc/table.py from the runs it names; do not edit by hand -->"
 MODEL_END = "<!-- end of model table -->"
+RANGE_BEGIN = "<!-- input range table: made by doc/table.py from the runs it names; do not edit by hand -->"
+RANGE_END = "<!-- end of input range table -->"
 
 # short names of the rows, in the order of the table
 LABELS = {
@@ -39,6 +44,8 @@ LABELS = {
     "dc_mean": "+0.25 FS DC, weighted-mean error (% FS)",
     "dc_mean_typical": "+0.25 FS DC at typical, weighted-mean error (% FS)",
     "dc_decisions": "Wrong decisions in the +0.25 FS DC run",
+    "overload_mean": "+0.25 FS after 32 cycles at +1.0 FS, weighted-mean error (% FS)",
+    "overload_decisions": "Wrong decisions in the overload run",
     "agree": "Model against transistors, worst of -0.5, 0, +0.5 FS (% FS)",
     "power": "Analog supply power (mW)",
     "int1_cm_powerup": "int1 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV)",
@@ -81,6 +88,7 @@ MODULATOR_ROWS = {"dc_mean", "dc_mean_typical", "dc_decisions", "power", "agree"
                   "int2_cm_powerup", "int1_cm_settled", "int2_cm_settled", "int1_settle"}
 MODEL_ROWS = {"sndr", "sndr_stretch", "ota1_gain_range", "ota2_gain_range"}
 COPY_ROWS = {"ota1_pm", "ota1_cm_pm", "ota2_pm", "ota2_cm_pm"}
+EXTRACTED_ONLY_ROWS = {"overload_mean", "overload_decisions"}
 LOGIC_ROWS = {"sinc3_bench", "sinc3_reset", "sinc3_route", "sinc3_setup", "sinc3_hold"}
 
 # the model's printed parameters shown in the datasheet, with their names there
@@ -111,6 +119,16 @@ MODEL_FIGURES = {
     "noise_in_band_uv": "In-band input noise with kT/C and supply, estimate (uV)",
     "offset_uv": "Comparator offset (uV)",
 }
+
+# the model's input range at each corner, from its level sweep
+RANGE_FIGURES = {
+    "peak_sndr_db": "Peak SNDR (dB)",
+    "peak_level_dbfs": "Level of the peak (dBFS)",
+    "zero_sndr_level_dbfs": "Level of 0 dB SNDR, extrapolated (dBFS)",
+    "dynamic_range_db": "Dynamic range (dB)",
+    "max_input_dbfs": "Maximum input, highest level holding 78 dB (dBFS)",
+}
+FLOOR_DB = 78.0
 
 
 def rows_in_order():
@@ -198,8 +216,9 @@ def limit_text(row):
     text = ", ".join(parts)
     if row.get("stretch"):
         text += " (stretch)"
-    if row.get("corners") == ["tt"] and row["name"] not in LOGIC_ROWS:
-        text += ", tt"
+    corners = row.get("corners", CORNERS)
+    if set(corners) != set(CORNERS) and row["name"] not in LOGIC_ROWS:
+        text += ", " + " and ".join(corners)
     return text
 
 
@@ -259,6 +278,8 @@ def performance(sources):
             continue
         if name in MODEL_ROWS:
             netlists = ("model, extracted blocks", "model, schematic blocks")
+        elif name in EXTRACTED_ONLY_ROWS:
+            netlists = ("transistors, extracted blocks", None)
         elif name == "agree":
             netlists = ("transistors and model, extracted blocks", "transistors and model, schematic blocks")
         elif name in MODULATOR_ROWS:
@@ -295,16 +316,23 @@ def performance(sources):
     return "\n".join(lines).rstrip("\n")
 
 
+def model_logs(folders):
+    """{corner: figures} that the model bench printed at each corner, one run a corner in folders."""
+    printed = {}
+    for corner in CORNERS:
+        found = [Path(f) / "model" / corner / "command.log" for f in folders]
+        found = [p for p in found if p.exists()]
+        if len(found) != 1:
+            raise SystemExit(f"expected one model run at {corner} in {', '.join(map(str, folders))}, "
+                             f"found {len(found)}")
+        printed[corner] = read_printed(found[0])
+    return printed
+
+
 def model_table(sources):
     """The model's printed parameters at each corner, from the extracted run (A)."""
     lines = ["| Parameter | tt | ss_cold | ss_hot | ff_hot |", "|---|---|---|---|---|"]
-    printed = {}
-    for corner in CORNERS:
-        found = [Path(f) / "model" / corner / "command.log" for f in sources["extracted"]["folders"]]
-        found = [p for p in found if p.exists()]
-        if len(found) != 1:
-            raise SystemExit(f"expected one model run at {corner} in the extracted run, found {len(found)}")
-        printed[corner] = read_printed(found[0])
+    printed = model_logs(sources["extracted"]["folders"])
     for name, label in MODEL_FIGURES.items():
         values = []
         for corner in CORNERS:
@@ -314,6 +342,39 @@ def model_table(sources):
             values.append(f"{value:.5f}" if name == "pole1" else f"{value:.4g}" if abs(value) < 10
                           else f"{value:.1f}")
         lines.append(f"| {label} | " + " | ".join(values) + " |")
+    return "\n".join(lines)
+
+
+def level_source(sources):
+    """The model runs of the level sweep: [level] where the sources name it, else the extracted run."""
+    return sources.get("level", sources["extracted"])
+
+
+def range_table(sources):
+    """Peak SNDR, dynamic range and maximum input at each corner, with the least maximum input."""
+    source = level_source(sources)
+    printed = model_logs(source["folders"])
+    lines = ["| Figure | tt | ss_cold | ss_hot | ff_hot |", "|---|---|---|---|---|"]
+    for name, label in RANGE_FIGURES.items():
+        values = []
+        for corner in CORNERS:
+            figures = printed[corner]
+            if name in figures:
+                value = figures[name]
+                values.append(f"{value:g}" if name in ("peak_level_dbfs", "max_input_dbfs") else f"{value:.1f}")
+            elif name == "max_input_dbfs" and figures.get("peak_sndr_db", FLOOR_DB) < FLOOR_DB:
+                values.append("none")
+            else:
+                raise SystemExit(f"the model at {corner} printed no {name}")
+        lines.append(f"| {label} | " + " | ".join(values) + " |")
+    held = [printed[c].get("max_input_dbfs") for c in CORNERS]
+    lines.append("")
+    if None in held:
+        lines.append(f"No maximum input holds {FLOOR_DB:g} dB at every corner.")
+    else:
+        lines.append(f"Maximum input at every corner: {min(held):g} dBFS.")
+    lines.append("")
+    lines.append(f"Run: {source['run']}.")
     return "\n".join(lines)
 
 
@@ -336,6 +397,7 @@ def main():
     text = datasheet.read_text()
     text = replace_between(text, BEGIN, END, performance(sources))
     text = replace_between(text, MODEL_BEGIN, MODEL_END, model_table(sources))
+    text = replace_between(text, RANGE_BEGIN, RANGE_END, range_table(sources))
     datasheet.write_text(text)
 
 

@@ -107,3 +107,49 @@ def test_a_refused_corner_needs_its_reason(tmp_path):
     found = table.printed_by_corner(source, row)
     assert found == {"tt": 80.8893, "ss_hot": 80.307, "ff_hot": 79.9007}
     assert table.cells(row, found, ["ss_cold"]) == ["80.9", "refused", "80.3", "79.9"]
+
+
+def write_model_logs(folder, corners):
+    for corner, figures in corners.items():
+        (folder / "model" / corner).mkdir(parents=True)
+        text = "".join(f"{name} = {value}\n" for name, value in figures.items())
+        (folder / "model" / corner / "command.log").write_text("level sweep: 20 levels in 30.1 s\n" + text)
+
+
+def range_figures(peak, level, maximum):
+    figures = {"peak_sndr_db": peak, "peak_level_dbfs": level, "zero_sndr_level_dbfs": -86.74,
+               "dynamic_range_db": level + 86.74}
+    if maximum is not None:
+        figures["max_input_dbfs"] = maximum
+    return figures
+
+
+@pytest.mark.parametrize("first, second", [(-1, -2), (-2, -1)])
+def test_range_table_takes_the_least_maximum_input(tmp_path, first, second):
+    write_model_logs(tmp_path, {"tt": range_figures(82.32, -3, first), "ss_cold": range_figures(82.0, -3, second),
+                                "ss_hot": range_figures(81.5, -4, -1), "ff_hot": range_figures(80.9, -3, -1)})
+    text = table.range_table({"extracted": {"folders": [tmp_path], "run": "run X"}})
+    assert "| Peak SNDR (dB) | 82.3 | 82.0 | 81.5 | 80.9 |" in text
+    assert "| Level of the peak (dBFS) | -3 | -3 | -4 | -3 |" in text
+    assert "| Dynamic range (dB) | 83.7 | 83.7 | 82.7 | 83.7 |" in text
+    assert "Maximum input at every corner: -2 dBFS." in text
+    assert "Run: run X." in text
+
+
+def test_range_table_prefers_the_level_runs(tmp_path):
+    write_model_logs(tmp_path / "level", {c: range_figures(82.0, -3, -1) for c in table.CORNERS})
+    sources = {"extracted": {"folders": [tmp_path / "none"], "run": "A"},
+               "level": {"folders": [tmp_path / "level"], "run": "D"}}
+    assert "Run: D." in table.range_table(sources)
+
+
+def test_range_table_reads_none_below_the_floor_and_fails_on_a_missing_figure(tmp_path):
+    corners = {c: range_figures(82.0, -3, -1) for c in table.CORNERS}
+    corners["ff_hot"] = range_figures(77.5, -3, None)
+    write_model_logs(tmp_path / "a", corners)
+    text = table.range_table({"extracted": {"folders": [tmp_path / "a"], "run": "A"}})
+    assert "| -1 | -1 | -1 | none |" in text and "No maximum input holds 78 dB at every corner." in text
+    corners["ff_hot"] = range_figures(80.0, -3, None)
+    write_model_logs(tmp_path / "b", corners)
+    with pytest.raises(SystemExit):
+        table.range_table({"extracted": {"folders": [tmp_path / "b"], "run": "A"}})
