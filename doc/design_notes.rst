@@ -1848,3 +1848,140 @@ CI run of commit 68f91fd
    two items). Every figure of
    ``values.csv`` equals that of the run of 23c861e.
 
+
+Input range and overload recovery (R42)
+---------------------------------------
+
+The input range comes from the model, and the recovery from a full-scale
+overload from a transistor bench. Figures marked "model" come from the model
+bench with its parameters simulated on the extracted int1, int2 and quant;
+figures marked "transistors" come from ngspice runs of the whole modulator
+with those blocks extracted and the clock generator and bias block as
+schematics.
+
+Level sweep in the model bench
+   After its -6 dBFS figures, ``python3 -m model`` runs ``tone_run`` (the
+   row's record, 65,536 counted cycles) at 20 levels from -80 to 0 dBFS on
+   the same parameters and seed, saves ``level_sweep.json`` in its run
+   folder and prints ``peak_sndr_db``, ``peak_level_dbfs``,
+   ``zero_sndr_level_dbfs``, ``dynamic_range_db`` and ``max_input_dbfs``
+   (``model/level.py``). The level of 0 dB SNDR comes from a least-squares
+   line through the points at -40 dBFS and below, whose slope must lie
+   between 0.8 and 1.2, and the dynamic range runs from it to the level of
+   the peak. The maximum input is the last level, going up from the peak,
+   before the SNDR first falls below 78 dB. A sweep that gives no range
+   prints its reason and leaves the -6 dBFS figures to be judged.
+
+   ``signoff sim -j 1 signoff/spidr.toml model --corner
+   tt,ss_cold,ss_hot,ff_hot`` on commit 12bb126 (model) took 12 min 59 s
+   for the four corners on one core. The sweep took 25.9, 29.4, 26.0 and
+   27.0 s at tt, ss_cold, ss_hot and ff_hot, which adds about 1.8
+   core-minutes to CI, and every -6 dBFS figure equals that of the CI run
+   of 23c861e. A first grid of 22 levels took 33 s at tt on a loaded
+   machine, so -9 and -7 dBFS were dropped.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Peak SNDR (dB)
+        - Level of the peak (dBFS)
+        - Level of 0 dB SNDR (dBFS)
+        - Dynamic range (dB)
+        - SNDR at -1 dBFS (dB)
+        - Maximum input (dBFS)
+      * - tt
+        - 82.32
+        - -3
+        - -86.7
+        - 83.7
+        - 78.21
+        - -1
+      * - ss_cold
+        - 82.76
+        - -3
+        - -87.8
+        - 84.8
+        - 79.13
+        - -1
+      * - ss_hot
+        - 82.90
+        - -2
+        - -86.6
+        - 84.6
+        - 79.56
+        - -1
+      * - ff_hot
+        - 82.35
+        - -2
+        - -86.0
+        - 84.0
+        - 78.75
+        - -1
+
+What ends the range
+   The ideal loop on the same record reads 86.2, 82.8, 78.9 and 44.3 dB at
+   -3, -2, -1 and 0 dBFS. With its noise terms and ripple off, the model at
+   tt reads 85.4, 86.1, 80.0 and 50.2 dB, and at ff_hot 86.0, 84.5, 81.1
+   and 50.3 dB. At 0 dBFS integrator 2's state reaches its swing
+   (1.48 V differential at tt, 1.43 V at ff_hot), and integrator 1's peaks
+   at about 1.14 V against its 1.50 and 1.45 V. These were computed with
+   ``tone_run`` and ``spidr.ideal.mod2`` from the ``measured.json`` of the
+   run above, outside the bench. The range therefore ends where the
+   second-order loop itself overloads, not at an OTA's swing or gain. The
+   maximum input of -1 dBFS holds 78 dB by 0.21 dB at tt, which is inside
+   the spread of one record; the next level below, -2 dBFS, reads 82.0 dB
+   or more at every corner.
+
+Overload bench
+   ``benches/overload.sp`` is ``mod_dc``'s deck with the input held at
+   +1.0 FS (0.6 V differential) from the DC point, through the reset
+   release at 2 us and up to P2 of cycle 51, where it steps to +0.25 FS
+   with a 10 ns edge through the same 1 kOhm sources. The step lies in P2,
+   while the input switches are open, so cycle 52 is the first to sample
+   the new level, and the modulator runs 47 cycles at full scale after the
+   reset release. The run ends after 316 cycles. ``benches/post/mod_dc.py``
+   takes the first counted cycle as its argument (116 here, 64 cycles after
+   cycle 52, and 20 by default for ``mod_dc``) and prints the 200-cycle
+   triangular-weighted mean, its error from 0.25 and the decision errors
+   from cycle 5 to the end of the counted window. The deck also prints the
+   largest differential output of each integrator between the reset
+   release and the step. The decision row costs no run of its own, so it
+   holds the same two corners as the mean: a mean that passes with a
+   flipped decision would not show that the loop recovered.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``signoff sim signoff/spidr.toml overload``, transistors
+        - tt
+        - ss_hot
+      * - Mean error from 0.25, cycles 116 to 315 (% FS)
+        - 0.0099
+        - 0.0099
+      * - Wrong decisions, cycles 5 to 315
+        - 0
+        - 0
+      * - Largest OUT1, differential, before the step (V)
+        - 1.19
+        - 1.18
+      * - Largest OUT2, differential, before the step (V)
+        - 1.77
+        - 1.65
+      * - Time points a cycle
+        - 439
+        - 433
+      * - Run time, one core
+        - 8 min 0 s
+        - 7 min 47 s
+
+   Both runs are of commit 4d9de1c. At tt, BS stayed at 1 through cycle 60,
+   eight cycles after the step, while OUT2 came down from 1.72 V, and it
+   followed the +0.25 FS pattern from cycle 61 on. The 200-cycle mean read
+   0.030% FS from 0.25 when counted from cycle 52 and 0.0099% FS from
+   cycle 64 on, so the 64 cycles of the row hold a wide margin. 0.0099% FS
+   is also what ``mod_dc`` reads at every corner in the CI run of 23c861e. Both
+   figures were read from the tt run's ``mod.txt`` with the post's
+   functions. No failure was met. Each further corner would add about
+   8 core-minutes to CI, which is why the rows hold tt and ss_hot, the
+   corner with the least output swing (review R48).

@@ -6,6 +6,8 @@ usage: python3 doc/plots.py doc/runs.toml
                         at each corner, from the extracted int1
 [schematic] folders[0]  spec folder of `make schematic`: the same from int1's schematic
 [spectrum] folder       mod_sine's run folder from `make spectrum`: levels.txt
+[level] folders[0]      spec folder of model runs with level_sweep.json at each corner; without
+                        [level], the extracted run's
 
 Every curve of the model takes its parameters from measured.json, as the model bench does. The
 figures that the datasheet quotes from these curves are printed.
@@ -24,13 +26,14 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from model.level import FLOOR_DB, input_range, read_sweep  # noqa: E402
 from model.loop import FS, OSR, run  # noqa: E402
 from model.params import corner_params  # noqa: E402
 from model.sinc3 import RATIO, decimate  # noqa: E402
 from model.tone import COUNT, SETTLE, TONE_BIN, tone, tone_run  # noqa: E402
 from spidr.ideal import mod2  # noqa: E402
 from spidr.measure import periodic_hann, sndr  # noqa: E402
-from doc.table import read_printed  # noqa: E402
+from doc.table import level_source, read_printed  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 import mod_sine  # noqa: E402  (mod_sine's stimulus, for the model beside the transistors)
@@ -87,22 +90,22 @@ def spectrum_plot(params, levels_path):
           f"model on the row's record {sndr_long:.2f} dB")
 
 
-def level_plot(params):
-    levels = np.array([-80, -70, -60, -50, -40, -30, -20, -15, -10, -6, -3, -2, -1, 0])
-    model_db = [tone_run(params, level)[0] for level in levels]
-    ideal_db = [sndr(mod2(tone(level))[SETTLE:], TONE_BIN, BAND_BINS) for level in levels]
+def level_plot(folder):
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    axis.plot(levels, ideal_db, "o-", ms=3, label="ideal loop")
-    axis.plot(levels, model_db, "s-", ms=3, label="model, tt")
-    axis.axhline(78, color="gray", ls="--", lw=0.8)
+    for corner in CORNERS:
+        levels, model_db = read_sweep(Path(folder) / "model" / corner / "level_sweep.json")
+        axis.plot(levels, model_db, "o-", ms=3, lw=1.0, label=f"model, {corner}")
+        found = input_range(levels, model_db)
+        print(f"level {corner}: " + ", ".join(f"{level:g} dBFS {value:.2f} dB" for level, value in zip(levels, model_db)))
+        print(f"level {corner}: peak {found['peak_sndr_db']:.2f} dB at {found['peak_level_dbfs']:g} dBFS, "
+              f"dynamic range {found['dynamic_range_db']:.1f} dB, maximum input {found['max_input_dbfs']} dBFS")
+    ideal_db = [sndr(mod2(tone(level))[SETTLE:], TONE_BIN, BAND_BINS) for level in levels]
+    axis.plot(levels, ideal_db, "k--", lw=0.8, label="ideal loop")
+    axis.axhline(FLOOR_DB, color="gray", ls="--", lw=0.8)
     axis.set(xlabel="input level (dBFS)", ylabel="SNDR in 8 kHz (dB)",
              title="SNDR against input level, 65536 cycles")
     axis.legend(fontsize=8)
     save(figure, "sndr_level.png")
-    peak = int(np.argmax(model_db))
-    print("level: " + ", ".join(f"{level} dBFS {m:.2f} dB (ideal {i:.2f})"
-                                for level, m, i in zip(levels, model_db, ideal_db)))
-    print(f"level: model peak {model_db[peak]:.2f} dB at {levels[peak]} dBFS")
 
 
 def ripple_plot(spec):
@@ -193,9 +196,10 @@ def main():
     spec = ROOT / sources["extracted"]["folders"][0]
     schematic = ROOT / sources["schematic"]["folders"][0]
     spectrum = ROOT / sources["spectrum"]["folder"]
+    level = ROOT / level_source(sources)["folders"][0]
     params = load(spec, "tt")[1]
     spectrum_plot(params, spectrum / "levels.txt")
-    level_plot(params)
+    level_plot(level)
     ripple_plot(spec)
     psrr_plot(spec, schematic)
     gain_plot(spec, schematic)

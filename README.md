@@ -128,6 +128,19 @@ wrong decision in 4160, in 88 minutes of wall time on one core of a shared
 machine. Its run on cf0d439, with int1 alone drawn, read 84.69 dB. The
 datasheet plots its spectrum beside the model's.
 
+The input range is read from the model's SNDR against input level at every
+corner (datasheet, input range). The peak reads 82.3 to 82.9 dB at -3 or
+-2 dBFS, the dynamic range 83.7 to 84.8 dB, and the maximum input, the
+highest level that still holds 78 dB, is -1 dBFS at every corner, with
+0.2 dB to spare at tt (`signoff sim` of the model at the four corners on
+commit 12bb126). Above it the loop itself overloads, as the ideal loop
+does. The transistor bench `overload` holds the input at +1.0 FS through
+the reset release and the first 52 cycles and then steps it to +0.25 FS:
+the weighted mean from 64 cycles after the step reads 0.0099% FS from 0.25
+at tt and ss_hot with no wrong decision, in about 8 minutes a corner on one
+core (`signoff sim` on commit 4d9de1c). Its two project rows hold tt and
+ss_hot only, for CI's budget, and no CI run holds them yet.
+
 The last CI run recorded here, of commit 23c861e (`CI=true bash .ci/run` on
 a fresh clone with an empty HOME), exited 0 after 27 min 6 s of wall time on
 8 cores and 139.0 core-minutes of CPU time, with `make spectrum` (one core)
@@ -166,7 +179,7 @@ curves.
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| INP, INN | in | AVDD | differential input, common mode at VCM, 1 kOhm source each |
+| INP, INN | in | AVDD | differential input, common mode at VCM, 1 kOhm source each; maximum input -1 dBFS (1.07 Vpp differential), the highest level at which the model holds 78 dB at every corner (datasheet, input range) |
 | VREFP, VREFN | in | AVDD | DAC references, 1.2 V and 0.6 V, full scale 0.6 V differential |
 | VCM | in | AVDD | 0.9 V common mode for the input and the CMFB |
 | IBIAS | in | AVDD | 10 uA reference current sunk by the IP |

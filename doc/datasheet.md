@@ -42,7 +42,7 @@ then the DFF and the BS buffer.*
 
 | Port | Direction | Domain | Function |
 |---|---|---|---|
-| INP, INN | in | AVDD | differential input, common mode at VCM, 1 kOhm source each |
+| INP, INN | in | AVDD | differential input, common mode at VCM, 1 kOhm source each; maximum input -1 dBFS (1.07 Vpp differential), the highest level at which the model holds 78 dB at every corner (input range, below) |
 | VREFP, VREFN | in | AVDD | DAC references, 1.2 V and 0.6 V, full scale 0.6 V differential |
 | VCM | in | AVDD | 0.9 V common mode for the input and the CMFB |
 | IBIAS | in | AVDD | 10 uA reference current sunk by the IP |
@@ -258,6 +258,53 @@ within the spread of one record (see the ripple curve).
 | Comparator offset (uV) | -351.7 | -268.3 | -351.7 | -414.2 |
 <!-- end of model table -->
 
+## Input range
+
+The input range is read from the model's SNDR against input level at each
+corner, so it is an estimate like every model figure. The model bench runs
+the row's record (a 969 Hz tone, 65,536 counted cycles, 8 kHz band) at 20
+levels from -80 to 0 dBFS, in 10 dB steps up to -20 dBFS, 2 dB steps up to
+-6 dBFS and 1 dB steps above, with its corner's parameters and noise seed.
+It saves the curve in `level_sweep.json` in its run folder and prints the
+figures below. The dynamic range runs from the level at which the SNDR would
+be 0 dB, extrapolated along a straight line fitted to the points at -40 dBFS
+and below, up to the level of the peak SNDR. The maximum input is the last
+level, going up from the peak, before the SNDR first falls below 78 dB.
+Levels between the steps are not resolved.
+
+<!-- input range table: made by doc/table.py from the runs it names; do not edit by hand -->
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Peak SNDR (dB) | 82.3 | 82.8 | 82.9 | 82.3 |
+| Level of the peak (dBFS) | -3 | -3 | -2 | -2 |
+| Level of 0 dB SNDR, extrapolated (dBFS) | -86.7 | -87.8 | -86.6 | -86.0 |
+| Dynamic range (dB) | 83.7 | 84.8 | 84.6 | 84.0 |
+| Maximum input, highest level holding 78 dB (dBFS) | -1 | -1 | -1 | -1 |
+
+Maximum input at every corner: -1 dBFS.
+
+Run: `signoff sim -j 1 signoff/spidr.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/level` on commit 12bb126 (2026-12-25): the model bench at the four corners with int1, int2 and quant extracted and the clock generator and bias block as schematics; its SNDR at -6 dBFS equals run A's at every corner.
+<!-- end of input range table -->
+
+The peak lies at -3 or -2 dBFS at every corner. Above it the loop itself
+overloads: the ideal loop on the same record reads 82.8 dB at -2 dBFS,
+78.9 dB at -1 dBFS and 44.3 dB at 0 dBFS, and the model follows it within
+about 1 dB at -1 dBFS and reads about 50 dB at 0 dBFS, where integrator 2's
+state sits at its swing. At -1 dBFS the model holds 78 dB with 0.2 to
+1.6 dB to spare, which is within the spread of one record, so the maximum
+input has no margin of its own.
+
+Recovery from an overload is shown on the transistors by `overload`, a
+copy of `mod_dc` whose input is held at +1.0 FS (0.6 V differential)
+through the reset release and the first 52 cycles and then stepped to
++0.25 FS with a 10 ns edge. Its triangular-weighted mean of the 200 cycles
+from cycle 116 (64 cycles after the first cycle at the new level) read
+0.2501, an error of 0.0099% FS, with no wrong decision, at tt and ss_hot
+(`signoff sim signoff/spidr.toml overload` at each corner on commit
+4d9de1c, with int1, int2 and quant extracted). The project rows hold it
+within 1% FS at those two corners only, because every further corner costs
+CI about 8 core-minutes, and ss_hot has the least output swing.
+
 ## Curves
 
 The curves are drawn by `doc/plots.py` (`make datasheet`) from the run folders
@@ -273,8 +320,9 @@ Hann window; the dashed line is the 8 kHz band edge.*
 
 ![SNDR against input level](img/sndr_level.png)
 
-*SNDR in 8 kHz against the input level, model at tt and the ideal loop, on
-the row's record. The dashed line is the 78 dB limit.*
+*SNDR in 8 kHz against the input level, model at each corner (the level
+sweep of the input range table) and the ideal loop, on the row's record. The
+dashed line is the 78 dB limit.*
 
 ![SNDR against supply ripple](img/sndr_ripple.png)
 
