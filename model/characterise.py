@@ -163,11 +163,13 @@ def slew_rate(t, v, t_start, t_stop, v_final, window=5e-9):
     return float(np.max(np.abs(rise)) / window)
 
 
-def settling_tau(t, v, t_start, v_final, step, upper=0.1, lower=2e-3, least=8):
+def settling_tau(t, v, t_start, v_final, step, upper=0.02, lower=2e-3, least=8):
     """Time constant of the exponential tail of a step response.
 
     A line is fitted to log|v - v_final| over the samples after the last time the error
-    exceeded upper*|step| and while it still exceeds lower*|step|.
+    exceeded upper*|step| and while it still exceeds lower*|step|. The fit starts at 2% of
+    the step, because a slewing amplifier leaves its slew with a fast first part that bends
+    the tail above it (int1 at ss_cold).
     """
     t, v = _pair(t, v, "time", "voltage")
     if np.any(np.diff(t) <= 0):
@@ -918,6 +920,46 @@ def amplifier_share(devices, corner):
     return amp, rest
 
 
+# ota1's devices by their gate and nets, in the order they are tested
+NOISE_GROUPS = (
+    ("input pair", lambda d: d["model"].endswith("pfet_01v8_lvt") and d["g"] in ("vgp", "vgn")),
+    ("folding sinks", lambda d: d["g"] == "vbn" and "nfet" in d["model"]),
+    ("cmfb sinks", lambda d: d["g"] == "vctrl" and "nfet" in d["model"]),
+    ("tail", lambda d: d["g"] == "vbp" and "xota_tail" in (d["d"], d["s"])),
+    ("pmos loads", lambda d: d["g"] == "vbp"),
+    ("pmos cascodes", lambda d: d["g"] == "vcp"),
+    ("nmos cascodes", lambda d: d["g"] == "vcn"),
+    ("cmfb switches", lambda d: any(net.startswith("xcmfb_") for net in (d["d"], d["s"]))),
+)
+
+
+def noise_groups(output, corner):
+    """White and flicker noise (V^2, 1 Hz to 10 GHz) of each device group of int1, the bias
+    block, and the rest (switches, references, fixture), from ngspice's printed contributions."""
+    entries = {}
+    for match in re.finditer(r"^onoise_total\.(\S+) = ([-+0-9.eE]+)\s*$", output, re.M):
+        entries[match.group(1).lower()] = float(match.group(2)) ** 2
+    by_name = {d["name"].lower(): d for d in corner.int1_devices}
+    groups = {}
+    for name, value in entries.items():
+        if name.rsplit(".", 1)[0] in entries:
+            continue
+        path = name.split(".")
+        if "xbias" in path:
+            group = "bias"
+        elif len(path) > 2 and path[1] == "xint" and path[2] in by_name:
+            device = by_name[path[2]]
+            group = next((label for label, test in NOISE_GROUPS if test(device)), "int1 switches")
+        else:
+            group = "sources and fixture"
+        flicker = entries.get(name + ".1overf", 0.0)
+        white, pink = groups.get(group, (0.0, 0.0))
+        groups[group] = (white + value - flicker, pink + flicker)
+    if not groups:
+        raise CharacterisationError("ngspice printed no noise contributions")
+    return groups
+
+
 def noise(corner, caps):
     """Output and virtual-ground noise of int1 in its integrating phase (an estimate).
 
@@ -1000,6 +1042,13 @@ def noise(corner, caps):
     path = gain ** 2 * path_v2 / OSR
     ktc = 4 * BOLTZMANN * kelvin / (caps["cs1_f"] * OSR)
     through_cint = math.sqrt(out_v2 * (caps["cint1_f"] / caps["cs1_f"]) ** 2 / OSR)
+
+    # each group's share at the input in band, its 1/f taken in proportion to its flicker total
+    groups = noise_groups((corner.workdir / "int1_noise.log").read_text(), corner)
+    flicker_total = sum(pink for _, pink in groups.values())
+    by_group = {name: {"sampled": math.sqrt(gain ** 2 * white / OSR),
+                       "flicker": math.sqrt(gain ** 2 * flicker_band * pink / flicker_total) if flicker_total else 0.0}
+                for name, (white, pink) in groups.items()}
     keep = np.unique(np.round(np.linspace(0, freq.size - 1, 101)).astype(int))
     return {
         "int1_noise": {"freq": freq[keep].tolist(), "out_psd": out_psd[keep].tolist(),
@@ -1013,6 +1062,7 @@ def noise(corner, caps):
         "int1_noise_in_band_parts_v": {"ota_sampled": math.sqrt(ota_white), "ota_flicker": math.sqrt(ota_flicker),
                                        "p2_sampling_path": math.sqrt(path), "ktc_both_phases": math.sqrt(ktc)},
         "int1_noise_through_cint_v": through_cint,
+        "int1_noise_groups_v": by_group,
         "res_high_po_noise_ratio": resistor_psd / expected,
     }
 
@@ -1286,6 +1336,12 @@ def summary(params):
         f"    beside it, P2 sampling path {parts['p2_sampling_path'] * 1e6:.2f} uV and kT/C of both phases "
         f"{parts['ktc_both_phases'] * 1e6:.2f} uV, output variance through Cint/Cs alone "
         f"{params['int1_noise_through_cint_v'] * 1e6:.2f} uV",
+        "  by device group at the input in band (estimate), sampled and 1/f:",
+    ]
+    groups = sorted(params["int1_noise_groups_v"].items(), key=lambda item: -(item[1]["sampled"] ** 2
+                                                                              + item[1]["flicker"] ** 2))
+    lines += [f"    {name}: {share['sampled'] * 1e6:.2f} and {share['flicker'] * 1e6:.2f} uV" for name, share in groups]
+    lines += [
         f"  int1 step {step_figures['step_v']:.3f} V, tau {step_figures['tau_s'] * 1e9:.2f} ns, "
         f"slew {step_figures['slew_v_per_s'] / 1e6:.1f} V/us, P2 {step_figures['phase_s'] * 1e9:.1f} ns",
         f"  runtime {params['runtime_s']:.0f} s",

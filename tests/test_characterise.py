@@ -21,6 +21,7 @@ from model.characterise import (
     mos_devices,
     need,
     noise_contributions,
+    noise_groups,
     printed_scalars,
     settling_tau,
     slew_rate,
@@ -173,6 +174,12 @@ def test_slew_rejects_a_window_outside_the_record():
 def test_tau_of_an_exponential_tail(tau, direction):
     t, v, final = step_record(direction, tau=tau)
     assert settling_tau(t, v, 0.0, final, direction * 0.6) == pytest.approx(tau, rel=1e-2)
+
+
+def test_tau_reads_the_slow_pole_after_a_fast_one():
+    t = np.arange(0, 300e-9, 0.5e-9)
+    error = 0.5 * np.exp(-t / 2e-9) + 0.03 * np.exp(-t / 12e-9)
+    assert settling_tau(t, 0.6 - error, 0.0, 0.6, 0.6) == pytest.approx(12e-9, rel=5e-2)
 
 
 def test_tau_needs_a_decaying_tail():
@@ -439,6 +446,36 @@ def test_amplifier_share():
     corner = StubCorner(mos_devices(lines))
     devices = {"m.xint.x7.mfet": 4e-10, "m.xint.x12.mfet": 1e-10, "m.xbias.xmn0.mfet": 2e-10, "r.rvrefp": 3e-10}
     assert amplifier_share(devices, corner) == pytest.approx((6e-10, 4e-10))
+
+
+def test_noise_groups_by_gate_and_net():
+    def device(name, model, d, g, s):
+        return {"name": name, "model": f"sky130_fd_pr__{model}", "d": d, "g": g, "s": s}
+
+    corner = StubCorner([device("X1", "pfet_01v8_lvt", "xota_foldp", "vgp", "xota_tail"),
+                         device("X2", "nfet_01v8", "xota_foldn", "vbn", "avss"),
+                         device("X3", "nfet_01v8", "avss", "vctrl", "xota_foldp"),
+                         device("X4", "pfet_01v8", "xota_loadp", "vbp", "avdd"),
+                         device("X5", "nfet_01v8_lvt", "gp", "p2", "vgp")])
+    log = "\n".join(["onoise_total.m.xint.x1.mfet = 3e-5",
+                     "onoise_total.m.xint.x1.mfet.1overf = 1e-5",
+                     "onoise_total.m.xint.x2.mfet = 2e-5",
+                     "onoise_total.m.xint.x2.mfet.1overf = 2e-5",
+                     "onoise_total.m.xint.x3.mfet = 1e-5",
+                     "onoise_total.m.xint.x4.mfet = 4e-5",
+                     "onoise_total.m.xint.x5.mfet = 5e-5",
+                     "onoise_total.m.xbias.xmn0.mfet = 1e-6",
+                     "onoise_total.r.rvrefp = 6e-5"])
+    groups = noise_groups(log, corner)
+    assert groups["input pair"] == pytest.approx((8e-10, 1e-10))
+    assert groups["folding sinks"] == pytest.approx((0.0, 4e-10))
+    assert groups["cmfb sinks"] == pytest.approx((1e-10, 0.0))
+    assert groups["pmos loads"] == pytest.approx((1.6e-9, 0.0))
+    assert groups["int1 switches"] == pytest.approx((2.5e-9, 0.0))
+    assert groups["bias"] == pytest.approx((1e-12, 0.0))
+    assert groups["sources and fixture"] == pytest.approx((3.6e-9, 0.0))
+    with pytest.raises(CharacterisationError):
+        noise_groups("onoise_total = 1e-4\n", corner)
 
 
 NOMINAL = {"vbp_v": 0.68, "vcp_v": 0.48, "vcn_v": 1.01, "vbn_v": 0.72, "vcmi_v": 0.45, "vctrl_v": 0.72,
