@@ -49,10 +49,8 @@ xdut inp inn vrefp vrefn vcm ibias clk rstn bs avdd 0 dvdd 0 spidr
 cbs bs 0 20f
 
 * dc servos on each cmfb control
-* The operating point is taken in reset with each vctrl held by an ideal loop that puts the
-* output common mode at vcm plus vctrl minus vbn and 20 mV, 20 mV above where the switched cmfb leaves
-* it when its switches inject no charge. Through 1 TH the servos carry no current in the transient, so the
-* switched cmfb alone moves vctrl from there on.
+* As in cm_mismatch, but each servo puts the output common mode 20 mV below the point that the
+* switched cmfb settles to without injection, so the run starts with a 20 mV common-mode error.
 bserv1 serv1 0 v = 0.7 + 0.4*tanh(25*((v(xdut.out1p) + v(xdut.out1n))/2 - v(vcm) - v(xdut.xint1.vctrl) + v(xdut.vbn) + 20m))
 bserv2 serv2 0 v = 0.7 + 0.4*tanh(25*((v(xdut.out2p) + v(xdut.out2n))/2 - v(vcm) - v(xdut.xint2.vctrl) + v(xdut.vbn) + 20m))
 lserv1 xdut.xint1.vctrl serv1 1t
