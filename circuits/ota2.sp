@@ -12,12 +12,14 @@ xm1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=
 xm2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=4 $ matches xm1
 
 * folding sinks
-* l=4 as the vbn reference, so the cmfb share stays near vctrl = vbn over the corners
-* the cmfb share is drawn as two 4 um fingers (nf=2), in another model bin than one 8 um finger
-xm3 foldp vbn avss avss sky130_fd_pr__nfet_01v8 w=32.4 l=4 ad=9.396 as=9.396 pd=65.38 ps=65.38 nf=4 $ 32 uA at tt, the width that puts vctrl at vbn at balance
-xm4 foldn vbn avss avss sky130_fd_pr__nfet_01v8 w=32.4 l=4 ad=9.396 as=9.396 pd=65.38 ps=65.38 nf=4 $ matches xm3
-xm5 foldp vctrl avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=2 $ cmfb share, 8 uA at vctrl = vbn
-xm6 foldn vctrl avss avss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=2 $ matches xm5
+* l=4 as the vbn reference, so the cmfb share stays near vctrl = vbn over the corners.
+* The cmfb share carries a third of the sink current, because the output common mode moves by
+* the mismatch current over the share's gm: at 8 of 40 uA it sat 28 mV from vcm at the worst of
+* 30 seeds. Share and sinks use one finger width (6.73 um) and so one model bin.
+xm3 foldp vbn avss avss sky130_fd_pr__nfet_01v8 w=26.92 l=4 ad=7.807 as=7.807 pd=54.42 ps=54.42 nf=4 $ 27 uA at tt
+xm4 foldn vbn avss avss sky130_fd_pr__nfet_01v8 w=26.92 l=4 ad=7.807 as=7.807 pd=54.42 ps=54.42 nf=4 $ matches xm3
+xm5 foldp vctrl avss avss sky130_fd_pr__nfet_01v8 w=13.46 l=4 ad=3.903 as=3.903 pd=27.5 ps=27.5 nf=2 $ cmfb share, 13 uA at vctrl = vbn
+xm6 foldn vctrl avss avss sky130_fd_pr__nfet_01v8 w=13.46 l=4 ad=3.903 as=3.903 pd=27.5 ps=27.5 nf=2 $ matches xm5
 
 * nmos cascodes
 xm7 outp vcn foldp avss sky130_fd_pr__nfet_01v8 w=36 l=1.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 nf=4 $ 2/3 of the vcn replica's current per um, as in ota1

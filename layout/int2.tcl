@@ -9,7 +9,7 @@ proc draw_ota {} {
         sink {
             top 10.1 gap 0.4
             kinds {c a b b a e}
-            w {a 8.1 b 8.1 c 4 e 4}
+            w {a 6.73 b 6.73 c 6.73 e 6.73}
             buses {foldp {7.0 7.8} foldn {8.4 9.2}}
         }
         ncas {
