@@ -1,11 +1,14 @@
 .subckt cmfb1 outp outn vctrl vcm vbn p1 p1b p2 p2b avdd avss
 
 * sense caps
-xccp vctrl outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF, about four times the vctrl gate load
+* The 23/4 um cmfb share of ota1 puts 1.05 pF of gate on vctrl at tt, twice the pair, so a fast
+* output cm step reaches vctrl divided by about three. The correction per cycle, Cr/(Cr + Cc),
+* does not depend on that load.
+xccp vctrl outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 xccn vctrl outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches xccp
 
 * refresh caps
-xcrp rcp rsp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, corrects 30% of the cm error per cycle
+xcrp rcp rsp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, removes 31% of a cm error per cycle at tt
 xcrn rcn rsn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches xcrp
 
 * refresh to vcm and vbn in p2

@@ -1,11 +1,14 @@
 .subckt cmfb2 outp outn vctrl vcm vbn p1 p1b p2 p2b avdd avss
 
 * sense caps
-xccp vctrl outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, about five times the vctrl gate load
+* The 13.46/4 um cmfb share of ota2 puts 0.61 pF of gate on vctrl at tt, over twice the pair, so
+* a fast output cm step reaches vctrl divided by about three and a half. The correction per
+* cycle, Cr/(Cr + Cc), does not depend on that load.
+xccp vctrl outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF
 xccn vctrl outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches xccp
 
 * refresh caps
-xcrp rcp rsp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, corrects 30% of the cm error per cycle
+xcrp rcp rsp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, removes 27% of a cm error per cycle at tt
 xcrn rcn rsn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matches xcrp
 
 * refresh to vcm and vbn in p2
