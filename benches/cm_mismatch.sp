@@ -1,8 +1,8 @@
 cm_mismatch: each integrator's settled output common mode, dc balance and switched cmfb
 .option num_threads=1
 .option klu
-* trapezoidal at trtol 2: at the default trtol of 7 both common modes settled 11 mV low, against
-* 0.1 mV from trtol 2 to 1
+* trapezoidal at trtol 2: at the default trtol of 7 both nominal common modes read about -11 mV,
+* against -0.4 and +4.0 mV at trtol 2, which trtol 1 matched within 0.1 mV
 .option trtol=2
 .option noinit
 * more newton steps and a nodeset on the bias lines: under mismatch, gmin and source stepping

@@ -1848,3 +1848,227 @@ CI run of commit 68f91fd
    two items). Every figure of
    ``values.csv`` equals that of the run of 23c861e.
 
+
+Output common mode under mismatch (R40, R41)
+--------------------------------------------
+
+The SC-CMFB of each integrator settles its output common mode at VCM plus
+(VCTRL - VBN), where VCTRL is the control voltage that balances the folding
+sinks, plus the charge that its switches leave. No loop gain acts on
+VCTRL - VBN. A mismatch current of the loads, the sinks or the bias lines
+moves it by that current over the gm of the CMFB share.
+
+Bench
+   ``cm_mismatch`` holds the whole modulator at zero input (1 kOhm
+   sources, CLK through 50 Ohm with 1 ns edges), with int1, int2 and quant
+   extracted and clkgen and bias as schematics. Its operating point is
+   taken in reset, with an ideal servo on each VCTRL (through 1 TH) that
+   puts the output common mode at VCM + VCTRL - VBN. RSTN rises 10 ns
+   after the first clock period and 16 cycles follow, in which the servos
+   carry no current and the switched CMFB alone moves VCTRL. Each sample
+   therefore carries its own injection and ripple under its own mismatch.
+   ``benches/post/cm_mismatch.py`` reads the common mode 2 ns before the end
+   of each P2. The figure is the end of P2 farthest from VCM over the last
+   eight cycles, because the loop repeats a four-cycle pattern at zero input
+   that moves the common mode by a few tenths of a millivolt. It also prints
+   the DC part (VCTRL - VBN at the operating point), the switching part
+   (mean of the last eight ends of P2 less the DC part) and the drift (that
+   mean less the mean of the eight before). The rows ``int1_cm_mismatch``
+   and ``int2_cm_mismatch`` hold each figure within 25 mV at every one of
+   30 samples at tt.
+
+Solver and operating point
+   The transient uses the trapezoidal rule at trtol 2. In nominal runs of
+   earlier versions of the deck, the default trtol of 7 read -10.8 and
+   -10.9 mV against -0.4 and +4.0 mV at trtol 2, trtol 1 (435 points a
+   cycle) agreed with trtol 2 within 0.1 mV, and Gear read 0.5 to 1.1 mV
+   higher. Under mismatch, gmin and
+   source stepping both failed on sample 1, so the deck sets ``itl1=500`` and
+   nodesets on the bias lines and outputs. A version that took a second
+   operating point with the servo's target moved to the DC part failed on
+   sample 3, so the servo's target contains VCTRL - VBN itself and one
+   operating point serves both parts.
+
+Cost
+   ``signoff sim signoff/spidr.toml cm_mismatch --samples 30 --corner tt``
+   took 888.5 s of user and 12.1 s of system time with ``-j 2`` on 693b950
+   (15.0 core-minutes, 7 min 36 s of wall time on a loaded 8-core machine),
+   and 797.5 s with ``-j 1`` on 874d171. A run holds 17 cycles at about
+   315 points a cycle.
+
+The two runs below are of ``signoff sim signoff/spidr.toml cm_mismatch
+--samples 30 --corner tt`` on the extracted blocks, on 874d171 (OTA2 as
+before) and on 693b950 (OTA2's share at a third, below). Figures are in mV
+from VCM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - int1, 874d171
+     - int2, 874d171
+     - int1, 693b950
+     - int2, 693b950
+   * - settled, worst of 30
+     - -24.34
+     - 27.65 (missed)
+     - -24.59
+     - 15.04
+   * - settled, mean
+     - -1.63
+     - 2.62
+     - -1.88
+     - 2.33
+   * - settled, sigma
+     - 9.00
+     - 11.82
+     - 9.00
+     - 6.56
+   * - DC part, sigma (least, greatest)
+     - 8.23 (-20.62, 19.00)
+     - 10.83 (-23.89, 21.74)
+     - 8.23 (-20.62, 19.00)
+     - 6.00 (-14.91, 9.68)
+   * - switching part, mean (sigma)
+     - -1.99 (0.74)
+     - 3.59 (0.89)
+     - -2.22 (0.74)
+     - 4.66 (0.54)
+   * - drift, least to greatest
+     - -0.36 to 0.37
+     - 0.28 to 1.75
+     - -0.38 to 0.34
+     - 0.34 to 1.42
+
+The settled figures of the run on 693b950, samples 1 to 30:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Samples
+     - int1
+     - int2
+   * - 1 to 10
+     - -24.59, 4.70, -9.74, 18.21, -12.61, -11.01, -6.17, -10.77, 2.78, -3.41
+     - -10.84, 5.73, -7.41, 15.04, -3.14, -4.77, 4.69, -5.15, 6.63, 0.85
+   * - 11 to 20
+     - -2.13, -4.05, -0.28, 0.58, -6.41, -6.73, 13.83, 4.69, -5.33, -2.87
+     - 2.86, 3.56, 1.54, 5.80, 3.36, -2.01, 14.29, 7.00, -4.86, -0.96
+   * - 21 to 30
+     - -3.03, 4.49, 5.08, 4.48, 7.25, 2.61, -8.33, -0.57, 10.00, -16.91
+     - 2.85, 9.91, 6.38, 7.09, 10.89, 6.00, -1.31, 1.73, 5.17, -10.97
+
+The DC parts of the two integrators correlate with a coefficient of 0.92
+over the 30 samples, so most of the mismatch comes from the bias lines that
+both amplifiers copy (VBN and VBP against the sinks, loads and tails), not
+from the amplifiers themselves. The switching part is nominal charge
+injection and ripple and spreads by less than 1 mV. int2's common mode was
+still rising by about 1 mV between the two windows; in a nominal run of 40
+cycles it moved by another 0.1 mV after the 16th.
+
+int2 past 25 mV (fixed)
+   OTA2's CMFB share carried 8 of the 40 uA of each folding node, against
+   25 of 100 uA in OTA1, so the same fractional mismatch current moved its
+   VCTRL further, and sample 4 settled 27.65 mV above VCM. The share is now
+   13.46/4 um and the sinks 26.92/4 um, every finger 6.73 um wide, so the
+   share carries a third of the sink current and share and sinks sit in
+   one model bin. The DC part's sigma fell from 10.83 to 6.00 mV (8/13.5
+   of it was expected) and the worst sample reads 15.04 mV. int2 was redrawn
+   with the new widths: ``signoff run signoff/int2.toml`` on 693b950 ended
+   in SIGNOFF PASS, with no KLayout or Magic DRC error, LVS matching 56
+   devices and 28 ports, and the area unchanged at 24,378 um2.
+
+int1 at the edge
+   int1 meets the row with 0.41 mV to spare at sample 1. OTA1 is not changed
+   here. A share of 40% of the same 97.4 um of sink width (39/4 um share,
+   58.4/4 um sinks) would scale the DC part by 25/39, to about -13 mV at
+   sample 1 and -17 mV with its switching part. The sinks' 1/f noise keeps
+   its total area and current. The gate load on VCTRL would rise to about
+   1.7 pF, which leaves the correction per cycle alone (below).
+
+OTA2 figures after the change
+   On 693b950, ``signoff run signoff/int2.toml`` (extracted int2) and
+   ``signoff sim signoff/spidr.toml ota2_ac`` at each corner (loops rebuilt
+   from the schematic leaves):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - OTA2 DC gain in int2, gates static (dB)
+        - 68.17
+        - 69.83
+        - 68.56
+        - 65.72
+      * - Integrator 2 phase margin (deg)
+        - 70.17
+        - 71.26
+        - 71.89
+        - 69.10
+      * - CMFB 2 phase margin (deg)
+        - 73.06
+        - 71.24
+        - 72.70
+        - 74.13
+      * - VCTRL - VBN in ``ota2_ac``, nominal (mV)
+        - -1.9
+        - 1.5
+        - -3.2
+        - -6.2
+
+   The CMFB 2 phase margin fell by 2.2 to 2.9 degrees, and the rest moved
+   by less than 0.1 dB or degree.
+
+VCTRL load and correction per cycle (R41)
+   ``vctrl_load`` reads the sinks' gate capacitance at the operating point
+   (``signoff sim signoff/spidr.toml vctrl_load --corner tt --schematic``),
+   and the extraction adds about 16 fF of wiring to AVSS on each VCTRL.
+   ``cmfb_step`` starts the same fixture as ``cm_mismatch`` with both
+   common modes 20 mV below their settled point and counts the error at
+   the ends of P2 while it stands above 2 mV (``signoff sim
+   signoff/spidr.toml cmfb_step --corner tt``, extracted blocks).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - cmfb1
+        - cmfb2, 874d171
+        - cmfb2, 693b950
+      * - sense capacitor Cc, each side
+        - 0.25 pF
+        - 0.13 pF
+        - 0.13 pF
+      * - refresh capacitor Cr, each side
+        - 0.1 pF
+        - 50 fF
+        - 50 fF
+      * - sink gate on VCTRL, both sides
+        - 1053 fF
+        - 365 fF
+        - 614 fF
+      * - fast step passed to VCTRL, 2Cc/(2Cc + gate)
+        - 0.32
+        - 0.41
+        - 0.29
+      * - error removed per cycle, measured
+        - 31%
+        - 27%
+        - 27%
+      * - Cr/(Cr + Cc)
+        - 0.29
+        - 0.28
+        - 0.28
+
+   The old comments sized the sense capacitors at four and five times the
+   gate load. The gate load is in fact 1.4 to 2.4 times the pair of sense
+   capacitors. It only divides a fast step on its way to VCTRL. After the
+   refresh capacitor is shared in P1, the continuous loop returns VCTRL to
+   its balance, so the charge on the gate is the same before and after, and
+   the error falls by Cc/(Cc + Cr) each cycle whatever the gate load. The
+   comments in ``circuits/cmfb1.sp`` and ``circuits/cmfb2.sp`` now give
+   these figures, and neither capacitor was resized.
