@@ -2019,9 +2019,24 @@ OTA2 figures after the change
         - 1.5
         - -3.2
         - -6.2
+      * - int2 common mode from VCM, 10 cycles after RSTN rises (mV)
+        - 2.42
+        - 4.69
+        - -0.21
+        - 1.09
+      * - int2 common mode from VCM, settled, 50 cycles after (mV)
+        - 2.55
+        - 4.74
+        - -0.18
+        - 1.33
 
-   The CMFB 2 phase margin fell by 2.2 to 2.9 degrees, and the rest moved
-   by less than 0.1 dB or degree.
+   The power-up rows come from ``signoff sim signoff/spidr.toml powerup``
+   at each corner (extracted blocks). Before the change they read 3.58,
+   8.97, -0.06 and -1.60 mV settled. int1's moved by 0.2 to 0.4 mV through
+   int2's load (-0.71, -0.72, -1.69 and -1.58 mV settled). The CMFB 2 phase
+   margin fell by 2.2 to 2.9 degrees, and the other OTA2 figures moved by
+   less than 0.1 dB or degree. The model, ``agree`` and ``mod_dc`` were not
+   run again after the change.
 
 VCTRL load and correction per cycle (R41)
    ``vctrl_load`` reads the sinks' gate capacitance at the operating point
