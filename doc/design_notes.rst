@@ -2032,7 +2032,7 @@ OTA2 figures after the change
 
    The power-up rows come from ``signoff sim signoff/spidr.toml powerup``
    at each corner (extracted blocks). Before the change they read 3.58,
-   8.97, -0.06 and -1.60 mV settled. int1's moved by 0.2 to 0.4 mV through
+   8.97, -0.06 and -1.60 mV settled. int1's moved by 0.2 to 0.3 mV through
    int2's load (-0.71, -0.72, -1.69 and -1.58 mV settled). The CMFB 2 phase
    margin fell by 2.2 to 2.9 degrees, and the other OTA2 figures moved by
    less than 0.1 dB or degree. The model, ``agree`` and ``mod_dc`` were not
