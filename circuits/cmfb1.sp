@@ -1,9 +1,9 @@
 .subckt cmfb1 outp outn vctrl vcm vbn p1 p1b p2 p2b avdd avss
 
 * sense caps
-* The 23/4 um cmfb share of ota1 puts 1.05 pF of gate on vctrl at tt, twice the pair, so a fast
-* output cm step reaches vctrl divided by about three. The correction per cycle, Cr/(Cr + Cc),
-* does not depend on that load.
+* The 39.6/8 um cmfb share of ota1 puts 3.6 pF of gate on vctrl at tt, so a fast output cm step
+* reaches vctrl divided by about 15. The correction per cycle, Cr/(Cr + Cc), does not depend on
+* that load.
 xccp vctrl outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 xccn vctrl outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches xccp
 
