@@ -22,6 +22,7 @@ each source that holds it; a row that no source holds, a row without a label her
 """
 
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -40,6 +41,7 @@ RANGE_END = "<!-- end of input range table -->"
 LABELS = {
     "sndr": "SNDR, -6 dBFS, 8 kHz band (dB)",
     "sndr_stretch": "SNDR, stretch goal (dB)",
+    "sndr_aim": "SNDR, -6 dBFS, the loop filter's design target (dB)",
     "sndr_transistor": "SNDR, -6 dBFS, 4096 cycles, transistors (dB)",
     "dc_mean": "+0.25 FS DC, weighted-mean error (% FS)",
     "dc_mean_typical": "+0.25 FS DC at typical, weighted-mean error (% FS)",
@@ -52,6 +54,8 @@ LABELS = {
     "int2_cm_powerup": "int2 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV)",
     "int1_cm_settled": "int1 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV)",
     "int2_cm_settled": "int2 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV)",
+    "int1_cm_mismatch": "int1 output common mode from VCM under mismatch, worst of 30 (mV)",
+    "int2_cm_mismatch": "int2 output common mode from VCM under mismatch, worst of 30 (mV)",
     "ota1_gain": "OTA1 DC gain (dB)",
     "ota2_gain": "OTA2 DC gain in int2, gates static (dB)",
     "ota1_gain_range": "OTA1 least gain over int1's range at -6 dBFS (dB)",
@@ -86,9 +90,9 @@ INT2_ROWS = {"ota2_gain"}
 QUANT_ROWS = {"y_ahead", "decision_time", "quant_errors", "quant_decision"}
 MODULATOR_ROWS = {"dc_mean", "dc_mean_typical", "dc_decisions", "power", "agree", "int1_cm_powerup",
                   "int2_cm_powerup", "int1_cm_settled", "int2_cm_settled", "int1_settle"}
-MODEL_ROWS = {"sndr", "sndr_stretch", "ota1_gain_range", "ota2_gain_range"}
+MODEL_ROWS = {"sndr", "sndr_stretch", "sndr_aim", "ota1_gain_range", "ota2_gain_range"}
 COPY_ROWS = {"ota1_pm", "ota1_cm_pm", "ota2_pm", "ota2_cm_pm"}
-EXTRACTED_ONLY_ROWS = {"overload_mean", "overload_decisions"}
+EXTRACTED_ONLY_ROWS = {"overload_mean", "overload_decisions", "int1_cm_mismatch", "int2_cm_mismatch"}
 LOGIC_ROWS = {"sinc3_bench", "sinc3_reset", "sinc3_route", "sinc3_setup", "sinc3_hold"}
 
 # the model's printed parameters shown in the datasheet, with their names there
@@ -241,8 +245,9 @@ def cells(row, found, refused=()):
     unit = row.get("unit", "")
     samples = {where: v for where, v in found.items() if " sample " in where}
     if samples:
-        pick = min if "min" in row else max
-        worst = pick(samples.values())
+        # the sample nearest its bound, either bound where the row has two
+        low, high = row.get("min", -math.inf), row.get("max", math.inf)
+        worst = min(samples.values(), key=lambda value: min(value - low, high - value))
         if set(samples) != {f"tt sample {n}" for n in range(1, row["samples"] + 1)}:
             raise SystemExit(f"{row['name']}: expected {row['samples']} samples at tt, found {len(samples)}")
         return [number(worst, unit), "", "", ""]

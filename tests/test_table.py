@@ -27,6 +27,12 @@ def test_worst_sample_is_the_greatest_for_an_upper_limit():
     assert table.cells(row, {"tt sample 1": 0.4, "tt sample 2": 0.2})[0] == "0.4"
 
 
+def test_worst_sample_of_a_window_is_nearest_either_bound():
+    row = {"name": "x", "min": -25, "max": 25, "unit": "mV", "samples": 3}
+    assert table.cells(row, {"tt sample 1": -9.9, "tt sample 2": 17.7, "tt sample 3": 2.0})[0] == "17.7"
+    assert table.cells(row, {"tt sample 1": 17.7, "tt sample 2": -18.5, "tt sample 3": 2.0})[0] == "-18.5"
+
+
 def test_missing_sample_fails():
     with pytest.raises(SystemExit):
         table.cells(PSRR, {"tt sample 1": 66.1, "tt sample 2": 72.4})
