@@ -133,6 +133,7 @@ RANGE_FIGURES = {
     "max_input_dbfs": "Maximum input, highest level holding 78 dB (dBFS)",
 }
 FLOOR_DB = 78.0
+BAND_HZ = 8e3
 
 
 def rows_in_order():
@@ -259,6 +260,19 @@ def cells(row, found, refused=()):
             for c in CORNERS]
 
 
+def schreier_fom(extracted):
+    """The Schreier figure of merit, SNDR + 10 log10(band / power), at the corner of least SNDR,
+    with the analog supply power that the specification holds at typical."""
+    sndr, power = extracted.get("sndr", {}), extracted.get("power", {})
+    if not set(CORNERS) <= set(sndr) or "tt" not in power:
+        raise SystemExit("the figure of merit needs the model's SNDR at every corner and the power at tt")
+    corner = min(CORNERS, key=lambda c: sndr[c])
+    fom = sndr[corner] + 10 * math.log10(BAND_HZ / (power["tt"] * 1e-3))
+    return (f"Schreier figure of merit at the corner of least SNDR ({corner}, run A): {fom:.1f} dB, "
+            f"from {sndr[corner]:.2f} dB in {BAND_HZ / 1e3:g} kHz at {power['tt']:.3g} mW, the analog "
+            f"supply power at tt.")
+
+
 def performance(sources):
     extracted = read_values(sources["extracted"]["folders"])
     schematic = read_values(sources["schematic"]["folders"])
@@ -311,6 +325,8 @@ def performance(sources):
                 found = printed_by_corner(sources["schematic"], row)
                 refused = [c for c in row.get("corners", CORNERS) if c not in found]
             lines.append(f"| | | {netlists[1]} | " + " | ".join(cells(row, found, refused)) + " | B |")
+    lines.append("")
+    lines.append(schreier_fom(extracted))
     lines.append("")
     for key, letter in (("extracted", "A"), ("schematic", "B"), ("spectrum", "C")):
         lines.append(f"{letter}: {sources[key]['run']}.")

@@ -159,3 +159,13 @@ def test_range_table_reads_none_below_the_floor_and_fails_on_a_missing_figure(tm
     write_model_logs(tmp_path / "b", corners)
     with pytest.raises(SystemExit):
         table.range_table({"extracted": {"folders": [tmp_path / "b"], "run": "A"}})
+
+
+def test_figure_of_merit_at_the_corner_of_least_sndr():
+    extracted = {"sndr": {"tt": 81.9, "ss_cold": 80.8, "ss_hot": 80.5, "ff_hot": 80.9}, "power": {"tt": 0.5}}
+    line = table.schreier_fom(extracted)
+    assert "ss_hot" in line and "152.5 dB" in line
+    extracted["sndr"] = {"tt": 80.5, "ss_cold": 80.8, "ss_hot": 81.9, "ff_hot": 80.9}
+    assert "(tt, run A): 152.5 dB" in table.schreier_fom(extracted)
+    with pytest.raises(SystemExit):
+        table.schreier_fom({"sndr": {"tt": 81.9}, "power": {"tt": 0.5}})
