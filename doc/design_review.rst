@@ -7,7 +7,9 @@ models. A second review of the plan and the specification added finding R11,
 a review of the first landing added R12 to R21, a review of the second
 and third landings added R22 to R28, and a review of the loop filter's
 margins added R29 to R38 (R33 belongs to the clock generator, which is not
-drawn yet, and is not in this table).
+drawn yet, and is not in this table). A review of the fifth landing added
+R39 to R51, of which R43, R44, R46, R47, R49 and R51 belong to the clock
+generator and the bias block and are not in this table yet.
 The table keeps each finding with its failing case, its severity, the fix taken
 and the test or run that covers it. "Run" means that the test or bench exists
 and runs in CI; "not built yet" means that the part it needs is still on the
@@ -403,6 +405,82 @@ open list in ``signoff/pending``.
        configuration or the model's and ``agree``'s cell lists differ from
        ``signoff/spidr.toml``.
      - The pytest
+     - Run
+   * - R39
+     - The model read 78.9 dB at ff_hot and 79.9 dB at ss_hot, within 1 dB
+       of the limit on an estimate. At ff_hot OTA1 gave 20.2 uV of the
+       22.1 uV of input noise, most of it the 1/f noise of the L = 4 um
+       folding sinks.
+     - The binding row's margin below what a review accepts
+     - OTA1's folding and CMFB sinks at L = 8 um, the cascode branch at a
+       quarter of the tail (25 uA), a 1.5 pF differential load, and the
+       model's noise printed by device group at every corner. OTA1 is not
+       chopped.
+     - Project row ``sndr_aim`` (model SNDR at least 80 dB at every corner);
+       the power row at tt; the figure of merit at the corner of least
+       SNDR in the datasheet
+     - Run
+   * - R40
+     - The SC-CMFB settles the output common mode at VCM + (VCTRL - VBN)
+       with no loop gain on that difference, and the kit's mismatch moves
+       it by about 9 mV (sigma) on OTA1 and 10 mV on OTA2, where one seed
+       in 30 read -25.8 mV.
+     - Swing lost on silicon
+     - OTA2's CMFB share carries a third of its sink current, and OTA1's
+       share 23 of 80 uA at L = 8 um. A bench takes each sample's DC
+       balance with an ideal loop on VCTRL and then lets the switched CMFB
+       settle from it, so the injection is each sample's own.
+     - Project rows ``int1_cm_mismatch`` and ``int2_cm_mismatch`` (within
+       25 mV at each of 30 samples at tt)
+     - Run
+   * - R41
+     - ``cmfb1.sp`` called its 0.25 pF sense capacitors four times the
+       VCTRL gate load, which was about 1 pF.
+     - A sizing reason that was false
+     - The comments give the measured gate load (3.6 pF on OTA1 with the
+       L = 8 um share, 0.61 pF on OTA2) and the measured correction per
+       cycle, Cr/(Cr + Cc), which does not depend on the gate load.
+     - ``vctrl_load`` and ``cmfb_step`` (design benches, design notes);
+       the common-mode rows and the CMFB phase margins
+     - Run
+   * - R42
+     - Nothing stated the maximum input, SNDR against level stood at tt
+       only, and no transistor run showed recovery from an overload.
+     - A datasheet without its input range
+     - The model sweeps SNDR from -80 to 0 dBFS at every corner and prints
+       the peak, the dynamic range and the maximum input, which the port
+       tables state. A transistor bench holds +1.0 FS from the operating
+       point to cycle 52, then +0.25 FS.
+     - Project rows ``overload_mean`` and ``overload_decisions`` at tt and
+       ss_hot; the input range table and curve in the datasheet
+     - Run
+   * - R45
+     - The lock's ``out_of_reach`` held the three attempts as text, and the
+       pending reason blamed signoff. ``circuits/int2.sp`` began with a
+       coordination note.
+     - A false 'tool:' row and a stray line in the IP
+     - The lock names three record files, which the project copies. The
+       pending reason now states the row as out of reach, with its best
+       figure, and the stray line is gone.
+     - The lock check and the CI run's sndr_transistor item
+     - Run
+   * - R48
+     - An overload bench and a wake-up bench at every corner, and 30
+       power-up transients for the common mode under mismatch, would take
+       CI past 200 core-minutes.
+     - No landing on a 2-core machine
+     - The overload bench runs at tt and ss_hot, each row with its reason.
+       The common mode under mismatch comes from one operating point and
+       17 cycles a sample, not from power-up.
+     - The recorded CI times
+     - Run
+   * - R50
+     - Chopping OTA1 would move the noise slip's 1/f noise out of band,
+       leaving no planted circuit fault that moves the model.
+     - The model-moving fault lost
+     - OTA1 is not chopped. The noise slip is rebased on the L = 8 um
+       sinks and still takes the model below 78 dB at every corner.
+     - The fault stage at every corner
      - Run
 
 A symmetric Hann window costs about 4 dB on a 4096-point record, so the
