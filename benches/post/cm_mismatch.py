@@ -15,7 +15,11 @@ WINDOW = 8
 
 def main():
     t, cm1, cm2, dc1, dc2 = run_record("cm.txt", 5)
+    if not np.all(np.isfinite([t, cm1, cm2, dc1, dc2])):
+        raise SystemExit("cm.txt: a value is not finite")
     last = int(np.floor(t[-1] / PERIOD))
+    if last < 2 * WINDOW:
+        raise SystemExit(f"cm.txt: {last} cycles, fewer than {2 * WINDOW}")
     ends = (np.arange(last - 2 * WINDOW + 1, last + 1)) * PERIOD - 2e-9
     for name, cm, dc in (("cm1", cm1, dc1[0]), ("cm2", cm2, dc2[0])):
         at_ends = np.interp(ends, t, cm)
