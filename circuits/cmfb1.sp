@@ -2,7 +2,7 @@
 
 * sense caps
 * The 39.6/8 um cmfb share of ota1 puts 3.6 pF of gate on vctrl at tt, so a fast output cm step
-* reaches vctrl divided by about 15. The correction per cycle, Cr/(Cr + Cc), does not depend on
+* reaches vctrl divided by about eight. The correction per cycle, Cr/(Cr + Cc), does not depend on
 * that load.
 xccp vctrl outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pF
 xccn vctrl outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches xccp

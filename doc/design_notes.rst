@@ -2221,3 +2221,148 @@ VCTRL load and correction per cycle (R41)
    the error falls by Cc/(Cc + Cr) each cycle whatever the gate load. The
    comments in ``circuits/cmfb1.sp`` and ``circuits/cmfb2.sp`` now give
    these figures, and neither capacitor was resized.
+
+Loop filter at 80 dB (R39, R41, R50)
+------------------------------------
+
+The model read 80.1, 81.0, 79.9 and 78.9 dB at tt, ss_cold, ss_hot and
+ff_hot in the CI run of 7404259, short of the 80 dB design target at
+ss_hot and ff_hot. At ff_hot the in-band input noise was 22.1 uV, of which
+OTA1 gave 20.2 uV (1/f 16.2 uV, sampled thermal 12.0 uV) and the kT/C of
+Cs1 9.0 uV.
+
+Noise by device group
+   The model now prints int1's noise at the input by device group: the
+   sampled part from each group's white noise at the virtual ground, and
+   the in-band 1/f part shared out in proportion to each group's flicker
+   total (``model/characterise.py``, an estimate). On the extracted int1 of
+   7404259 at ff_hot (``signoff sim signoff/spidr.toml model --corner
+   ff_hot``), the folding sinks gave 40% of the amplifier's white noise and
+   58.5% of its flicker, the CMFB sinks 12.5% and 18%, the PMOS loads 13%
+   and 12.6%, the input pair 10% and 9.6%, and the NMOS cascodes 7.7% and
+   under 1%. The NMOS sinks at L = 4 um set the 1/f noise, and the sinks
+   and loads, whose gm is close to the pair's, set a noise factor near 8.
+
+Levers measured on one NMOS device
+   At a fixed 100 uA and 85 C (``.noise`` of a mirror, tt), an L = 8 um
+   sink at twice the width made 0.32 times the drain noise density at 1 kHz
+   of an L = 4 um sink, while doubling the width at L = 4 um made 0.86
+   times. At the VGS of the L = 4 um reference, an L = 8 um device carries
+   1.10 (ff_hot) to 1.13 (ss_cold) times the current per square of an
+   L = 4 um one, so the longer sinks still follow VBN over the corners.
+
+Variants on the schematic int1
+   Each variant below was run with ``signoff sim signoff/spidr.toml model
+   --corner ff_hot`` with int1 as its schematic and int2 and quant
+   extracted, on copies of the tree of f7e7a87. The base reads 79.5 dB and
+   22.0 uV there (78.9 dB on the extracted int1). Settling is
+   ``int1_step`` at ss_hot on the same schematic (120.8 ns for the base).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - SNDR (dB)
+        - Input noise (uV)
+        - OTA1 sampled / 1/f (uV)
+        - Settling at ss_hot (ns)
+      * - base
+        - 79.5
+        - 22.0
+        - 12.4 / 15.7
+        - 120.8
+      * - 2 pF differential load (four 0.5 pF units)
+        - 79.7
+        - 20.6
+        - 9.7 / 15.7
+        -
+      * - cascode branch at 25 uA (loads, cascodes and sinks scaled)
+        - 79.8
+        - 19.3
+        - 10.4 / 13.4
+        -
+      * - sinks and CMFB sinks at L = 8 um, 2 pF load
+        - 80.3
+        - 17.3
+        - 9.5 / 11.2
+        - 171.5
+      * - sinks alone at L = 8 um, 2 pF load
+        - 80.4
+        - 18.2
+        - 9.5 / 12.5
+        -
+      * - all three, cascodes at half width
+        - 81.7
+        - 15.4
+        - 8.0 / 9.4
+        - 201.2
+      * - all three, cascodes at half width, 1.5 pF load
+        - 81.3
+        - 15.9
+        - 8.9 / 9.4
+        - 170.4
+      * - all three, cascodes kept, 2 pF load
+        - 81.2
+        - 15.8
+        - 8.3 / 9.8
+        - 195.0
+      * - all three, cascodes kept, 1.5 pF load
+        - 80.8
+        - 16.3
+        - 9.2 / 9.8
+        - 165.0
+
+   The SNDR of one tone record moves by up to 1 dB between variants with
+   the noise off (83.7 to 84.9 dB), so the input noise is the figure that
+   ranks them. No single lever reaches the 17 uV of the plan, so all three
+   were taken. The cascodes keep their widths, at a third (NMOS) and half
+   (PMOS) of their replicas' current per um, which needs no new bias and
+   leaves every device 60 mV or more of headroom at ff_hot.
+
+Drawn
+   The sink row at L = 8 um is 103 um wide, so the amplifier grew from 62.6
+   to 110.6 um to the left of int1's origin, where only the bias pins and
+   the VBN feed had to follow (``ota_left`` in the frame of
+   ``layout/cells.tcl``; int2's GDS is the same shape for shape). The
+   first drawn version had sinks of 97.6 um and CMFB sinks of 30 um a side.
+   ``ota1_ac`` read VCTRL 23.5 to 36.5 mV above VBN over the corners, and
+   ``powerup`` read int1's common mode 32.9 mV above VCM at ff_hot, because
+   the sinks were scaled from a guessed 103 uA. Widening the sinks to
+   107.2 um put VCTRL within 2.6 mV of VBN, but their 26.8 um fingers left
+   the middle of the row more than 15 um from a substrate tap (Magic's
+   LU.2, 14 errors). The extra current went to the CMFB sinks instead
+   (39.6 um, 19.8 um fingers): VCTRL sits 2.1 mV below to 2.0 mV above VBN
+   at the four corners, and the CMFB share now carries 23 of 80 uA a side.
+   With the 2 pF load the drawn int1 settled in 207.7 ns at ss_hot, 12 ns
+   inside the limit, so the load units went to 13.7 um (0.375 pF each,
+   1.5 pF in all): 134.8 to 176.1 ns over the corners in
+   ``signoff/int1.toml`` (SIGNOFF PASS, 48,795 um2).
+
+The model's settling fit at ss_cold
+   The model refused ss_cold with "the tail is not exponential". The drawn
+   int1 slews until about 90 ns and then leaves its slew with a fast part
+   (about 5.5 ns) ahead of the amplifier's own pole (about 12 ns), and the
+   fit from 10% of the step down to 0.2% spanned both (largest log residual
+   0.36 against 0.3). The fit now starts at 2% of the step: it reads
+   11.6 ns at ss_cold and 13.9, 17.8 and 14.2 ns at tt, ss_hot and ff_hot,
+   against 13.1, 17.6 and 13.7 ns from 10%, so the loop's settling error is
+   taken a little larger than before at every corner. A pytest holds it on
+   a two-pole tail.
+
+CMFB sense capacitors (R41)
+   The CMFB sinks at 39.6/8 um put 3.6 pF of gate on VCTRL at tt
+   (``vctrl_load --schematic``), against 1.05 pF before, so a fast output
+   common-mode step reaches VCTRL at 2Cc/(2Cc + gate) = 0.12 of its size,
+   against 0.32 before. The correction per cycle is Cr/(Cr + Cc) and does not
+   depend on that load: ``cmfb_step`` reads 31% at tt on the drawn int1,
+   as before, and ``cmfb1.sp`` says so.
+
+Planted faults (R50)
+   OTA1 is not chopped, so the noise slip still moves the model: its sinks
+   at L = 1 um, 23 and 9.3 um a side (2.67 uA/um at the VBN of the L = 4 um
+   reference, 8% above the L = 8 um sinks' current at tt), read 74.1, 75.2,
+   74.2 and 73.2 dB at tt, ss_cold, ss_hot and ff_hot, with the step
+   fixture's common mode at 0.894, 0.933, 0.874 and 0.870 V (``signoff sim
+   ... model`` on a copy with the patch applied, commit 3dcfd42). The load
+   slip moves to the loads' new 6.25 um fingers (5.625 um on the loadp
+   side).
