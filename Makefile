@@ -42,10 +42,12 @@ doc/img/quant_layout.png: build/layout/quant.gds layout/png.py
 
 # the drawn blocks' rows on their schematics, for the datasheet beside the extracted figures of make signoff
 schematic: setup layout
-	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) agree mod_dc powerup model int1_step ota1_ac quant_tran \
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) agree mod_dc powerup model int1_step ota1_ac \
 		--corner tt,ss_cold,ss_hot,ff_hot --schematic --out build/schematic
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) signoff/int2.toml int2_gain \
 		--corner tt,ss_cold,ss_hot,ff_hot --schematic --out build/schematic_int2
+	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) signoff/quant.toml quant_tran \
+		--corner tt,ss_cold,ss_hot,ff_hot --schematic --out build/schematic_quant
 	PATH=$(CURDIR)/$(BIN):$$PATH signoff sim -j $(JOBS) $(CONFIG) ota1_psrr --corner tt --samples 30 \
 		--schematic --out build/schematic_psrr
 

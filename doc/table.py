@@ -17,8 +17,8 @@ SOURCES is a TOML file naming the run folders and the runs that made them:
     folders = ["build/level/spec"]
     run = "..."
 
-Every row of the locked limits of spidr, int2 and quant and of signoff/spidr.toml gets a line for
-each source that holds it; a row that no source holds, a row without a label here, or an unreadable figure fails.
+Every row of the locked limits of spidr, int2 and quant and of signoff/spidr.toml and
+signoff/quant.toml gets a line for each source that holds it; a row that no source holds, a row without a label here, or an unreadable figure fails.
 """
 
 import csv
@@ -42,6 +42,7 @@ LABELS = {
     "sndr": "SNDR, -6 dBFS, 8 kHz band (dB)",
     "sndr_stretch": "SNDR, stretch goal (dB)",
     "sndr_aim": "SNDR, -6 dBFS, the loop filter's design target (dB)",
+    "sndr_typical": "SNDR, -6 dBFS, at typical, aim of the OTA1 faults (dB)",
     "sndr_transistor": "SNDR, -6 dBFS, 4096 cycles, transistors (dB)",
     "dc_mean": "+0.25 FS DC, weighted-mean error (% FS)",
     "dc_mean_typical": "+0.25 FS DC at typical, weighted-mean error (% FS)",
@@ -74,7 +75,6 @@ LABELS = {
     "phase_lag_max": "Largest lag of P1D, P2D (ns)",
     "dac_gating": "Cycles with both DAC gates of one side on",
     "y_ahead": "Y settled ahead of P2D (ns)",
-    "decision_time": "Decision at 1 mV (ns)",
     "quant_decision": "Decision at 1 mV, quant's own configuration (ns)",
     "quant_errors": "Wrong decisions at +-1 mV",
     "sinc3_bench": "sinc3 codes that differ from the model's",
@@ -87,10 +87,10 @@ LABELS = {
 # what each row is simulated on in the sign-off runs, and in the --schematic runs
 INT1_ROWS = {"ota1_gain", "ota1_psrr", "ota1_psrr_1mhz"}
 INT2_ROWS = {"ota2_gain"}
-QUANT_ROWS = {"y_ahead", "decision_time", "quant_errors", "quant_decision"}
+QUANT_ROWS = {"y_ahead", "quant_errors", "quant_decision"}
 MODULATOR_ROWS = {"dc_mean", "dc_mean_typical", "dc_decisions", "power", "agree", "int1_cm_powerup",
                   "int2_cm_powerup", "int1_cm_settled", "int2_cm_settled", "int1_settle"}
-MODEL_ROWS = {"sndr", "sndr_stretch", "sndr_aim", "ota1_gain_range", "ota2_gain_range"}
+MODEL_ROWS = {"sndr", "sndr_stretch", "sndr_aim", "sndr_typical", "ota1_gain_range", "ota2_gain_range"}
 COPY_ROWS = {"ota1_pm", "ota1_cm_pm", "ota2_pm", "ota2_cm_pm"}
 EXTRACTED_ONLY_ROWS = {"overload_mean", "overload_decisions", "int1_cm_mismatch", "int2_cm_mismatch"}
 LOGIC_ROWS = {"sinc3_bench", "sinc3_reset", "sinc3_route", "sinc3_setup", "sinc3_hold"}
@@ -140,7 +140,7 @@ def rows_in_order():
     """(name, row) of every [[spec]] of the specification and of the project, in LABELS order."""
     rows = {}
     for path in ("signoff/spidr.limits.toml", "signoff/spidr.toml", "signoff/int2.limits.toml",
-                 "signoff/quant.limits.toml"):
+                 "signoff/quant.limits.toml", "signoff/quant.toml"):
         for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
             rows[row["name"]] = row
     unlabelled = sorted(set(rows) - set(LABELS))
