@@ -2366,3 +2366,49 @@ Planted faults (R50)
    ... model`` on a copy with the patch applied, commit 3dcfd42). The load
    slip moves to the loads' new 6.25 um fingers (5.625 um on the loadp
    side).
+
+Result
+   In the CI run of 33ac890 (int1, int2 and quant extracted) the model
+   reads 81.0, 80.8, 80.9 and 80.9 dB at tt, ss_cold, ss_hot and ff_hot,
+   with 14.2, 11.9, 14.5 and 16.3 uV of in-band input noise. By device group
+   at ff_hot, sampled and 1/f, the folding sinks give 6.0 and 5.8 uV, the
+   input pair 3.7 and 5.4 uV, the PMOS loads 3.1 and 4.9 uV, the CMFB sinks
+   3.8 and 3.8 uV, the P2 switches 4.2 uV and the NMOS cascodes 2.6 and
+   1.5 uV, beside 9.0 uV of kT/C; at ss_hot the same groups give 5.1 and
+   5.4, 3.2 and 5.2, 2.6 and 4.4, 3.2 and 3.4, 3.8, and 2.2 and 1.1 uV,
+   beside 8.0 uV. No group dominates any more, so a further step needs a
+   larger Cs1 or a chopped OTA1. The analog supply power at tt is 0.519 mW
+   (0.601 mW before), and the Schreier figure of merit at the corner of
+   least SNDR (ss_cold) is 152.7 dB. OTA1's gain reads 72.8 to 75.8 dB, its
+   least gain over integrator 1's range 65.1 dB (ss_hot), integrator 1
+   settles in 134.7 to 176.1 ns, the phase margins read 74.7 to 78.9 deg
+   (differential) and 84.7 to 85.6 deg (common mode), and the worst of 30
+   supply rejections 64.9 dB to 100 kHz and 56.8 dB at 1 MHz.
+
+CI time on this machine
+   The first CI run of this work, of commit 76ff163 (fresh clone, empty
+   HOME, 8 cores, ``make spectrum`` on one core beside it), exited 0 after
+   47 min 53 s and 272.0 core-minutes, against 25 to 27 minutes and 137 to
+   139 core-minutes for the landing before. The machine is part of the
+   cause: ``mod_dc`` at tt on the circuits of f7e7a87 took 7 min 18 s here
+   with nothing else running (436 s of user time), against 5.0 to 5.7
+   minutes a corner inside the earlier CI runs, and on the new circuits
+   8 min 0 s (479 s). The new benches add about 45 core-minutes on this
+   machine: ``overload`` 11 to 12 minutes a corner at two corners,
+   ``cm_mismatch`` about 40 s a sample at 30 samples, and the model's level
+   sweep 42 s a run. ``agree`` took 26 to 29 minutes a corner. Two cuts
+   followed: the two OTA1 faults aim at ``sndr_typical``, the SNDR row at
+   tt alone, so each reruns one model corner and not four (the noise slip
+   reads 74.2 dB there), and ``quant_tran`` runs once, in
+   ``signoff/quant.toml``, which now holds its ``y_ahead`` and
+   ``quant_errors`` rows beside the locked decision time (the project's
+   ``decision_time`` row read the same figure against the same 5 ns and was
+   dropped). The CI run of 33ac890 then took 45 min 32 s and 242.5
+   core-minutes (set-up and tests 69 s, layout 22 s, ``signoff/int1.toml``
+   52 s, ``signoff/int2.toml`` 7 s, ``signoff/quant.toml`` 155 s,
+   ``signoff/spidr.toml`` 2426 s with its spec stage at 2052 s and fault
+   stage at 373 s), still over the budget of 45 minutes and 200
+   core-minutes, and about 121 minutes on a 2-core machine of this speed.
+   Not mended in this work: the transistor modulator's time point costs
+   about 4.5 ms here, and the clock generator holds 133 of its 314
+   transistors, which the lean clock generator is to cut to 70 or fewer.

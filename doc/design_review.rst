@@ -13,7 +13,8 @@ generator and the bias block and are not in this table yet.
 The table keeps each finding with its failing case, its severity, the fix taken
 and the test or run that covers it. "Run" means that the test or bench exists
 and runs in CI; "not built yet" means that the part it needs is still on the
-open list in ``signoff/pending``.
+open list in ``signoff/pending``; "Open" means that the run exists and the
+case is not cleared yet.
 
 .. list-table::
    :header-rows: 1
@@ -471,9 +472,13 @@ open list in ``signoff/pending``.
      - No landing on a 2-core machine
      - The overload bench runs at tt and ss_hot, each row with its reason.
        The common mode under mismatch comes from one operating point and
-       17 cycles a sample, not from power-up.
-     - The recorded CI times
-     - Run
+       17 cycles a sample, not from power-up. The OTA1 faults aim at the
+       SNDR row at tt, and ``quant_tran`` runs in one configuration.
+     - The recorded CI times: 242.5 core-minutes and 45 min 32 s on the
+       8-core machine of this work, which runs ``mod_dc`` 1.3 to 1.5 times
+       slower than the earlier one, so the budget is not met (design notes,
+       CI time on this machine)
+     - Open
    * - R50
      - Chopping OTA1 would move the noise slip's 1/f noise out of band,
        leaving no planted circuit fault that moves the model.

@@ -17,15 +17,16 @@ block are not drawn yet and run as schematics.
 
 | Block | Drawn by | Area (um2) | Devices, LVS | Configuration |
 |---|---|---|---|---|
-| int1: OTA1, CMFB1, switches, 24 capacitor units and 24 dummies | `layout/int1.tcl` | 42,747 | 180 fingers, 45 merged | `signoff/int1.toml` |
+| int1: OTA1, CMFB1, switches, 24 capacitor units and 24 dummies, 4 load units | `layout/int1.tcl` | 48,795 | 180 fingers, 45 merged | `signoff/int1.toml` |
 | int2: OTA2, CMFB2, switches, 6 capacitor units and 14 dummies | `layout/int2.tcl` | 24,378 | 108 fingers, 45 merged | `signoff/int2.toml` |
 | quant: StrongARM, SR latch, DFF clock delay, DFF, BS buffer | `layout/quant.tcl` | 4,597 | 100 fingers, 70 merged | `signoff/quant.toml` |
 
 ![int1 layout](img/int1_layout.png)
 
 *int1 as drawn by `layout/int1.tcl` (`make layout`), picture by
-`layout/png.py`: OTA1, CMFB1 with its switches, and the common-centroid array
-of 24 capacitor units in a ring of 24 dummies.*
+`layout/png.py`: OTA1 with its L = 8 um sink row at the bottom, CMFB1 with its
+switches, the four units of the 1.5 pF output load below them, and the
+common-centroid array of 24 capacitor units in a ring of 24 dummies.*
 
 ![int2 layout](img/int2_layout.png)
 
@@ -90,47 +91,55 @@ The sinc3 rows have no analog corner. The table is written by `doc/table.py`
 <!-- performance table: made by doc/table.py from the runs it names; do not edit by hand -->
 | Figure | Limit | Netlist | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|---|
-| SNDR, -6 dBFS, 8 kHz band (dB) | at least 78 | model, extracted blocks | 80.1 | 81.0 | 79.9 | 78.9 | A |
-| | | model, schematic blocks | 80.0 | 80.7 | 79.5 | 79.3 | B |
-| SNDR, stretch goal (dB) | at least 84 (stretch) | model, extracted blocks | 80.1 | 81.0 | 79.9 | 78.9 | A |
-| | | model, schematic blocks | 80.0 | 80.7 | 79.5 | 79.3 | B |
-| SNDR, -6 dBFS, 4096 cycles, transistors (dB) | at least 78, tt | transistors, extracted blocks | 83.31 (0 wrong decisions) | | | | C |
+| SNDR, -6 dBFS, 8 kHz band (dB) | at least 78 | model, extracted blocks | 81.0 | 80.8 | 80.9 | 80.9 | A |
+| | | model, schematic blocks | 80.9 | 82.0 | 81.3 | 80.5 | B |
+| SNDR, stretch goal (dB) | at least 84 (stretch) | model, extracted blocks | 81.0 | 80.8 | 80.9 | 80.9 | A |
+| | | model, schematic blocks | 80.9 | 82.0 | 81.3 | 80.5 | B |
+| SNDR, -6 dBFS, the loop filter's design target (dB) | at least 80 | model, extracted blocks | 81.0 | 80.8 | 80.9 | 80.9 | A |
+| | | model, schematic blocks | 80.9 | 82.0 | 81.3 | 80.5 | B |
+| SNDR, -6 dBFS, at typical, aim of the OTA1 faults (dB) | at least 78, tt | model, extracted blocks | 81.0 |  |  |  | A |
+| | | model, schematic blocks | 80.9 |  |  |  | B |
+| SNDR, -6 dBFS, 4096 cycles, transistors (dB) | at least 78, tt | transistors, extracted blocks | 88.46 (0 wrong decisions) | | | | C |
 | +0.25 FS DC, weighted-mean error (% FS) | at most 1 | transistors, extracted blocks | 0.0099 | 0.0099 | 0.0099 | 0.0099 | A |
-| | | transistors, schematic blocks | 0.0099 | 0.0297 | 0.0099 | 0.0099 | B |
+| | | transistors, schematic blocks | 0.0099 | 0.0099 | 0.0099 | 0.0099 | B |
 | +0.25 FS DC at typical, weighted-mean error (% FS) | at most 1, tt | transistors, extracted blocks | 0.0099 |  |  |  | A |
 | | | transistors, schematic blocks | 0.0099 |  |  |  | B |
 | Wrong decisions in the +0.25 FS DC run | at most 0 | transistors, extracted blocks | 0 | 0 | 0 | 0 | A |
 | | | transistors, schematic blocks | 0 | 0 | 0 | 0 | B |
-| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | transistors and model, extracted blocks | 0.0396 | 0.0198 | 0.0396 | 0.0396 | A |
+| +0.25 FS after 32 cycles at +1.0 FS, weighted-mean error (% FS) | at most 1, tt and ss_hot | transistors, extracted blocks | 0.0099 |  | 0.0099 |  | A |
+| Wrong decisions in the overload run | at most 0, tt and ss_hot | transistors, extracted blocks | 0 |  | 0 |  | A |
+| Model against transistors, worst of -0.5, 0, +0.5 FS (% FS) | at most 0.2 | transistors and model, extracted blocks | 0.0198 | 0.0396 | 0.0396 | 0.0396 | A |
 | | | transistors and model, schematic blocks | 0.0198 | 0.0198 | 0.0198 | 0.0198 | B |
-| Analog supply power (mW) | at most 1.5, tt | transistors, extracted blocks | 0.601 |  |  |  | A |
-| | | transistors, schematic blocks | 0.601 |  |  |  | B |
-| int1 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | -0.4571 | -0.5121 | -1.559 | -1.295 | A |
-| | | transistors, schematic blocks | 2.041 | 3.004 | 2.722 | 1.354 | B |
-| int2 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | 3.458 | 8.934 | -0.06411 | -1.792 | A |
-| | | transistors, schematic blocks | 2.043 | 7.266 | -0.1351 | -1.575 | B |
-| int1 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | -0.4652 | -0.5038 | -1.532 | -1.307 | A |
-| | | transistors, schematic blocks | 1.998 | 3.009 | 2.723 | 1.335 | B |
-| int2 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | 3.577 | 8.967 | -0.0565 | -1.596 | A |
-| | | transistors, schematic blocks | 1.969 | 7.266 | -0.1401 | -1.648 | B |
-| OTA1 DC gain (dB) | at least 60 | extracted int1 | 69.6 | 71.3 | 69.9 | 67.2 | A |
-| | | schematic int1 | 69.6 | 71.3 | 69.9 | 67.2 | B |
+| Analog supply power (mW) | at most 1.5, tt | transistors, extracted blocks | 0.519 |  |  |  | A |
+| | | transistors, schematic blocks | 0.519 |  |  |  | B |
+| int1 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | -2.109 | -5.297 | -0.1384 | -0.9044 | A |
+| | | transistors, schematic blocks | -1.15 | -3.322 | 1.692 | 0.2865 | B |
+| int2 output common mode from VCM, power-up, 10 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | 4.252 | 6.589 | 1.456 | 3.398 | A |
+| | | transistors, schematic blocks | 1.871 | 4.012 | -0.09605 | 1.856 | B |
+| int1 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | -1.906 | -5.232 | -0.01273 | -0.7405 | A |
+| | | transistors, schematic blocks | -0.9887 | -3.395 | 1.972 | 0.5474 | B |
+| int2 output common mode from VCM, power-up, 50 cycles after RSTN rises (mV) | at least -25, at most 25 | transistors, extracted blocks | 4.438 | 6.637 | 1.499 | 3.617 | A |
+| | | transistors, schematic blocks | 1.863 | 3.96 | -0.0257 | 1.958 | B |
+| int1 output common mode from VCM under mismatch, worst of 30 (mV) | at least -25, at most 25 | transistors, extracted blocks | -18.51 |  |  |  | A |
+| int2 output common mode from VCM under mismatch, worst of 30 (mV) | at least -25, at most 25 | transistors, extracted blocks | 17.74 |  |  |  | A |
+| OTA1 DC gain (dB) | at least 60 | extracted int1 | 74.7 | 75.8 | 74.8 | 72.8 | A |
+| | | schematic int1 | 74.7 | 75.8 | 74.8 | 72.8 | B |
 | OTA2 DC gain in int2, gates static (dB) | at least 54 | extracted int2 | 68.2 | 69.8 | 68.6 | 65.7 | A |
 | | | schematic int2 | 68.2 | 69.8 | 68.6 | 65.7 | B |
-| OTA1 least gain over int1's range at -6 dBFS (dB) | at least 60 | model, extracted blocks | 66.2 | 68.1 | 60.9 | 62.4 | A |
-| | | model, schematic blocks | 66.2 | 68.2 | 60.9 | 62.6 | B |
-| OTA2 least gain over int2's range at -6 dBFS (dB) | at least 60 | model, extracted blocks | 66.8 | 68.5 | 65.8 | 64.0 | A |
-| | | model, schematic blocks | 66.9 | 68.7 | 65.7 | 64.1 | B |
-| Integrator 1 settling to 0.1% (ns) | at most 220 | transistors, extracted blocks | 109.6 | 105.4 | 130.7 | 108.4 | A |
-| | | transistors, schematic blocks | 100.1 | 97.5 | 120.7 | 97.5 | B |
-| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted int1 | 66.6 |  |  |  | A |
-| | | schematic int1 | 73.1 |  |  |  | B |
-| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted int1 | 61.2 |  |  |  | A |
-| | | schematic int1 | 63.7 |  |  |  | B |
-| Integrator 1 phase margin (deg) | at least 60 | schematic copies of the integrators' cells | 82.7 | 85.0 | 84.0 | 81.8 | A |
-| CMFB 1 phase margin (deg) | at least 45 | schematic copies of the integrators' cells | 81.9 | 83.7 | 83.3 | 81.8 | A |
+| OTA1 least gain over int1's range at -6 dBFS (dB) | at least 60 | model, extracted blocks | 71.2 | 73.1 | 65.1 | 67.9 | A |
+| | | model, schematic blocks | 71.3 | 73.0 | 65.1 | 68.0 | B |
+| OTA2 least gain over int2's range at -6 dBFS (dB) | at least 60 | model, extracted blocks | 66.8 | 68.6 | 65.7 | 64.1 | A |
+| | | model, schematic blocks | 66.9 | 68.6 | 65.7 | 64.2 | B |
+| Integrator 1 settling to 0.1% (ns) | at most 220 | transistors, extracted blocks | 140.6 | 137.5 | 176.0 | 135.0 | A |
+| | | transistors, schematic blocks | 130.4 | 130.0 | 164.5 | 123.0 | B |
+| OTA1 supply rejection, DC to 100 kHz, worst of 30 (dB) | at least 50 | extracted int1 | 64.9 |  |  |  | A |
+| | | schematic int1 | 75.7 |  |  |  | B |
+| OTA1 supply rejection at 1 MHz, worst of 30 (dB) | at least 40 (stretch) | extracted int1 | 56.8 |  |  |  | A |
+| | | schematic int1 | 59.4 |  |  |  | B |
+| Integrator 1 phase margin (deg) | at least 60 | schematic copies of the integrators' cells | 76.5 | 78.9 | 78.7 | 74.7 | A |
+| CMFB 1 phase margin (deg) | at least 45 | schematic copies of the integrators' cells | 84.8 | 84.7 | 84.8 | 85.6 | A |
 | Integrator 2 phase margin (deg) | at least 60 | schematic copies of the integrators' cells | 70.2 | 71.3 | 71.9 | 69.1 | A |
-| CMFB 2 phase margin (deg) | at least 45 | schematic copies of the integrators' cells | 75.5 | 74.1 | 75.6 | 76.3 | A |
+| CMFB 2 phase margin (deg) | at least 45 | schematic copies of the integrators' cells | 73.1 | 71.2 | 72.7 | 74.1 | A |
 | Bias start-up after a 10 us ramp (us) | at most 20 | schematic | 9.15 | 9.76 | 9 | 9.09 | A |
 | int1 gate, worst Ron over 0.5 to 1.3 V (Ohm) | at most 1000 | schematic | 379 | 836 | 560 | 285 | A |
 | Non-overlap gap (ns) | at least 3, at most 10 | schematic | 4.77 | 6.88 | 6.89 | 3.59 | A |
@@ -139,8 +148,6 @@ The sinc3 rows have no analog corner. The table is written by `doc/table.py`
 | Cycles with both DAC gates of one side on | at most 0 | schematic | 0 | 0 | 0 | 0 | A |
 | Y settled ahead of P2D (ns) | at least 100 | extracted quant | 216.3 | 211.4 | 204.0 | 219.3 | A |
 | | | schematic quant | 221.6 | 218.2 | 211.6 | 223.8 | B |
-| Decision at 1 mV (ns) | at most 5 | extracted quant | 1.57 | 2.56 | 1.99 | 1.23 | A |
-| | | schematic quant | 0.438 | 0.728 | 0.597 | 0.34 | B |
 | Decision at 1 mV, quant's own configuration (ns) | at most 5 | extracted quant | 1.57 | 2.56 | 1.99 | 1.23 | A |
 | | | schematic quant | 0.438 | 0.728 | 0.597 | 0.34 | B |
 | Wrong decisions at +-1 mV | at most 0 | extracted quant | 0 | 0 | 0 | 0 | A |
@@ -151,18 +158,21 @@ The sinc3 rows have no analog corner. The table is written by `doc/table.py`
 | sinc3 worst setup slack, slow and fast, 5% derate (ns) | at least 0 | routed, OpenROAD | 144.8, no corner | | | | A |
 | sinc3 worst hold slack, slow and fast, 5% derate (ns) | at least 0 | routed, OpenROAD | 0.2067, no corner | | | | A |
 
-A: the CI run of commit 23c861e (`CI=true bash .ci/run` on a fresh clone, 2026-12-25): signoff/spidr.toml, signoff/int2.toml and signoff/quant.toml with int1, int2 and quant extracted (capacitance only, parallel fingers merged) and the clock generator and bias block as schematics.
+Schreier figure of merit at the corner of least SNDR (ss_cold, run A): 152.7 dB, from 80.84 dB in 8 kHz at 0.519 mW, the analog supply power at tt.
 
-B: `make schematic` on the circuits of commit 23c861e (2026-12-25): `signoff sim --schematic` of agree, mod_dc, powerup, model, int1_step, ota1_ac and quant_tran at the four corners, int2_gain in signoff/int2.toml at the four corners, then ota1_psrr at tt over 30 samples, with every block as its schematic.
+A: the CI run of commit 33ac890 (`CI=true bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25): signoff/spidr.toml, signoff/int2.toml and signoff/quant.toml with int1, int2 and quant extracted (capacitance only, parallel fingers merged) and the clock generator and bias block as schematics.
 
-C: `make spectrum` on commit 35815be, whose circuits 23c861e keeps (2026-12-25): mod_sine at tt with int1, int2 and quant extracted, one core.
+B: `make schematic` on the circuits of commit 14092cf (2026-12-25): `signoff sim --schematic` of agree, mod_dc, powerup, model, int1_step, ota1_ac and quant_tran in signoff/spidr.toml at the four corners, int2_gain in signoff/int2.toml at the four corners and ota1_psrr at tt over 30 samples, with every block as its schematic; then quant_tran in signoff/quant.toml at the four corners on commit 33ac890, which moved the quantizer's rows there.
+
+C: `make spectrum` on the circuits of commit 14092cf, which the commit of run A keeps (2026-12-25): mod_sine at tt with int1, int2 and quant extracted, one core, 131 minutes with CI beside it for part of the run.
 <!-- end of performance table -->
 
-Drawn against schematic. Drawing int1 adds about 108 fF to its virtual
-ground, which costs 8 to 11 ns of settling; OTA1's gain moves by 0.02 dB or
-less and its least gain in range by 0.25 dB or less. The worst of 30 supply
-rejections at tt falls from 73.1 to 66.6 dB (DC to 100 kHz) and from 63.7 to
-61.2 dB (1 MHz); the cause of that fall has not been traced to a net. OTA2's
+Drawn against schematic. Drawing int1 adds about 120 fF to its virtual
+ground (451 to 493 fF against 331 to 373 fF in the model's capacitor
+readout), which costs 11 to 12 ns of settling; OTA1's gain moves by 0.05 dB
+or less and its least gain in range by 0.1 dB or less. The worst of 30 supply
+rejections at tt falls from 75.7 to 64.9 dB (DC to 100 kHz) and from 59.4 to
+56.8 dB (1 MHz); the cause of that fall has not been traced to a net. OTA2's
 DC gain in int2 is the same on both netlists, and its least gain over
 integrator 2's range moves by 0.15 dB or less. The drawn quant decides a
 1 mV input in 1.2 to 2.6 ns against 0.34 to 0.73 ns on the schematic, and
@@ -175,15 +185,17 @@ drawn blocks, so they have one line.
 The model. Its SNDR is an estimate. ngspice devices are silent in transient,
 so the model adds the noise that `.noise` and kT/C give, with parameters from
 block simulations of the drawn blocks and the undrawn ones at each corner
-(table below, for the extracted blocks). On the extracted blocks it meets
-78 dB at every corner with at least 0.88 dB of margin, and reads 79.9 and
-78.9 dB at ss_hot and ff_hot, short of the 80 dB aim; on the schematic it
-reads 79.3 to 80.7 dB. The 84 dB stretch row is not reached: with its noise
-terms off the model reads 84.3 to 85.3 dB, the quantization limit of this
-loop at -6 dBFS, so the stretch row is lost to the input-referred noise.
-OTA1's input pair at 80/1 um, which holds its gain over integrator 1's range
-(least 60.9 dB, at ss_hot), raised its noise from 15.7 to 18.0 uV at tt
-against the 80/0.5 um pair before it.
+(table below, for the extracted blocks). On the extracted blocks it reads
+80.8 to 81.0 dB, which meets the specification's 78 dB and the loop filter's
+80 dB design target (project row `sndr_aim`) at every corner; on the
+schematic it reads 80.5 to 82.0 dB. The 84 dB stretch row is not reached:
+with its noise terms off the model reads 84.7 to 85.2 dB, the quantization
+limit of this loop at -6 dBFS, so the stretch row is lost to the
+input-referred noise. The in-band input noise reads 11.9 to 16.3 uV, of
+which OTA1 gives 10.0 to 13.6 uV; the model prints it by device group at
+every corner. OTA1's folding and CMFB sinks at L = 8 um, its cascode branch
+at 25 uA and its 1.5 pF differential load took the noise at ff_hot from
+22.1 to 16.3 uV (design notes, loop filter at 80 dB).
 
 Output common mode and power-up. The SC-CMFB holds each integrator's output
 common mode at VCM plus the difference between its control voltage and VBN,
@@ -192,8 +204,11 @@ difference is a few mV at every corner. `powerup` ramps AVDD and DVDD from
 0 V in 10 us with RSTN low, CLK running and nothing preset on the CMFB, the
 control voltages or the outputs, and releases RSTN 20 us after the ramp, the
 minimum reset time in the port table. In run A both integrators' common mode
-read within 9 mV of VCM ten and fifty cycles after the release at every
-corner (table above). `mod_dc` and `agree` start from a DC point with the
+read within 7 mV of VCM ten and fifty cycles after the release at every
+corner (table above). Under the kit's mismatch, `cm_mismatch` reads each
+integrator's settled common mode at 30 samples at tt from the DC balance of
+its CMFB, with the switched CMFB's own charge injection: the worst samples
+read -18.5 mV on int1 and +17.7 mV on int2. `mod_dc` and `agree` start from a DC point with the
 supplies up and print each integrator's common mode at the release;
 `int1_step` presets the control voltages at 0.69 V and the model's step
 fixture at VBN (0.689 to 0.762 V over the corners in run A), and both print
@@ -202,15 +217,15 @@ the preset.
 The transistor SNDR row. `mod_sine` runs 4165 clock cycles of the whole
 transistor modulator, with the drawn blocks extracted, at tt. It is out of
 reach in `signoff run`, because with the solver settings that keep every
-decision right it takes 73 to 111 minutes on one core; `make spectrum` runs
+decision right it takes 73 to 131 minutes on one core; `make spectrum` runs
 it, and the row stands in `signoff/pending` with this figure. In run C it read
-83.31 dB with no wrong decision in 4160, against 81.35 dB for the ideal loop
-on the same stimulus, in 88 minutes of wall time on one core of a shared
-machine. ngspice devices are silent in transient, so this figure holds
+88.46 dB with no wrong decision in 4160, against 81.35 dB for the ideal loop
+on the same stimulus, at 409 time points a cycle in 131 minutes of wall time
+on one core. ngspice devices are silent in transient, so this figure holds
 quantization and distortion alone. Its 4096-cycle record has 16 bins in
 band, so one record's figure moves by a few dB with the noise pattern; the
-model with its noise terms, on the same tone and record, reads 76.4 dB,
-against 80.1 dB on the row's 65,536 cycles (curves, below).
+model's spectrum on the same tone and record is plotted beside it (curves,
+below).
 
 The comparator offset is measured through quant's ports on a slow ramp. On
 the drawn quant it reads -268 to -414 uV, referred to OUT2; on the schematic
@@ -231,30 +246,30 @@ within the spread of one record (see the ripple curve).
 <!-- model table: made by doc/table.py from the runs it names; do not edit by hand -->
 | Parameter | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| SNDR, -6 dBFS (dB) | 80.1 | 81.0 | 79.9 | 78.9 |
-| SNDR without the supply ripple (dB) | 80.2 | 81.0 | 80.0 | 78.9 |
-| SNDR without the noise terms (dB) | 84.3 | 84.6 | 84.3 | 85.3 |
-| OTA1 gain at zero output (dB) | 69.6 | 71.3 | 69.9 | 66.7 |
-| OTA1 least gain over int1's state at -6 dBFS (dB) | 66.2 | 68.1 | 60.9 | 62.4 |
-| int1 state at -6 dBFS, least (V) | -0.8109 | -0.8014 | -0.8168 | -0.8216 |
-| int1 state at -6 dBFS, greatest (V) | 0.8127 | 0.8215 | 0.8066 | 0.8059 |
-| OTA2 gain at zero output (dB) | 68.2 | 69.8 | 68.5 | 65.7 |
-| OTA2 least gain over int2's state at -6 dBFS (dB) | 66.8 | 68.5 | 65.8 | 64.0 |
-| int2 state at -6 dBFS, least (V) | -0.6168 | -0.6023 | -0.6171 | -0.6279 |
-| int2 state at -6 dBFS, greatest (V) | 0.6133 | 0.6337 | 0.6104 | 0.6054 |
-| int1 output common mode at the end of the step fixture (V) | 0.9084 | 0.9068 | 0.9021 | 0.9036 |
-| int1 pole | 0.99983 | 0.99986 | 0.99984 | 0.99977 |
-| int1 settling time constant (ns) | 12.4 | 11.2 | 15.1 | 12.8 |
-| int1 slew rate, differential (V/us) | 24.9 | 22.6 | 21.7 | 27.5 |
-| int1 output swing, differential (V) | 1.496 | 1.458 | 1.367 | 1.446 |
+| SNDR, -6 dBFS (dB) | 81.0 | 80.8 | 80.9 | 80.9 |
+| SNDR without the supply ripple (dB) | 81.2 | 82.5 | 81.8 | 80.7 |
+| SNDR without the noise terms (dB) | 85.2 | 84.7 | 84.7 | 84.8 |
+| OTA1 gain at zero output (dB) | 74.7 | 75.8 | 74.8 | 72.8 |
+| OTA1 least gain over int1's state at -6 dBFS (dB) | 71.2 | 73.1 | 65.1 | 67.9 |
+| int1 state at -6 dBFS, least (V) | -0.8174 | -0.8164 | -0.8173 | -0.815 |
+| int1 state at -6 dBFS, greatest (V) | 0.8105 | 0.8183 | 0.8169 | 0.8155 |
+| OTA2 gain at zero output (dB) | 68.2 | 69.8 | 68.6 | 65.7 |
+| OTA2 least gain over int2's state at -6 dBFS (dB) | 66.8 | 68.6 | 65.7 | 64.1 |
+| int2 state at -6 dBFS, least (V) | -0.6269 | -0.6257 | -0.6253 | -0.6166 |
+| int2 state at -6 dBFS, greatest (V) | 0.6165 | 0.6257 | 0.6271 | 0.6216 |
+| int1 output common mode at the end of the step fixture (V) | 0.9014 | 0.8999 | 0.8999 | 0.9049 |
+| int1 pole | 0.99991 | 0.99992 | 0.99991 | 0.99989 |
+| int1 settling time constant (ns) | 13.8 | 11.6 | 17.8 | 14.2 |
+| int1 slew rate, differential (V/us) | 15.6 | 14.1 | 13.7 | 17.5 |
+| int1 output swing, differential (V) | 1.532 | 1.512 | 1.423 | 1.482 |
 | Cs1 (pF) | 2.149 | 2.41 | 2.41 | 1.903 |
 | Cint1 (pF) | 4.277 | 4.799 | 4.799 | 3.786 |
-| int1 virtual-ground parasitic (fF) | 464.2 | 438.6 | 472.7 | 479.7 |
+| int1 virtual-ground parasitic (fF) | 477.4 | 451.7 | 485.8 | 493.0 |
 | Cs1/Cint1 error, seed 1 (ppm) | -83.7 | -83.7 | -83.7 | -83.7 |
-| int1 supply rejection to 100 kHz, 3-sigma imbalance (dB) | 63.2 | 62.9 | 65.0 | 62.8 |
-| int1 supply rejection at fs + 3 kHz, 3-sigma imbalance (dB) | 53.0 | 51.6 | 56.8 | 55.1 |
-| OTA1 in-band noise, input-referred, estimate (uV) | 18.0 | 15.4 | 18.2 | 20.2 |
-| In-band input noise with kT/C and supply, estimate (uV) | 19.6 | 16.7 | 19.9 | 22.1 |
+| int1 supply rejection to 100 kHz, 3-sigma imbalance (dB) | 63.6 | 63.4 | 63.0 | 62.4 |
+| int1 supply rejection at fs + 3 kHz, 3-sigma imbalance (dB) | 51.6 | 50.0 | 51.6 | 55.5 |
+| OTA1 in-band noise, input-referred, estimate (uV) | 11.9 | 10.0 | 12.1 | 13.6 |
+| In-band input noise with kT/C and supply, estimate (uV) | 14.2 | 11.9 | 14.5 | 16.3 |
 | Comparator offset (uV) | -351.7 | -268.3 | -351.7 | -414.2 |
 <!-- end of model table -->
 
@@ -275,24 +290,24 @@ Levels between the steps are not resolved.
 <!-- input range table: made by doc/table.py from the runs it names; do not edit by hand -->
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Peak SNDR (dB) | 82.3 | 82.8 | 82.9 | 82.3 |
-| Level of the peak (dBFS) | -3 | -3 | -2 | -2 |
-| Level of 0 dB SNDR, extrapolated (dBFS) | -86.7 | -87.8 | -86.6 | -86.0 |
-| Dynamic range (dB) | 83.7 | 84.8 | 84.6 | 84.0 |
+| Peak SNDR (dB) | 82.9 | 83.9 | 83.2 | 82.9 |
+| Level of the peak (dBFS) | -4 | -4 | -2 | -2 |
+| Level of 0 dB SNDR, extrapolated (dBFS) | -88.4 | -90.3 | -88.8 | -88.3 |
+| Dynamic range (dB) | 84.4 | 86.3 | 86.8 | 86.3 |
 | Maximum input, highest level holding 78 dB (dBFS) | -1 | -1 | -1 | -1 |
 
 Maximum input at every corner: -1 dBFS.
 
-Run: `signoff sim -j 1 signoff/spidr.toml model --corner tt,ss_cold,ss_hot,ff_hot --out build/level` on commit 12bb126 (2026-12-25): the model bench at the four corners with int1, int2 and quant extracted and the clock generator and bias block as schematics; its SNDR at -6 dBFS equals run A's at every corner.
+Run: the CI run of commit 33ac890 (`CI=true bash .ci/run` on a fresh clone with an empty HOME, 2026-12-25): signoff/spidr.toml, signoff/int2.toml and signoff/quant.toml with int1, int2 and quant extracted (capacitance only, parallel fingers merged) and the clock generator and bias block as schematics.
 <!-- end of input range table -->
 
-The peak lies at -3 or -2 dBFS at every corner. Above it the loop itself
+The peak lies at -4 to -2 dBFS at every corner. Above it the loop itself
 overloads: the ideal loop on the same record reads 82.8 dB at -2 dBFS,
 78.9 dB at -1 dBFS and 44.3 dB at 0 dBFS, and the model follows it within
-about 1 dB at -1 dBFS and reads about 50 dB at 0 dBFS, where integrator 2's
-state sits at its swing. At -1 dBFS the model holds 78 dB with 0.2 to
-1.6 dB to spare, which is within the spread of one record, so the maximum
-input has no margin of its own.
+about 2 dB at -1 dBFS and reads about 50 dB at 0 dBFS, where integrator 2's
+state sits at its swing. At -1 dBFS the model holds 78 dB with 0.14 to
+2.6 dB to spare (run A), which is within the spread of one record, so the
+maximum input has no margin of its own.
 
 Recovery from an overload is shown on the transistors by `overload`, a
 copy of `mod_dc` whose input is held at +1.0 FS (0.6 V differential)
@@ -300,8 +315,7 @@ through the reset release and the first 52 cycles and then stepped to
 +0.25 FS with a 10 ns edge. Its triangular-weighted mean of the 200 cycles
 from cycle 116 (64 cycles after the first cycle at the new level) read
 0.2501, an error of 0.0099% FS, with no wrong decision, at tt and ss_hot
-(`signoff sim signoff/spidr.toml overload` at each corner on commit
-4d9de1c, with int1, int2 and quant extracted). The project rows hold it
+(run A, with int1, int2 and quant extracted). The project rows hold it
 within 1% FS at those two corners only, because every further corner costs
 CI about 8 core-minutes, and ss_hot has the least output swing.
 
@@ -370,7 +384,7 @@ derate, at a 488 ns clock. In run A the flow script read no route violation,
 and the testbench found no differing code and no unknown output.
 
 On the model's bitstream at tt (curves, above), 262,144 cycles of the -6 dBFS
-tone, the codes read 81.8 dB in 8 kHz against 79.3 dB for the bitstream, and
+tone, the codes read 83.5 dB in 8 kHz against 81.2 dB for the bitstream, and
 the sinc3 response is 11.8 dB down at 8 kHz. The plan expected the codes to
 read lower, from the shaped noise that aliases into band. That they read
 higher fits the droop weighing down the model's mostly white input noise in
