@@ -890,14 +890,21 @@ def psrr_imbalanced(corner, netlist, alters):
 
 # noise
 
-def noise_contributions(output):
-    """Integrated noise (V^2) of each device from ngspice's printed onoise_total.<device>
-    lines, and the flicker part of all of them."""
+def noise_entries(output):
+    """Integrated noise (V^2) of every device and part (.id, .1overf, ...) that ngspice printed
+    as onoise_total.<name>."""
     entries = {}
     for match in re.finditer(r"^onoise_total\.(\S+) = ([-+0-9.eE]+)\s*$", output, re.M):
         entries[match.group(1).lower()] = float(match.group(2)) ** 2
     if not entries:
         raise CharacterisationError("ngspice printed no noise contributions")
+    return entries
+
+
+def noise_contributions(output):
+    """Integrated noise (V^2) of each device from ngspice's printed onoise_total.<device>
+    lines, and the flicker part of all of them."""
+    entries = noise_entries(output)
     # a device's own line has no parent line, its parts (.id, .1overf, ...) do
     devices = {name: value for name, value in entries.items() if name.rsplit(".", 1)[0] not in entries}
     flicker = sum(value for name, value in entries.items() if name.endswith(".1overf"))
@@ -936,9 +943,7 @@ NOISE_GROUPS = (
 def noise_groups(output, corner):
     """White and flicker noise (V^2, 1 Hz to 10 GHz) of each device group of int1, the bias
     block, and the rest (switches, references, fixture), from ngspice's printed contributions."""
-    entries = {}
-    for match in re.finditer(r"^onoise_total\.(\S+) = ([-+0-9.eE]+)\s*$", output, re.M):
-        entries[match.group(1).lower()] = float(match.group(2)) ** 2
+    entries = noise_entries(output)
     by_name = {d["name"].lower(): d for d in corner.int1_devices}
     groups = {}
     for name, value in entries.items():
@@ -955,8 +960,6 @@ def noise_groups(output, corner):
         flicker = entries.get(name + ".1overf", 0.0)
         white, pink = groups.get(group, (0.0, 0.0))
         groups[group] = (white + value - flicker, pink + flicker)
-    if not groups:
-        raise CharacterisationError("ngspice printed no noise contributions")
     return groups
 
 
