@@ -3,11 +3,9 @@
 usage: python3 doc/plots.py doc/runs.toml
 
 [extracted] folders[0]  spec folder of a run of signoff/spidr.toml: the model bench's measured.json
-                        at each corner, from the extracted int1
+                        and level_sweep.json at each corner, from the extracted int1
 [schematic] folders[0]  spec folder of `make schematic`: the same from int1's schematic
 [spectrum] folder       mod_sine's run folder from `make spectrum`: levels.txt
-[level] folders[0]      spec folder of model runs with level_sweep.json at each corner; without
-                        [level], the extracted run's
 
 Every curve of the model takes its parameters from measured.json, as the model bench does. The
 figures that the datasheet quotes from these curves are printed.
@@ -33,7 +31,7 @@ from model.sinc3 import RATIO, decimate  # noqa: E402
 from model.tone import COUNT, SETTLE, TONE_BIN, tone, tone_run  # noqa: E402
 from spidr.ideal import mod2  # noqa: E402
 from spidr.measure import periodic_hann, sndr  # noqa: E402
-from doc.table import level_source, read_printed  # noqa: E402
+from doc.table import read_printed  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 import mod_sine  # noqa: E402  (mod_sine's stimulus, for the model beside the transistors)
@@ -196,10 +194,9 @@ def main():
     spec = ROOT / sources["extracted"]["folders"][0]
     schematic = ROOT / sources["schematic"]["folders"][0]
     spectrum = ROOT / sources["spectrum"]["folder"]
-    level = ROOT / level_source(sources)["folders"][0]
     params = load(spec, "tt")[1]
     spectrum_plot(params, spectrum / "levels.txt")
-    level_plot(level)
+    level_plot(spec)
     ripple_plot(spec)
     psrr_plot(spec, schematic)
     gain_plot(spec, schematic)

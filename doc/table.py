@@ -13,9 +13,6 @@ SOURCES is a TOML file naming the run folders and the runs that made them:
     [spectrum]                   # mod_sine's run folder at tt (make spectrum)
     folder = "build/spectrum/spec/mod_sine/tt"
     run = "..."
-    [level]                      # optional: model runs with the level sweep, where [extracted] has none
-    folders = ["build/level/spec"]
-    run = "..."
 
 Every row of the locked limits of spidr, int2 and quant and of signoff/spidr.toml and
 signoff/quant.toml gets a line for each source that holds it; a row that no source holds, a row without a label here, or an unreadable figure fails.
@@ -29,6 +26,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model.level import FLOOR_DB  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 BEGIN = "<!-- performance table: made by doc/table.py from the runs it names; do not edit by hand -->"
 END = "<!-- end of performance table -->"
@@ -132,7 +132,6 @@ RANGE_FIGURES = {
     "dynamic_range_db": "Dynamic range (dB)",
     "max_input_dbfs": "Maximum input, highest level holding 78 dB (dBFS)",
 }
-FLOOR_DB = 78.0
 BAND_HZ = 8e3
 
 
@@ -366,14 +365,9 @@ def model_table(sources):
     return "\n".join(lines)
 
 
-def level_source(sources):
-    """The model runs of the level sweep: [level] where the sources name it, else the extracted run."""
-    return sources.get("level", sources["extracted"])
-
-
 def range_table(sources):
     """Peak SNDR, dynamic range and maximum input at each corner, with the least maximum input."""
-    source = level_source(sources)
+    source = sources["extracted"]
     printed = model_logs(source["folders"])
     lines = ["| Figure | tt | ss_cold | ss_hot | ff_hot |", "|---|---|---|---|---|"]
     for name, label in RANGE_FIGURES.items():

@@ -142,13 +142,6 @@ def test_range_table_takes_the_least_maximum_input(tmp_path, first, second):
     assert "Run: run X." in text
 
 
-def test_range_table_prefers_the_level_runs(tmp_path):
-    write_model_logs(tmp_path / "level", {c: range_figures(82.0, -3, -1) for c in table.CORNERS})
-    sources = {"extracted": {"folders": [tmp_path / "none"], "run": "A"},
-               "level": {"folders": [tmp_path / "level"], "run": "D"}}
-    assert "Run: D." in table.range_table(sources)
-
-
 def test_range_table_reads_none_below_the_floor_and_fails_on_a_missing_figure(tmp_path):
     corners = {c: range_figures(82.0, -3, -1) for c in table.CORNERS}
     corners["ff_hot"] = range_figures(77.5, -3, None)
