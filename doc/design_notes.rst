@@ -2407,8 +2407,14 @@ CI time on this machine
    core-minutes (set-up and tests 69 s, layout 22 s, ``signoff/int1.toml``
    52 s, ``signoff/int2.toml`` 7 s, ``signoff/quant.toml`` 155 s,
    ``signoff/spidr.toml`` 2426 s with its spec stage at 2052 s and fault
-   stage at 373 s), still over the budget of 45 minutes and 200
-   core-minutes, and about 121 minutes on a 2-core machine of this speed.
-   Not mended in this work: the transistor modulator's time point costs
+   stage at 373 s), with ``make spectrum`` on one core beside it for its
+   first 27 minutes. The run of d59e134, which changes no circuit or bench
+   since, with nothing else on the machine, took 35 min 32 s and 191.3
+   core-minutes (set-up and tests 58 s, layout 18 s, ``signoff/int1.toml``
+   57 s, ``signoff/int2.toml`` 9 s, ``signoff/quant.toml`` 148 s,
+   ``signoff/spidr.toml`` 1842 s with its spec stage at 1483 s and fault
+   stage at 358 s), within the budget, with every figure equal. The two
+   runs differ by 51 core-minutes, with one process beside the first, so
+   CI's times are taken on a quiet machine. The transistor modulator's time point costs
    about 4.5 ms here, and the clock generator holds 133 of its 314
    transistors, which the lean clock generator is to cut to 70 or fewer.

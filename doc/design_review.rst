@@ -13,8 +13,7 @@ generator and the bias block and are not in this table yet.
 The table keeps each finding with its failing case, its severity, the fix taken
 and the test or run that covers it. "Run" means that the test or bench exists
 and runs in CI; "not built yet" means that the part it needs is still on the
-open list in ``signoff/pending``; "Open" means that the run exists and the
-case is not cleared yet.
+open list in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -474,11 +473,10 @@ case is not cleared yet.
        The common mode under mismatch comes from one operating point and
        17 cycles a sample, not from power-up. The OTA1 faults aim at the
        SNDR row at tt, and ``quant_tran`` runs in one configuration.
-     - The recorded CI times: 242.5 core-minutes and 45 min 32 s on the
-       8-core machine of this work, which runs ``mod_dc`` 1.3 to 1.5 times
-       slower than the earlier one, so the budget is not met (design notes,
-       CI time on this machine)
-     - Open
+     - The recorded CI times: 191.3 core-minutes and 35 min 32 s on a
+       quiet 8-core machine that runs ``mod_dc`` 1.3 to 1.5 times slower
+       than the earlier one (design notes, CI time on this machine)
+     - Run
    * - R50
      - Chopping OTA1 would move the noise slip's 1/f noise out of band,
        leaving no planted circuit fault that moves the model.

@@ -135,29 +135,26 @@ with no wrong decision in 4160, in 131 minutes of wall time on
 one core of this machine while CI ran beside it. The datasheet plots its
 spectrum beside the model's.
 
-The CI run of commit 33ac890 (`CI=true bash .ci/run` on a fresh clone with
-an empty HOME, 8 cores, with `make spectrum` on one core beside it for its
-first 27 minutes) exited 0 after 45 min 32 s of wall time and 242.5
-core-minutes of CPU time: `make setup` and `make test` 69 s, `make layout`
-22 s, `signoff/int1.toml` 52 s, `signoff/int2.toml` 7 s,
-`signoff/quant.toml` 155 s and `signoff/spidr.toml` 2426 s (spec stage
-2052 s, fault stage 373 s). That is over the project's budget of 45 minutes
-and 200 core-minutes, and a 2-core machine of this speed would need about
-121 minutes, past CI's limit of 120. This machine is slower than the one of
-the earlier landings: `mod_dc` at tt on the circuits before this work took
-7 min 18 s here alone, against 5.0 to 5.7 minutes a corner inside their CI
-runs. The new design costs 10% more a transient (8 min 0 s), and the new
-benches (`overload` at two corners, `cm_mismatch` at 30 samples and the
-model's level sweep) about 45 core-minutes. Each `agree` corner took 26 to
-29 minutes, each `mod_dc` 8 to 9, each `overload` 11 to 12, a
-`cm_mismatch` sample about 40 s, each `powerup` about 3 and each model run
-about 4.5 minutes. A first CI run of commit 76ff163 took 47 min 53 s and
-272.0 core-minutes; since then the two OTA1 faults aim at the SNDR row at
-typical (one model run each, not four), and `quant_tran` runs once, in
-quant's own configuration, which holds its rows. Every other figure of the
-two runs is the same. The planted noise slip took the model to 74.2 dB at tt
-and was caught (73.2 to 75.1 dB at the four corners in the first run); the
-DAC swap and the 21-bit decimator were caught; the open Cint1 unit and the
+The last CI run recorded here, of commit d59e134 (`CI=true bash .ci/run` on a
+fresh clone with an empty HOME, 8 cores, nothing else running), exited 0
+after 35 min 32 s of wall time and 191.3 core-minutes of CPU time: `make
+setup` and `make test` 58 s, `make layout` 18 s, `signoff/int1.toml` 57 s,
+`signoff/int2.toml` 9 s, `signoff/quant.toml` 148 s and `signoff/spidr.toml`
+1842 s (spec stage 1483 s, fault stage 358 s). Every figure equals the run of
+33ac890, whose commit the tables name and which changes no circuit since. On
+a 2-core machine the same work is estimated at about 96 minutes, its
+core-minutes shared over two cores. The run of 33ac890 itself took 45 min
+32 s and 242.5 core-minutes with `make spectrum` on one core beside it for
+its first 27 minutes, and a first run of 76ff163 took 47 min 53 s and 272.0
+core-minutes on the same shared machine. Since that first run the two OTA1
+faults aim at the SNDR row at typical (one model run each, not four), and
+`quant_tran` runs once, in quant's own configuration, which holds its rows.
+This machine is slower than the one of the earlier landings: `mod_dc` at tt
+on the circuits before this work took 7 min 18 s here alone, against 5.0 to
+5.7 minutes a corner inside their CI runs, and the new design costs 10% more
+a transient. The planted noise slip took the model to 74.2 dB at tt and was
+caught (73.2 to 75.1 dB at the four corners in the first run); the DAC swap
+and the 21-bit decimator were caught; the open Cint1 unit and the
 quantizer's latch finger on the wrong gate failed LVS in their blocks'
 configurations; the load slip read 81.2 dB at tt and stays a listed miss.
 Every other open item is listed with its reason in `signoff/pending`, which
