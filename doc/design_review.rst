@@ -485,6 +485,13 @@ open list in ``signoff/pending``.
        sinks and still takes the model below 78 dB at every corner.
      - The fault stage at every corner
      - Run
+   * - R52
+     - The port table gave a BS delay after CLK that no bench measured.
+     - A figure without a run
+     - The BS row gives no delay: BS changes after CLK rises and is taken
+       on the falling CLK edge.
+     - None
+     - Closed
 
 A symmetric Hann window costs about 4 dB on a 4096-point record, so the
 spectrum code uses the periodic window. This is a note from the budget

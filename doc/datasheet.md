@@ -49,7 +49,7 @@ then the DFF and the BS buffer.*
 | IBIAS | in | AVDD | 10 uA reference current sunk by the IP |
 | CLK | in | DVDD | 2.048 MHz, 50% duty |
 | RSTN | in | DVDD | active low, clears both integrators and holds Y low; must stay low, with CLK running, for at least 20 us after AVDD and DVDD reach their final value |
-| BS | out | DVDD | bitstream, 1 for positive full scale, valid from about 40 ns after CLK rises |
+| BS | out | DVDD | bitstream, 1 for positive full scale; it changes after CLK rises and is taken on the falling CLK edge, as `sinc3` takes it |
 | AVDD, AVSS | supply | | OTAs, CMFB and bias |
 | DVDD, DVSS | supply | | clock generator, switch drivers and quantizer |
 
