@@ -2418,3 +2418,9 @@ CI time on this machine
    CI's times are taken on a quiet machine. The transistor modulator's time point costs
    about 4.5 ms here, and the clock generator holds 133 of its 314
    transistors, which the lean clock generator is to cut to 70 or fewer.
+   The run of 00b1abf, which changes documents only, on a quiet machine of
+   the same kind, took 35 min 44 s and 197.5 core-minutes (set-up and tests
+   52 s, layout 15 s, ``signoff/int1.toml`` 44 s, ``signoff/int2.toml`` 8 s,
+   ``signoff/quant.toml`` 132 s, ``signoff/spidr.toml`` 1892 s with its spec
+   stage at 1528 s and fault stage at 364 s), 6.2 core-minutes more than the
+   run of d59e134 on the same work, and 2.5 inside the budget.

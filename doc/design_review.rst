@@ -473,7 +473,7 @@ open list in ``signoff/pending``.
        The common mode under mismatch comes from one operating point and
        17 cycles a sample, not from power-up. The OTA1 faults aim at the
        SNDR row at tt, and ``quant_tran`` runs in one configuration.
-     - The recorded CI times: 191.3 core-minutes and 35 min 32 s on a
+     - The recorded CI times: 197.5 core-minutes and 35 min 44 s on a
        quiet 8-core machine that runs ``mod_dc`` 1.3 to 1.5 times slower
        than the earlier one (design notes, CI time on this machine)
      - Run

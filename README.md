@@ -135,15 +135,19 @@ with no wrong decision in 4160, in 131 minutes of wall time on
 one core of this machine while CI ran beside it. The datasheet plots its
 spectrum beside the model's.
 
-The last CI run recorded here, of commit d59e134 (`CI=true bash .ci/run` on a
-fresh clone with an empty HOME, 8 cores, nothing else running), exited 0
-after 35 min 32 s of wall time and 191.3 core-minutes of CPU time: `make
-setup` and `make test` 58 s, `make layout` 18 s, `signoff/int1.toml` 57 s,
-`signoff/int2.toml` 9 s, `signoff/quant.toml` 148 s and `signoff/spidr.toml`
-1842 s (spec stage 1483 s, fault stage 358 s). Every figure equals the run of
-33ac890, whose commit the tables name and which changes no circuit since. On
-a 2-core machine the same work is estimated at about 96 minutes, its
-core-minutes shared over two cores. The run of 33ac890 itself took 45 min
+The last CI run recorded here, of commit 00b1abf (`.ci/run` on a fresh clone
+with an empty HOME, 8 cores, nothing else running), exited 0 after 35 min
+44 s of wall time and 197.5 core-minutes of CPU time, 2.5 core-minutes inside
+the budget: `make setup` and `make test` 52 s, `make layout` 15 s,
+`signoff/int1.toml` 44 s, `signoff/int2.toml` 8 s, `signoff/quant.toml`
+132 s and `signoff/spidr.toml` 1892 s (spec stage 1528 s, fault stage 364 s).
+That commit changes documents only. `doc/table.py`, given this run's folders
+as run A, wrote every line of run A, the model table and the input range
+table as the datasheet holds them; run A is the run of 33ac890, whose commit
+the tables name and which changes no circuit since. On a 2-core machine the
+same work is estimated at about 99 minutes, its core-minutes shared over two
+cores. The run of d59e134 on a quiet machine of the same kind took 35 min
+32 s and 191.3 core-minutes. The run of 33ac890 itself took 45 min
 32 s and 242.5 core-minutes with `make spectrum` on one core beside it for
 its first 27 minutes, and a first run of 76ff163 took 47 min 53 s and 272.0
 core-minutes on the same shared machine. Since that first run the two OTA1
