@@ -473,9 +473,9 @@ open list in ``signoff/pending``.
        The common mode under mismatch comes from one operating point and
        17 cycles a sample, not from power-up. The OTA1 faults aim at the
        SNDR row at tt, and ``quant_tran`` runs in one configuration.
-     - The recorded CI times: 197.5 core-minutes and 35 min 44 s on a
-       quiet 8-core machine that runs ``mod_dc`` 1.3 to 1.5 times slower
-       than the earlier one (design notes, CI time on this machine)
+     - The recorded CI times on an 8-core machine that runs ``mod_dc`` 1.3
+       to 1.5 times slower than the earlier one (README; design notes, CI
+       time on this machine)
      - Run
    * - R50
      - Chopping OTA1 would move the noise slip's 1/f noise out of band,
@@ -487,11 +487,11 @@ open list in ``signoff/pending``.
      - Run
    * - R52
      - The port table gave a BS delay after CLK that no bench measured.
-     - A figure without a run
+     - An unmeasured figure
      - The BS row gives no delay: BS changes after CLK rises and is taken
        on the falling CLK edge.
      - None
-     - Closed
+     - No run
 
 A symmetric Hann window costs about 4 dB on a 4096-point record, so the
 spectrum code uses the periodic window. This is a note from the budget
