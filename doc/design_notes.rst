@@ -2418,9 +2418,22 @@ CI time on this machine
    CI's times are taken on a quiet machine. The transistor modulator's time point costs
    about 4.5 ms here, and the clock generator holds 133 of its 314
    transistors, which the lean clock generator is to cut to 70 or fewer.
-   The run of 00b1abf, which changes documents only, on a quiet machine of
-   the same kind, took 35 min 44 s and 197.5 core-minutes (set-up and tests
-   52 s, layout 15 s, ``signoff/int1.toml`` 44 s, ``signoff/int2.toml`` 8 s,
-   ``signoff/quant.toml`` 132 s, ``signoff/spidr.toml`` 1892 s with its spec
-   stage at 1528 s and fault stage at 364 s), 6.2 core-minutes more than the
-   run of d59e134 on the same work, and 2.5 inside the budget.
+   The run of 00b1abf, which changes documents only, ran in a fresh clone
+   with an empty HOME but without the lock beside it, so ``signoff run``
+   printed the lock check as not applicable in every configuration: not a
+   CI run as the README states it. It took 35 min 44 s and 197.5
+   core-minutes. The run of 70ab760 (``CI=true bash .ci/run`` in a fresh
+   clone with the lock beside it, the lock equal in all four
+   configurations) took 44 min 23 s and 256.9 core-minutes (set-up and
+   tests 60 s, layout 17 s, ``signoff/int1.toml`` 47 s,
+   ``signoff/int2.toml`` 9 s, ``signoff/quant.toml`` 149 s,
+   ``signoff/spidr.toml`` 2381 s with its spec stage at 1969 s and fault
+   stage at 412 s), past the budget of 200 core-minutes, and about 128
+   minutes on two cores, past CI's hard limit of 120. The work was the
+   same: both runs wrote byte-equal ``values.csv`` files in all four
+   configurations, and every bench of ``signoff/spidr.toml`` took longer in
+   the second (5729 s against 4231 s summed). ``powerup`` at tt alone,
+   after both, took 180 s, against 167 s and 206 s inside them. On this
+   machine the same CI thus costs 191 to 257 core-minutes, and only a
+   cheaper design, the lean clock generator first, brings it inside the
+   budget with margin.

@@ -476,7 +476,7 @@ open list in ``signoff/pending``.
      - The recorded CI times on an 8-core machine that runs ``mod_dc`` 1.3
        to 1.5 times slower than the earlier one (README; design notes, CI
        time on this machine)
-     - Run
+     - Open: the same work took 191 to 257 core-minutes on this machine
    * - R50
      - Chopping OTA1 would move the noise slip's 1/f noise out of band,
        leaving no planted circuit fault that moves the model.

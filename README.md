@@ -135,19 +135,28 @@ with no wrong decision in 4160, in 131 minutes of wall time on
 one core of this machine while CI ran beside it. The datasheet plots its
 spectrum beside the model's.
 
-The last CI run recorded here, of commit 00b1abf (`.ci/run` on a fresh clone
-with an empty HOME, 8 cores, nothing else running), exited 0 after 35 min
-44 s of wall time and 197.5 core-minutes of CPU time, 2.5 core-minutes inside
-the budget: `make setup` and `make test` 52 s, `make layout` 15 s,
-`signoff/int1.toml` 44 s, `signoff/int2.toml` 8 s, `signoff/quant.toml`
-132 s and `signoff/spidr.toml` 1892 s (spec stage 1528 s, fault stage 364 s).
-That commit changes documents only. `doc/table.py`, given this run's folders
-as run A, wrote every line of run A, the model table and the input range
-table as the datasheet holds them; run A is the run of 33ac890, whose commit
-the tables name and which changes no circuit since. On a 2-core machine the
-same work is estimated at about 99 minutes, its core-minutes shared over two
-cores. The run of d59e134 on a quiet machine of the same kind took 35 min
-32 s and 191.3 core-minutes. The run of 33ac890 itself took 45 min
+The last CI run recorded here, of commit 70ab760 (`CI=true bash .ci/run` on
+a fresh clone with the lock beside it, 8 cores, nothing else of the session
+running), exited 0 after 44 min 23 s of wall time and 256.9 core-minutes of
+CPU time: `make setup` and `make test` 60 s, `make layout` 17 s,
+`signoff/int1.toml` 47 s, `signoff/int2.toml` 9 s, `signoff/quant.toml`
+149 s and `signoff/spidr.toml` 2381 s (spec stage 1969 s, fault stage 412 s).
+The lock compared equal in all four configurations. That run misses CI's
+budget of 200 core-minutes, and on a 2-core machine its core-minutes give
+about 128 minutes, past the hard limit of 120. The run of 00b1abf, with the
+same circuits and benches on a fresh clone with an empty HOME but no lock
+beside it (so the lock check was not applicable), took 35 min 44 s and 197.5
+core-minutes (set-up and tests 52 s, layout 15 s, int1 44 s, int2 8 s, quant
+132 s, spidr 1892 s). The two runs wrote byte-equal `values.csv` files in all
+four configurations, and every bench of `signoff/spidr.toml` took longer in
+the second (the benches' times sum to 5729 s against 4231 s). `powerup` at tt
+run alone afterwards took 180 s, against 167 s and 206 s inside the two runs,
+so the difference points to the machine's speed, not to the work. Commits since
+70ab760 change documents only. `doc/table.py`, given the folders of the run
+of 00b1abf as run A, wrote every line of run A, the model table and the input
+range table as the datasheet holds them; run A is the run of 33ac890, whose
+commit the tables name and which changes no circuit since. The run of d59e134
+took 35 min 32 s and 191.3 core-minutes. The run of 33ac890 took 45 min
 32 s and 242.5 core-minutes with `make spectrum` on one core beside it for
 its first 27 minutes, and a first run of 76ff163 took 47 min 53 s and 272.0
 core-minutes on the same shared machine. Since that first run the two OTA1
